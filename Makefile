@@ -1,0 +1,66 @@
+# Brinz register file: netlists, sequencer cells, bench stimuli and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+export TMPDIR := /tmp
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+STIMULI := $(BUILD)/benches/patterns_stim.spice $(BUILD)/benches/nullify_stim.spice
+
+.PHONY: all netlists sequencer stimuli test signoff sim clean
+
+all: netlists sequencer stimuli
+
+netlists: $(LEAF_NETLISTS)
+
+# xschem needs its own folder under HOME, and more than a few runs in one
+# second can exit with no netlist, so the leaves are netlisted one at a time.
+.NOTPARALLEL: netlists
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+sequencer: $(BUILD)/seq/brz_sequencer.spice
+
+# Both scripts write under build/seq, so BUILD must stay build for this pair.
+$(BUILD)/seq/brz_sequencer.v: rtl/brz_sequencer.sv flow/synth.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	yosys -q -l $(BUILD)/seq/yosys.log -c flow/synth.tcl || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "yosys wrote no $@"; exit 1; }
+
+$(BUILD)/seq/brz_sequencer.spice: $(BUILD)/seq/brz_sequencer.v flow/write_spice.tcl
+	rm -f $@
+	openroad -no_init -exit flow/write_spice.tcl > $(BUILD)/seq/openroad.log 2>&1 \
+	  || { cat $(BUILD)/seq/openroad.log; rm -f $@; exit 1; }
+	@grep -q '^\.SUBCKT brz_sequencer CLK PD PRE_EN WL_EN CLAMP_IN READY VDD VSS$$' $@ \
+	  || { echo "no brz_sequencer subcircuit with the expected ports in $@"; rm -f $@; exit 1; }
+
+stimuli: $(STIMULI)
+
+$(BUILD)/benches/%_stim.spice: benches/stimulus.py benches/sequence.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/stimulus.py $* -o $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/brinz.toml
+
+# one bench at one corner while designing: make sim BENCH=patterns CORNER=tt_1v80_27C
+BENCH ?= patterns
+CORNER ?= tt_1v80_27C
+sim: all
+	signoff sim signoff/brinz.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,63 @@
+"""Read-back check of a macro run: captured data against the replayed writes, and access time."""
+
+import numpy as np
+
+import sequence as seq
+from waves import crossings, signal
+
+CAPTURE_DELAY_NS = 1.5
+HIGH = 0.8
+LOW = 0.2
+
+
+class SequenceMismatch(ValueError):
+    pass
+
+
+def clock_edges(time, clock, vdd, count):
+    rising = crossings(time, clock, vdd / 2, rising=True)
+    falling = crossings(time, clock, vdd / 2, rising=False)
+    if len(rising) != count:
+        raise SequenceMismatch(f"CLK rose {len(rising)} times, the sequence has {count} edges")
+    after = [falling[falling > edge] for edge in rising]
+    if any(len(edges) == 0 for edges in after):
+        raise SequenceMismatch("a rising edge of CLK has no falling edge after it")
+    return rising, np.array([edges[0] for edges in after])
+
+
+def check(waves, sequence, vdd):
+    """Returns (errors, bits checked, worst access in ns, list of misses).
+
+    Data is taken from the bench's capture latches shortly after the falling
+    edge.  Access is the CLK pin's rising edge to the last RDATA pin of a read
+    crossing VDD/2 upwards (a 0 needs no transition).
+    """
+    time = signal(waves, "time") * 1e9
+    rising, falling = clock_edges(time, signal(waves, "v(clk)"), vdd, len(sequence.cycles))
+    errors = 0
+    bits = 0
+    worst = 0.0
+    misses = []
+    for index, port, address, word in seq.expected_reads(sequence):
+        sample = falling[index] + CAPTURE_DELAY_NS
+        for bit in range(seq.BITS):
+            expected = word >> bit & 1
+            captured = np.interp(sample, time, signal(waves, f"v(cap{port}_{bit})")) / vdd
+            got = 1 if captured > HIGH else 0 if captured < LOW else None
+            bits += 1
+            if got != expected:
+                errors += 1
+                misses.append(f"{sequence.cycles[index].label} port {port} word {address} "
+                              f"bit {bit}: expected {expected}, captured {captured:.2f} VDD")
+                continue
+            if expected:
+                pin = signal(waves, f"v(rdata{port}_{bit})")
+                edges = crossings(time, pin, vdd / 2, rising=True)
+                edges = edges[(edges > rising[index]) & (edges < falling[index])]
+                if len(edges) == 0:
+                    errors += 1
+                    misses.append(f"{sequence.cycles[index].label} port {port} word {address} "
+                                  f"bit {bit}: RDATA never rose in the high phase")
+                    continue
+                worst = max(worst, edges[0] - rising[index])
+    return errors, bits, worst, misses

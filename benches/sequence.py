@@ -1,0 +1,197 @@
+"""Cycle sequences of the macro benches, and the register file they should leave behind."""
+
+from dataclasses import dataclass, field
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+PERIOD_NS = 10.0
+
+
+@dataclass
+class Cycle:
+    """One rising edge of CLK and what the macro sees at it.
+
+    Asynchronous pins (pd, dead, nullify) take their value in the low phase
+    before the edge and keep it through the cycle.  The synchronous pins are
+    launched by the bench's flip-flops one edge earlier.
+    """
+
+    edge_ns: float
+    we: bool = False
+    waddr: int = 0
+    wdata: int = 0
+    raddr0: int = 0
+    raddr1: int = 0
+    check0: bool = False
+    check1: bool = False
+    pd: bool = False
+    dead: int = 0
+    nullify: bool = False
+    label: str = ""
+    # how long before the edge the asynchronous pins change
+    async_lead_ns: float = 4.0
+
+
+@dataclass
+class Sequence:
+    name: str
+    cycles: list = field(default_factory=list)
+    stop_ns: float = 0.0
+    # edges (indices into cycles) that bound the supply-current window
+    window: tuple = (0, 0)
+    # asynchronous pins after the last cycle: (time in ns, pd, dead, nullify)
+    after: tuple = None
+
+
+def checkerboard(word):
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+def inverse_checkerboard(word):
+    return checkerboard(word) ^ MASK
+
+
+def walking_one(word):
+    return 1 << word
+
+
+PATTERNS = (checkerboard, inverse_checkerboard, walking_one)
+
+
+def expected_reads(sequence):
+    """Replays writes and nullifies; returns (cycle index, port, address, word) for checked reads.
+
+    The array starts at all zeros because every bench clears it with the
+    nullify lines while PD is high.
+    """
+    memory = [0] * WORDS
+    reads = []
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle.nullify:
+            for word in range(WORDS):
+                if cycle.dead >> word & 1:
+                    memory[word] = 0
+        if not cycle.pd:
+            for port, address, check in ((0, cycle.raddr0, cycle.check0),
+                                         (1, cycle.raddr1, cycle.check1)):
+                if not check:
+                    continue
+                if cycle.we and cycle.waddr == address:
+                    raise ValueError(f"cycle {index} reads the word it writes")
+                reads.append((index, port, address, memory[address]))
+            if cycle.we:
+                if cycle.nullify and cycle.dead >> cycle.waddr & 1:
+                    raise ValueError(f"cycle {index} writes a word held by nullify")
+                memory[cycle.waddr] = cycle.wdata & MASK
+    return reads
+
+
+def _startup(period=PERIOD_NS):
+    """Power-up with PD high, cleared by nullify, and the first clamping edge."""
+    return [Cycle(edge_ns=period, pd=True, dead=MASK, nullify=True, label="clear")]
+
+
+def patterns(period=PERIOD_NS):
+    """Checkerboard, its inverse and a walking one, each word read back on both ports.
+
+    Operation k writes word k mod 16 of pattern k div 16.  Port 0 reads the
+    word written one cycle earlier and port 1 the word written two cycles
+    earlier, so the reads of one pattern overlap the writes of the next.
+    The last two cycles hold WE low with WADDR on a live word and then read
+    that word, which catches a write that leaks through a low WE.
+    """
+    cycles = _startup(period)
+    writes = [(k % WORDS, PATTERNS[k // WORDS](k % WORDS)) for k in range(3 * WORDS)]
+    operations = len(writes) + 3
+    for k in range(operations):
+        cycle = Cycle(edge_ns=period * (len(cycles) + 1), label=f"op{k}")
+        if k < len(writes):
+            cycle.we = True
+            cycle.waddr, cycle.wdata = writes[k]
+        cycle.raddr0 = writes[k - 1][0] if 1 <= k <= len(writes) else 5
+        cycle.raddr1 = writes[k - 2][0] if 2 <= k <= len(writes) + 1 else 5
+        if k == 0:
+            cycle.raddr0, cycle.raddr1 = 3, 12
+        cycle.check0 = cycle.check1 = True
+        cycles.append(cycle)
+
+    # write enable low on a live word, then read it back
+    idle = cycles[-2]
+    idle.we = False
+    idle.waddr = 5
+    idle.wdata = walking_one(5) ^ MASK
+    last = cycles[-1]
+    last.raddr0 = last.raddr1 = 5
+
+    sequence = Sequence("patterns", cycles)
+    # operations 2 to 31 each write checkerboard data and read it on both ports
+    sequence.window = (1 + 2, 1 + 32)
+    sequence.stop_ns = cycles[-1].edge_ns + period
+    return sequence
+
+
+def nullify(period=PERIOD_NS, first_dead=3, wider_dead=0b1010_0000_1001_0100):
+    """All ones everywhere, one dead word, then a wider dead mask.
+
+    The single dead word reads back as a 0 under fifteen 1s in every column.
+    """
+    cycles = _startup(period)
+    for word in range(WORDS):
+        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=word,
+                            wdata=MASK, raddr0=(word + 15) % WORDS, raddr1=(word + 14) % WORDS,
+                            label=f"fill{word}"))
+    for dead, reads, tag in ((1 << first_dead, WORDS, "single"), (wider_dead, WORDS // 2, "wide")):
+        for k in range(reads):
+            cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), raddr0=k,
+                                raddr1=(k + WORDS // 2) % WORDS, check0=True, check1=True,
+                                dead=dead, nullify=True, label=f"{tag}{k}"))
+    sequence = Sequence("nullify", cycles)
+    sequence.stop_ns = cycles[-1].edge_ns + period
+    return sequence
+
+
+def first_nullify_cycle(sequence):
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle.nullify and not cycle.pd:
+            return index
+    raise ValueError("the sequence never asserts nullify")
+
+
+def wake(period=PERIOD_NS, t_wake_ns=2.0, word=5):
+    """Power-down with clamped bitlines and a stopped clock, then a read at t_wake after release."""
+    cycles = _startup(period)
+    data = checkerboard(word)
+    cycles.append(Cycle(edge_ns=2 * period, we=True, waddr=word, wdata=data, label="write"))
+    cycles.append(Cycle(edge_ns=3 * period, raddr0=word, raddr1=word, check0=True,
+                        check1=True, label="before"))
+    for k in range(2):
+        cycles.append(Cycle(edge_ns=(4 + k) * period, pd=True, label=f"clamp{k}"))
+    release_ns = 8 * period
+    cycles.append(Cycle(edge_ns=release_ns + t_wake_ns, raddr0=word, raddr1=word, check0=True,
+                        check1=True, async_lead_ns=t_wake_ns, label="first"))
+    sequence = Sequence("wake", cycles)
+    sequence.stop_ns = cycles[-1].edge_ns + period
+    return sequence
+
+
+def powerdown(period=PERIOD_NS, stop_ns=80.0):
+    """PD high from power-up, one clamping edge, then the clock stopped low."""
+    sequence = Sequence("powerdown", _startup(period))
+    sequence.after = (2 * period, True, 0, False)
+    sequence.stop_ns = stop_ns
+    return sequence
+
+
+def release_ns(sequence):
+    """Time at which PD falls for the last time."""
+    found = None
+    for previous, cycle in zip(sequence.cycles, sequence.cycles[1:]):
+        if previous.pd and not cycle.pd:
+            found = cycle.edge_ns - cycle.async_lead_ns
+    if found is None:
+        raise ValueError(f"{sequence.name} never releases PD")
+    return found
+
+
+SEQUENCES = {"patterns": patterns, "nullify": nullify, "wake": wake, "powerdown": powerdown}

@@ -1,0 +1,149 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import sequence as seq
+from synthetic import ideal_waves, square
+from test_waves import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_post(script, folder, vdd=1.8):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                          capture_output=True, text=True, check=False)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def save(waves, path):
+    names = ["time"] + [name for name in waves if name != "time"]
+    table = np.column_stack([waves[name] for name in names])
+    write_raw(path, names, table)
+
+
+def patterns_waves():
+    sequence = seq.patterns()
+    waves = ideal_waves(sequence, access_ns=2.5)
+    time = waves["time"] * 1e9
+    edges = np.array([cycle.edge_ns for cycle in sequence.cycles])
+    start, stop = edges[sequence.window[0]], edges[sequence.window[1]]
+    # 1 mA in the checkerboard window and 5 mA outside it
+    inside = (time >= start) & (time < stop)
+    waves["i(vmacro)"] = np.where(inside, -1e-3, -5e-3)
+    # enable 0.6 ns after each edge, wordline 0.3 ns later, precharge 0.2 ns after it falls
+    waves["v(xmacro.rd_en)"] = 1.8 * square(time, edges + 0.6, edges + 5.1)
+    word = sequence.cycles[11].raddr0
+    waves[f"v(xmacro.rwl0_{word})"] = 1.8 * square(time, edges + 0.9, edges + 5.5)
+    waves["v(xmacro.pre_n)"] = 1.8 * (1 - square(time, edges - 4.3, edges + 0.2))
+    return waves
+
+
+def test_patterns_figures_from_known_waves(tmp_path):
+    save(patterns_waves(), tmp_path / "patterns.raw")
+    result = run_post("patterns.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["errors"] == 0
+    assert found["bits_checked"] >= 1536
+    assert found["access_ns"] == pytest.approx(2.5, abs=0.02)
+    assert found["idd_ma"] == pytest.approx(1.0, rel=0.01)
+    assert found["clk_to_rd_en_ns"] == pytest.approx(0.6, abs=0.02)
+    assert found["rd_en_to_wordline_ns"] == pytest.approx(0.3, abs=0.02)
+    assert found["wordline_to_precharge_ns"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_patterns_without_raw_fails(tmp_path):
+    assert run_post("patterns.py", tmp_path).returncode != 0
+
+
+def test_patterns_with_garbled_raw_fails(tmp_path):
+    (tmp_path / "patterns.raw").write_text("Title: x\nBinary:\n")
+    assert run_post("patterns.py", tmp_path).returncode != 0
+
+
+def test_nullify_without_raw_fails(tmp_path):
+    assert run_post("nullify.py", tmp_path).returncode != 0
+
+
+def test_wake_without_raw_fails(tmp_path):
+    assert run_post("wake.py", tmp_path).returncode != 0
+
+
+def nullify_waves(delays):
+    sequence = seq.nullify()
+    waves = ideal_waves(sequence)
+    time = waves["time"] * 1e9
+    index = seq.first_nullify_cycle(sequence)
+    asserted = sequence.cycles[index].edge_ns - sequence.cycles[index].async_lead_ns
+    waves["v(nullify)"] = 1.8 * square(time, [asserted], [sequence.stop_ns + 1])
+    for column in range(seq.BITS):
+        fall = asserted + delays.get(column, 0.5)
+        # linear fall over 0.4 ns, so 10 % of VDD is passed 0.36 ns after the start
+        node = np.clip(1 - (time - fall) / 0.4, 0, 1)
+        waves[f"v(xmacro.xarray.xcol{column}.x3.q)"] = 1.8 * node
+    return waves
+
+
+@pytest.mark.parametrize("delays", [{2: 1.0, 9: 1.5}, {2: 1.5, 9: 1.0}])
+def test_nullify_time_is_the_slowest_column(tmp_path, delays):
+    save(nullify_waves(delays), tmp_path / "nullify.raw")
+    result = run_post("nullify.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["time_ns"] == pytest.approx(1.5 + 0.36, abs=0.02)
+    assert found["errors"] == 0 and found["bits_checked"] >= 512
+
+
+def test_nullify_column_that_never_clears_fails(tmp_path):
+    waves = nullify_waves({})
+    waves["v(xmacro.xarray.xcol4.x3.q)"] = np.full_like(waves["time"], 1.8)
+    save(waves, tmp_path / "nullify.raw")
+    assert run_post("nullify.py", tmp_path).returncode != 0
+
+
+def wake_waves(access_ns=2.5):
+    sequence = seq.wake()
+    waves = ideal_waves(sequence, access_ns=access_ns)
+    time = waves["time"] * 1e9
+    release = seq.release_ns(sequence)
+    pd_on = sequence.cycles[3].edge_ns - sequence.cycles[3].async_lead_ns
+    waves["v(pd)"] = 1.8 * square(time, [0.0, pd_on], [16.0, release])
+    # clamp lets go 0.3 ns after release, precharge comes on 0.5 ns after release
+    waves["v(xmacro.clamp)"] = 1.8 * square(time, [0.0], [release + 0.3])
+    waves["v(xmacro.pre_n)"] = 1.8 * (1 - square(time, [release + 0.5], [sequence.stop_ns]))
+    edge = sequence.cycles[-1].edge_ns
+    waves["v(xmacro.rwl0_5)"] = 1.8 * square(time, [edge + 0.8], [edge + 5.2])
+    waves["v(xmacro.xarray.rbl0_0)"] = 1.8 * np.clip((time - release - 0.5) / 1.0, 0, 0.97)
+    return waves
+
+
+def test_wake_figures_from_known_waves(tmp_path):
+    save(wake_waves(access_ns=2.5), tmp_path / "wake.raw")
+    result = run_post("wake.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["time_ns"] == pytest.approx(2.0 + 2.5, abs=0.03)
+    assert found["clamp_overlap_ns"] == pytest.approx(-0.2, abs=0.03)
+    assert found["bitline_at_wordline_vdd"] == pytest.approx(0.97, abs=0.01)
+
+
+def test_wake_with_a_wrong_first_read_fails(tmp_path):
+    sequence = seq.wake()
+    waves = wake_waves()
+    index = len(sequence.cycles) - 1
+    waves.update({key: value for key, value in ideal_waves(sequence, flip=(index, 0, 0)).items()
+                  if key.startswith("v(cap")})
+    save(waves, tmp_path / "wake.raw")
+    assert run_post("wake.py", tmp_path).returncode != 0
