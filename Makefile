@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
-STIMULI := $(BUILD)/benches/patterns_stim.spice $(BUILD)/benches/nullify_stim.spice
+STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(bench)_stim.spice)
 
 .PHONY: all netlists sequencer stimuli test signoff sim clean
 
