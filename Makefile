@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(bench)_stim.spice)
 
-.PHONY: all netlists sequencer stimuli test signoff sim clean
+.PHONY: all netlists sequencer stimuli test signoff sim falling-edge clean
 
 all: netlists sequencer stimuli
 
@@ -41,7 +41,7 @@ $(BUILD)/seq/brz_sequencer.spice: $(BUILD)/seq/brz_sequencer.v flow/write_spice.
 	rm -f $@
 	openroad -no_init -exit flow/write_spice.tcl > $(BUILD)/seq/openroad.log 2>&1 \
 	  || { cat $(BUILD)/seq/openroad.log; rm -f $@; exit 1; }
-	@grep -q '^\.SUBCKT brz_sequencer CLK PD PRE_EN WL_EN CLAMP_IN READY VDD VSS$$' $@ \
+	@grep -q '^\.SUBCKT brz_sequencer CLK PD PRE_EN WL_EN CLAMP_IN READY VPWR VGND$$' $@ \
 	  || { echo "no brz_sequencer subcircuit with the expected ports in $@"; rm -f $@; exit 1; }
 
 stimuli: $(STIMULI)
@@ -50,17 +50,47 @@ $(BUILD)/benches/%_stim.spice: benches/stimulus.py benches/sequence.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) benches/stimulus.py $* -o $@
 
-test:
+# One whole-macro run peaks near 3.9 GB, so side-by-side runs are capped by
+# the free memory at 4.5 GB each as well as by the cores.
+CORES := $(shell nproc)
+MEMORY_JOBS := $(shell awk '/^MemAvailable:/ {print int($$2 / (4500 * 1024))}' /proc/meminfo)
+JOBS ?= $(shell n=$(MEMORY_JOBS); [ $$n -le $(CORES) ] || n=$(CORES); [ $$n -ge 1 ] || n=1; echo $$n)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in turn, each ending on its verdict line
 signoff: all
-	signoff run signoff/brinz.toml
+	@echo "signoff run -j $(JOBS) on $(CORES) cores"
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run -j $(JOBS) $$config || status=$$?; \
+	done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=patterns CORNER=tt_1v80_27C
 BENCH ?= patterns
 CORNER ?= tt_1v80_27C
 sim: all
 	signoff sim signoff/brinz.toml $(BENCH) --corner $(CORNER)
+
+# Outside CI: patterns with the synchronous inputs changing exactly at the
+# falling edge, which the input latches must hold off until the wordlines close.
+FALLING_DECK := $(BUILD)/benches/patterns_falling.sp
+FALLING_STIM := $(BUILD)/benches/patterns_falling_stim.spice
+
+$(FALLING_STIM): benches/stimulus.py benches/sequence.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/stimulus.py patterns --launch falling -o $@
+
+$(FALLING_DECK): benches/patterns.sp
+	@mkdir -p $(dir $@)
+	sed -e 's#\.\./#../../#g' -e 's#patterns_stim#patterns_falling_stim#' $< > $@
+
+falling-edge: all $(FALLING_DECK) $(FALLING_STIM)
+	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
+	  -D pattern_deck=$(FALLING_DECK) --out $(BUILD)/falling-edge
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,9 @@
 Brinz bit cell: hold butterfly, both halves from one instance
 
-vdd vdd 0 {vdd}
+vpwr vpwr 0 {vdd}
 
 * hold state, every wordline and the nullify line low, bitlines high
-xcell 0 vdd vdd 0 0 vdd vdd 0 vdd 0 brz_bitcell
+xcell 0 vpwr vpwr 0 0 vpwr vpwr 0 vpwr 0 brz_bitcell
 
 * One node at a time is forced through a small resistor while the other is left on 1 Tohm,
 * so both halves of the butterfly come from the same instance and the same mismatch draw.

@@ -54,6 +54,9 @@ def main():
 
     print(f"errors = {errors}")
     print(f"bits_checked = {bits}")
+    # A run in which no 1 was read has no access time; printing 0 would pass the row.
+    if access is None:
+        sys.exit("patterns: no read of a 1 was timed, so there is no access time")
     print(f"access_ns = {access:.4f}")
     print(f"idd_ma = {supply_ma(waves, rising, sequence.window):.5f}")
     print(f"clk_to_rd_en_ns = {to_enable:.4f}")

@@ -28,6 +28,8 @@ def clock_edges(time, clock, vdd, count):
 def check(waves, sequence, vdd):
     """Returns (errors, bits checked, worst access in ns, list of misses).
 
+    The worst access is None when no read of a 1 was timed.
+
     Data is taken from the bench's capture latches shortly after the falling
     edge.  Access is the CLK pin's rising edge to the last RDATA pin of a read
     crossing VDD/2 upwards (a 0 needs no transition).
@@ -36,7 +38,7 @@ def check(waves, sequence, vdd):
     rising, falling = clock_edges(time, signal(waves, "v(clk)"), vdd, len(sequence.cycles))
     errors = 0
     bits = 0
-    worst = 0.0
+    worst = None
     misses = []
     for index, port, address, word in seq.expected_reads(sequence):
         sample = falling[index] + CAPTURE_DELAY_NS
@@ -59,5 +61,6 @@ def check(waves, sequence, vdd):
                     misses.append(f"{sequence.cycles[index].label} port {port} word {address} "
                                   f"bit {bit}: RDATA never rose in the high phase")
                     continue
-                worst = max(worst, edges[0] - rising[index])
+                access = edges[0] - rising[index]
+                worst = access if worst is None else max(worst, access)
     return errors, bits, worst, misses

@@ -11,20 +11,20 @@ read_verilog $netlist
 link_design brz_sequencer
 
 # supplies
-add_global_connection -net VDD -pin_pattern {^VPWR$} -power
-add_global_connection -net VDD -pin_pattern {^VPB$}
-add_global_connection -net VSS -pin_pattern {^VGND$} -ground
-add_global_connection -net VSS -pin_pattern {^VNB$}
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
 global_connect
 
 write_cdl -masters $hd/cdl/sky130_fd_sc_hd.cdl $output.cdl
 
 # write_cdl sorts the ports and leaves out the supplies, so the header is
-# rebuilt in the Verilog port order with VDD VSS last
+# rebuilt in the Verilog port order with VPWR VGND last
 set file [open $netlist]
 regexp {module\s+brz_sequencer\s*\(([^)]*)\)} [read $file] -> ports
 close $file
-set ports [concat [regexp -all -inline {[^\s,]+} $ports] VDD VSS]
+set ports [concat [regexp -all -inline {[^\s,]+} $ports] VPWR VGND]
 
 set file [open $output.cdl]
 set lines [split [read $file] \n]

@@ -7,88 +7,88 @@
 + NULLIFY PD READY RDATA0_0 RDATA0_1 RDATA0_2 RDATA0_3 RDATA0_4 RDATA0_5 RDATA0_6 RDATA0_7
 + RDATA0_8 RDATA0_9 RDATA0_10 RDATA0_11 RDATA0_12 RDATA0_13 RDATA0_14 RDATA0_15 RDATA1_0 RDATA1_1
 + RDATA1_2 RDATA1_3 RDATA1_4 RDATA1_5 RDATA1_6 RDATA1_7 RDATA1_8 RDATA1_9 RDATA1_10 RDATA1_11
-+ RDATA1_12 RDATA1_13 RDATA1_14 RDATA1_15 VDD VSS
++ RDATA1_12 RDATA1_13 RDATA1_14 RDATA1_15 VPWR VGND
 
 * sequencer and clock phases
-xseq CLK PD PRE_EN WL_EN CLAMP_IN READY VDD VSS brz_sequencer
-xclock CLK PRE_EN WL_EN WE_L CLAMP_IN PRE_N RD_EN WR_EN CLAMP OPEN VDD VSS brz_clock
+xseq CLK PD PRE_EN WL_EN CLAMP_IN READY VPWR VGND brz_sequencer
+xclock CLK PRE_EN WL_EN WE_L CLAMP_IN PRE_N RD_EN WR_EN CLAMP OPEN VPWR VGND brz_clock
 
 * input latches, open while CLK is low and the replica wordline is down
-xlat_raddr0_0 RADDR0_0 OPEN VSS VSS VDD VDD RA0_0 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr0_1 RADDR0_1 OPEN VSS VSS VDD VDD RA0_1 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr0_2 RADDR0_2 OPEN VSS VSS VDD VDD RA0_2 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr0_3 RADDR0_3 OPEN VSS VSS VDD VDD RA0_3 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr1_0 RADDR1_0 OPEN VSS VSS VDD VDD RA1_0 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr1_1 RADDR1_1 OPEN VSS VSS VDD VDD RA1_1 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr1_2 RADDR1_2 OPEN VSS VSS VDD VDD RA1_2 sky130_fd_sc_hd__dlxtp_1
-xlat_raddr1_3 RADDR1_3 OPEN VSS VSS VDD VDD RA1_3 sky130_fd_sc_hd__dlxtp_1
-xlat_waddr_0 WADDR_0 OPEN VSS VSS VDD VDD WA_0 sky130_fd_sc_hd__dlxtp_1
-xlat_waddr_1 WADDR_1 OPEN VSS VSS VDD VDD WA_1 sky130_fd_sc_hd__dlxtp_1
-xlat_waddr_2 WADDR_2 OPEN VSS VSS VDD VDD WA_2 sky130_fd_sc_hd__dlxtp_1
-xlat_waddr_3 WADDR_3 OPEN VSS VSS VDD VDD WA_3 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_0 WDATA_0 OPEN VSS VSS VDD VDD WD_0 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_1 WDATA_1 OPEN VSS VSS VDD VDD WD_1 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_2 WDATA_2 OPEN VSS VSS VDD VDD WD_2 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_3 WDATA_3 OPEN VSS VSS VDD VDD WD_3 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_4 WDATA_4 OPEN VSS VSS VDD VDD WD_4 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_5 WDATA_5 OPEN VSS VSS VDD VDD WD_5 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_6 WDATA_6 OPEN VSS VSS VDD VDD WD_6 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_7 WDATA_7 OPEN VSS VSS VDD VDD WD_7 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_8 WDATA_8 OPEN VSS VSS VDD VDD WD_8 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_9 WDATA_9 OPEN VSS VSS VDD VDD WD_9 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_10 WDATA_10 OPEN VSS VSS VDD VDD WD_10 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_11 WDATA_11 OPEN VSS VSS VDD VDD WD_11 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_12 WDATA_12 OPEN VSS VSS VDD VDD WD_12 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_13 WDATA_13 OPEN VSS VSS VDD VDD WD_13 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_14 WDATA_14 OPEN VSS VSS VDD VDD WD_14 sky130_fd_sc_hd__dlxtp_1
-xlat_wdata_15 WDATA_15 OPEN VSS VSS VDD VDD WD_15 sky130_fd_sc_hd__dlxtp_1
-xlat_we WE OPEN VSS VSS VDD VDD WE_L sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_0 RADDR0_0 OPEN VGND VGND VPWR VPWR RA0_0 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_1 RADDR0_1 OPEN VGND VGND VPWR VPWR RA0_1 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_2 RADDR0_2 OPEN VGND VGND VPWR VPWR RA0_2 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_3 RADDR0_3 OPEN VGND VGND VPWR VPWR RA0_3 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr1_0 RADDR1_0 OPEN VGND VGND VPWR VPWR RA1_0 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr1_1 RADDR1_1 OPEN VGND VGND VPWR VPWR RA1_1 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr1_2 RADDR1_2 OPEN VGND VGND VPWR VPWR RA1_2 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr1_3 RADDR1_3 OPEN VGND VGND VPWR VPWR RA1_3 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_0 WADDR_0 OPEN VGND VGND VPWR VPWR WA_0 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_1 WADDR_1 OPEN VGND VGND VPWR VPWR WA_1 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_2 WADDR_2 OPEN VGND VGND VPWR VPWR WA_2 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_3 WADDR_3 OPEN VGND VGND VPWR VPWR WA_3 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_0 WDATA_0 OPEN VGND VGND VPWR VPWR WD_0 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_1 WDATA_1 OPEN VGND VGND VPWR VPWR WD_1 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_2 WDATA_2 OPEN VGND VGND VPWR VPWR WD_2 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_3 WDATA_3 OPEN VGND VGND VPWR VPWR WD_3 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_4 WDATA_4 OPEN VGND VGND VPWR VPWR WD_4 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_5 WDATA_5 OPEN VGND VGND VPWR VPWR WD_5 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_6 WDATA_6 OPEN VGND VGND VPWR VPWR WD_6 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_7 WDATA_7 OPEN VGND VGND VPWR VPWR WD_7 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_8 WDATA_8 OPEN VGND VGND VPWR VPWR WD_8 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_9 WDATA_9 OPEN VGND VGND VPWR VPWR WD_9 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_10 WDATA_10 OPEN VGND VGND VPWR VPWR WD_10 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_11 WDATA_11 OPEN VGND VGND VPWR VPWR WD_11 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_12 WDATA_12 OPEN VGND VGND VPWR VPWR WD_12 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_13 WDATA_13 OPEN VGND VGND VPWR VPWR WD_13 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_14 WDATA_14 OPEN VGND VGND VPWR VPWR WD_14 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_15 WDATA_15 OPEN VGND VGND VPWR VPWR WD_15 sky130_fd_sc_hd__dlxtp_1
+xlat_we WE OPEN VGND VGND VPWR VPWR WE_L sky130_fd_sc_hd__dlxtp_1
 
 * decoders
 xdec_read0 RA0_0 RA0_1 RA0_2 RA0_3 RD_EN RWL0_0 RWL0_1 RWL0_2 RWL0_3 RWL0_4 RWL0_5 RWL0_6 RWL0_7
-+ RWL0_8 RWL0_9 RWL0_10 RWL0_11 RWL0_12 RWL0_13 RWL0_14 RWL0_15 VDD VSS brz_decoder
++ RWL0_8 RWL0_9 RWL0_10 RWL0_11 RWL0_12 RWL0_13 RWL0_14 RWL0_15 VPWR VGND brz_decoder
 xdec_read1 RA1_0 RA1_1 RA1_2 RA1_3 RD_EN RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL1_4 RWL1_5 RWL1_6 RWL1_7
-+ RWL1_8 RWL1_9 RWL1_10 RWL1_11 RWL1_12 RWL1_13 RWL1_14 RWL1_15 VDD VSS brz_decoder
++ RWL1_8 RWL1_9 RWL1_10 RWL1_11 RWL1_12 RWL1_13 RWL1_14 RWL1_15 VPWR VGND brz_decoder
 xdec_write WA_0 WA_1 WA_2 WA_3 WR_EN WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9
-+ WWL_10 WWL_11 WWL_12 WWL_13 WWL_14 WWL_15 VDD VSS brz_decoder
++ WWL_10 WWL_11 WWL_12 WWL_13 WWL_14 WWL_15 VPWR VGND brz_decoder
 
 * write drivers
-xwrite0 WD_0 WBL_0 WBLB_0 VDD VSS brz_write_driver
-xwrite1 WD_1 WBL_1 WBLB_1 VDD VSS brz_write_driver
-xwrite2 WD_2 WBL_2 WBLB_2 VDD VSS brz_write_driver
-xwrite3 WD_3 WBL_3 WBLB_3 VDD VSS brz_write_driver
-xwrite4 WD_4 WBL_4 WBLB_4 VDD VSS brz_write_driver
-xwrite5 WD_5 WBL_5 WBLB_5 VDD VSS brz_write_driver
-xwrite6 WD_6 WBL_6 WBLB_6 VDD VSS brz_write_driver
-xwrite7 WD_7 WBL_7 WBLB_7 VDD VSS brz_write_driver
-xwrite8 WD_8 WBL_8 WBLB_8 VDD VSS brz_write_driver
-xwrite9 WD_9 WBL_9 WBLB_9 VDD VSS brz_write_driver
-xwrite10 WD_10 WBL_10 WBLB_10 VDD VSS brz_write_driver
-xwrite11 WD_11 WBL_11 WBLB_11 VDD VSS brz_write_driver
-xwrite12 WD_12 WBL_12 WBLB_12 VDD VSS brz_write_driver
-xwrite13 WD_13 WBL_13 WBLB_13 VDD VSS brz_write_driver
-xwrite14 WD_14 WBL_14 WBLB_14 VDD VSS brz_write_driver
-xwrite15 WD_15 WBL_15 WBLB_15 VDD VSS brz_write_driver
+xwrite0 WD_0 WBL_0 WBLB_0 VPWR VGND brz_write_driver
+xwrite1 WD_1 WBL_1 WBLB_1 VPWR VGND brz_write_driver
+xwrite2 WD_2 WBL_2 WBLB_2 VPWR VGND brz_write_driver
+xwrite3 WD_3 WBL_3 WBLB_3 VPWR VGND brz_write_driver
+xwrite4 WD_4 WBL_4 WBLB_4 VPWR VGND brz_write_driver
+xwrite5 WD_5 WBL_5 WBLB_5 VPWR VGND brz_write_driver
+xwrite6 WD_6 WBL_6 WBLB_6 VPWR VGND brz_write_driver
+xwrite7 WD_7 WBL_7 WBLB_7 VPWR VGND brz_write_driver
+xwrite8 WD_8 WBL_8 WBLB_8 VPWR VGND brz_write_driver
+xwrite9 WD_9 WBL_9 WBLB_9 VPWR VGND brz_write_driver
+xwrite10 WD_10 WBL_10 WBLB_10 VPWR VGND brz_write_driver
+xwrite11 WD_11 WBL_11 WBLB_11 VPWR VGND brz_write_driver
+xwrite12 WD_12 WBL_12 WBLB_12 VPWR VGND brz_write_driver
+xwrite13 WD_13 WBL_13 WBLB_13 VPWR VGND brz_write_driver
+xwrite14 WD_14 WBL_14 WBLB_14 VPWR VGND brz_write_driver
+xwrite15 WD_15 WBL_15 WBLB_15 VPWR VGND brz_write_driver
 
 * nullify drivers
-xnullify0 DEAD_0 NULLIFY NL_0 VDD VSS brz_nullify_driver
-xnullify1 DEAD_1 NULLIFY NL_1 VDD VSS brz_nullify_driver
-xnullify2 DEAD_2 NULLIFY NL_2 VDD VSS brz_nullify_driver
-xnullify3 DEAD_3 NULLIFY NL_3 VDD VSS brz_nullify_driver
-xnullify4 DEAD_4 NULLIFY NL_4 VDD VSS brz_nullify_driver
-xnullify5 DEAD_5 NULLIFY NL_5 VDD VSS brz_nullify_driver
-xnullify6 DEAD_6 NULLIFY NL_6 VDD VSS brz_nullify_driver
-xnullify7 DEAD_7 NULLIFY NL_7 VDD VSS brz_nullify_driver
-xnullify8 DEAD_8 NULLIFY NL_8 VDD VSS brz_nullify_driver
-xnullify9 DEAD_9 NULLIFY NL_9 VDD VSS brz_nullify_driver
-xnullify10 DEAD_10 NULLIFY NL_10 VDD VSS brz_nullify_driver
-xnullify11 DEAD_11 NULLIFY NL_11 VDD VSS brz_nullify_driver
-xnullify12 DEAD_12 NULLIFY NL_12 VDD VSS brz_nullify_driver
-xnullify13 DEAD_13 NULLIFY NL_13 VDD VSS brz_nullify_driver
-xnullify14 DEAD_14 NULLIFY NL_14 VDD VSS brz_nullify_driver
-xnullify15 DEAD_15 NULLIFY NL_15 VDD VSS brz_nullify_driver
+xnullify0 DEAD_0 NULLIFY NL_0 VPWR VGND brz_nullify_driver
+xnullify1 DEAD_1 NULLIFY NL_1 VPWR VGND brz_nullify_driver
+xnullify2 DEAD_2 NULLIFY NL_2 VPWR VGND brz_nullify_driver
+xnullify3 DEAD_3 NULLIFY NL_3 VPWR VGND brz_nullify_driver
+xnullify4 DEAD_4 NULLIFY NL_4 VPWR VGND brz_nullify_driver
+xnullify5 DEAD_5 NULLIFY NL_5 VPWR VGND brz_nullify_driver
+xnullify6 DEAD_6 NULLIFY NL_6 VPWR VGND brz_nullify_driver
+xnullify7 DEAD_7 NULLIFY NL_7 VPWR VGND brz_nullify_driver
+xnullify8 DEAD_8 NULLIFY NL_8 VPWR VGND brz_nullify_driver
+xnullify9 DEAD_9 NULLIFY NL_9 VPWR VGND brz_nullify_driver
+xnullify10 DEAD_10 NULLIFY NL_10 VPWR VGND brz_nullify_driver
+xnullify11 DEAD_11 NULLIFY NL_11 VPWR VGND brz_nullify_driver
+xnullify12 DEAD_12 NULLIFY NL_12 VPWR VGND brz_nullify_driver
+xnullify13 DEAD_13 NULLIFY NL_13 VPWR VGND brz_nullify_driver
+xnullify14 DEAD_14 NULLIFY NL_14 VPWR VGND brz_nullify_driver
+xnullify15 DEAD_15 NULLIFY NL_15 VPWR VGND brz_nullify_driver
 
-* Array. VPRE is tied to VDD here; the column benches feed it apart.
+* Array. VPRE is tied to VPWR here; the column benches feed it apart.
 xarray WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9 WWL_10 WWL_11 WWL_12 WWL_13
 + WWL_14 WWL_15 RWL0_0 RWL0_1 RWL0_2 RWL0_3 RWL0_4 RWL0_5 RWL0_6 RWL0_7 RWL0_8 RWL0_9 RWL0_10
 + RWL0_11 RWL0_12 RWL0_13 RWL0_14 RWL0_15 RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL1_4 RWL1_5 RWL1_6 RWL1_7
@@ -99,12 +99,12 @@ xarray WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9 WWL_10 WWL_11
 + RDATA0_0 RDATA0_1 RDATA0_2 RDATA0_3 RDATA0_4 RDATA0_5 RDATA0_6 RDATA0_7 RDATA0_8 RDATA0_9
 + RDATA0_10 RDATA0_11 RDATA0_12 RDATA0_13 RDATA0_14 RDATA0_15 RDATA1_0 RDATA1_1 RDATA1_2 RDATA1_3
 + RDATA1_4 RDATA1_5 RDATA1_6 RDATA1_7 RDATA1_8 RDATA1_9 RDATA1_10 RDATA1_11 RDATA1_12 RDATA1_13
-+ RDATA1_14 RDATA1_15 VDD VDD VSS brz_array
++ RDATA1_14 RDATA1_15 VPWR VPWR VGND brz_array
 
 * Wire of the phase lines across the decoders and the sixteen sense blocks
-cw_pre_n PRE_N VSS 60f
-cw_clamp CLAMP VSS 60f
-cw_rd_en RD_EN VSS 60f
-cw_wr_en WR_EN VSS 40f
-cw_open OPEN VSS 60f
+cw_pre_n PRE_N VGND 60f
+cw_clamp CLAMP VGND 60f
+cw_rd_en RD_EN VGND 60f
+cw_wr_en WR_EN VGND 40f
+cw_open OPEN VGND 60f
 .ends brz_macro

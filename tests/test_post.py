@@ -147,3 +147,15 @@ def test_wake_with_a_wrong_first_read_fails(tmp_path):
                   if key.startswith("v(cap")})
     save(waves, tmp_path / "wake.raw")
     assert run_post("wake.py", tmp_path).returncode != 0
+
+
+def test_patterns_with_no_one_read_has_no_access(tmp_path):
+    # every RDATA pin and capture stays low, as in a run with an unpowered array
+    waves = patterns_waves()
+    for name in waves:
+        if name.startswith(("v(rdata", "v(cap")):
+            waves[name] = np.zeros_like(waves[name])
+    save(waves, tmp_path / "patterns.raw")
+    result = run_post("patterns.py", tmp_path)
+    assert result.returncode != 0
+    assert "access_ns" not in result.stdout

@@ -11,245 +11,245 @@
 .csparam half='vdd/2'
 
 * loads
-.subckt enable_input EN VDD VSS
-XN VSS EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0
-XP VDD EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
+.subckt enable_input EN VPWR VGND
+XN VGND EN VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=1.0
+XP VPWR EN VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
 .ends
-.subckt precharge_gate G VDD
-XP VDD G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
+.subckt precharge_gate G VPWR
+XP VPWR G VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 .ends
-.subckt access_gate G VSS
-XN VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.subckt access_gate G VGND
+XN VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
-.subckt read_gate G VSS
-XN VSS G VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
+.subckt read_gate G VGND
+XN VGND G VGND VGND sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42
 .ends
 
 * supplies
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+Vdd vpwr 0 {vdd}
+Vss vgnd 0 0
 
 * clock and power-down, rising edges at 5 ns and every 10 ns after
-Vclk clk_source vss PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
-Xclkbuf clk_source vss vss vdd vdd clk sky130_fd_sc_hd__buf_4
-Vpd pd_source vss PWL(0 {vdd} 21.95n {vdd} 22.05n 0 61.95n 0 62.05n {vdd} 82.95n {vdd} 83.05n 0)
-Xpdbuf pd_source vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
+Vclk clk_source vgnd PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+Xclkbuf clk_source vgnd vgnd vpwr vpwr clk sky130_fd_sc_hd__buf_4
+Vpd pd_source vgnd PWL(0 {vdd} 21.95n {vdd} 22.05n 0 61.95n 0 62.05n {vdd} 82.95n {vdd} 83.05n 0)
+Xpdbuf pd_source vgnd vgnd vpwr vpwr pd sky130_fd_sc_hd__buf_2
 
 * write enable from a core flop and an input latch, writes at 35, 55 and 95 ns
-Vwe we_source vss PWL(0 0 19.95n 0 20.05n {vdd} 29.95n {vdd} 30.05n 0 39.95n 0 40.05n {vdd} 49.95n {vdd} 50.05n 0 79.95n 0 80.05n {vdd} 89.95n {vdd} 90.05n 0)
-Xwebuf we_source vss vss vdd vdd we_d sky130_fd_sc_hd__buf_1
-Xweflop clk we_d vss vss vdd vdd we_core sky130_fd_sc_hd__dfxtp_1
-Cwe we_core vss 10f
-Xwelatch we_core open vss vss vdd vdd we sky130_fd_sc_hd__dlxtp_1
+Vwe we_source vgnd PWL(0 0 19.95n 0 20.05n {vdd} 29.95n {vdd} 30.05n 0 39.95n 0 40.05n {vdd} 49.95n {vdd} 50.05n 0 79.95n 0 80.05n {vdd} 89.95n {vdd} 90.05n 0)
+Xwebuf we_source vgnd vgnd vpwr vpwr we_d sky130_fd_sc_hd__buf_1
+Xweflop clk we_d vgnd vgnd vpwr vpwr we_core sky130_fd_sc_hd__dfxtp_1
+Cwe we_core vgnd 10f
+Xwelatch we_core open vgnd vgnd vpwr vpwr we sky130_fd_sc_hd__dlxtp_1
 
 * blocks
-Xsequencer clk pd pre_en wl_en clamp_in ready vdd vss brz_sequencer
-Xclock clk pre_en wl_en we clamp_in pre_n rd_en wr_en clamp open vdd vss brz_clock
+Xsequencer clk pd pre_en wl_en clamp_in ready vpwr vgnd brz_sequencer
+Xclock clk pre_en wl_en we clamp_in pre_n rd_en wr_en clamp open vpwr vgnd brz_clock
 
 * PRE_N: 32 precharge pfets and wire
-Xprecharge1 pre_n vdd precharge_gate
-Xprecharge2 pre_n vdd precharge_gate
-Xprecharge3 pre_n vdd precharge_gate
-Xprecharge4 pre_n vdd precharge_gate
-Xprecharge5 pre_n vdd precharge_gate
-Xprecharge6 pre_n vdd precharge_gate
-Xprecharge7 pre_n vdd precharge_gate
-Xprecharge8 pre_n vdd precharge_gate
-Xprecharge9 pre_n vdd precharge_gate
-Xprecharge10 pre_n vdd precharge_gate
-Xprecharge11 pre_n vdd precharge_gate
-Xprecharge12 pre_n vdd precharge_gate
-Xprecharge13 pre_n vdd precharge_gate
-Xprecharge14 pre_n vdd precharge_gate
-Xprecharge15 pre_n vdd precharge_gate
-Xprecharge16 pre_n vdd precharge_gate
-Xprecharge17 pre_n vdd precharge_gate
-Xprecharge18 pre_n vdd precharge_gate
-Xprecharge19 pre_n vdd precharge_gate
-Xprecharge20 pre_n vdd precharge_gate
-Xprecharge21 pre_n vdd precharge_gate
-Xprecharge22 pre_n vdd precharge_gate
-Xprecharge23 pre_n vdd precharge_gate
-Xprecharge24 pre_n vdd precharge_gate
-Xprecharge25 pre_n vdd precharge_gate
-Xprecharge26 pre_n vdd precharge_gate
-Xprecharge27 pre_n vdd precharge_gate
-Xprecharge28 pre_n vdd precharge_gate
-Xprecharge29 pre_n vdd precharge_gate
-Xprecharge30 pre_n vdd precharge_gate
-Xprecharge31 pre_n vdd precharge_gate
-Xprecharge32 pre_n vdd precharge_gate
-Cpre pre_n vss 60f
+Xprecharge1 pre_n vpwr precharge_gate
+Xprecharge2 pre_n vpwr precharge_gate
+Xprecharge3 pre_n vpwr precharge_gate
+Xprecharge4 pre_n vpwr precharge_gate
+Xprecharge5 pre_n vpwr precharge_gate
+Xprecharge6 pre_n vpwr precharge_gate
+Xprecharge7 pre_n vpwr precharge_gate
+Xprecharge8 pre_n vpwr precharge_gate
+Xprecharge9 pre_n vpwr precharge_gate
+Xprecharge10 pre_n vpwr precharge_gate
+Xprecharge11 pre_n vpwr precharge_gate
+Xprecharge12 pre_n vpwr precharge_gate
+Xprecharge13 pre_n vpwr precharge_gate
+Xprecharge14 pre_n vpwr precharge_gate
+Xprecharge15 pre_n vpwr precharge_gate
+Xprecharge16 pre_n vpwr precharge_gate
+Xprecharge17 pre_n vpwr precharge_gate
+Xprecharge18 pre_n vpwr precharge_gate
+Xprecharge19 pre_n vpwr precharge_gate
+Xprecharge20 pre_n vpwr precharge_gate
+Xprecharge21 pre_n vpwr precharge_gate
+Xprecharge22 pre_n vpwr precharge_gate
+Xprecharge23 pre_n vpwr precharge_gate
+Xprecharge24 pre_n vpwr precharge_gate
+Xprecharge25 pre_n vpwr precharge_gate
+Xprecharge26 pre_n vpwr precharge_gate
+Xprecharge27 pre_n vpwr precharge_gate
+Xprecharge28 pre_n vpwr precharge_gate
+Xprecharge29 pre_n vpwr precharge_gate
+Xprecharge30 pre_n vpwr precharge_gate
+Xprecharge31 pre_n vpwr precharge_gate
+Xprecharge32 pre_n vpwr precharge_gate
+Cpre pre_n vgnd 60f
 
 * RD_EN: 31 idle wordline drivers and one selected, with its read wordline
-Xread_enable1 rd_en vdd vss enable_input
-Xread_enable2 rd_en vdd vss enable_input
-Xread_enable3 rd_en vdd vss enable_input
-Xread_enable4 rd_en vdd vss enable_input
-Xread_enable5 rd_en vdd vss enable_input
-Xread_enable6 rd_en vdd vss enable_input
-Xread_enable7 rd_en vdd vss enable_input
-Xread_enable8 rd_en vdd vss enable_input
-Xread_enable9 rd_en vdd vss enable_input
-Xread_enable10 rd_en vdd vss enable_input
-Xread_enable11 rd_en vdd vss enable_input
-Xread_enable12 rd_en vdd vss enable_input
-Xread_enable13 rd_en vdd vss enable_input
-Xread_enable14 rd_en vdd vss enable_input
-Xread_enable15 rd_en vdd vss enable_input
-Xread_enable16 rd_en vdd vss enable_input
-Xread_enable17 rd_en vdd vss enable_input
-Xread_enable18 rd_en vdd vss enable_input
-Xread_enable19 rd_en vdd vss enable_input
-Xread_enable20 rd_en vdd vss enable_input
-Xread_enable21 rd_en vdd vss enable_input
-Xread_enable22 rd_en vdd vss enable_input
-Xread_enable23 rd_en vdd vss enable_input
-Xread_enable24 rd_en vdd vss enable_input
-Xread_enable25 rd_en vdd vss enable_input
-Xread_enable26 rd_en vdd vss enable_input
-Xread_enable27 rd_en vdd vss enable_input
-Xread_enable28 rd_en vdd vss enable_input
-Xread_enable29 rd_en vdd vss enable_input
-Xread_enable30 rd_en vdd vss enable_input
-Xread_enable31 rd_en vdd vss enable_input
-Xrwl vdd vdd rd_en rwl vdd vss brz_wordline_driver
-Crden rd_en vss 60f
-Xread_gate1 rwl vss read_gate
-Xread_gate2 rwl vss read_gate
-Xread_gate3 rwl vss read_gate
-Xread_gate4 rwl vss read_gate
-Xread_gate5 rwl vss read_gate
-Xread_gate6 rwl vss read_gate
-Xread_gate7 rwl vss read_gate
-Xread_gate8 rwl vss read_gate
-Xread_gate9 rwl vss read_gate
-Xread_gate10 rwl vss read_gate
-Xread_gate11 rwl vss read_gate
-Xread_gate12 rwl vss read_gate
-Xread_gate13 rwl vss read_gate
-Xread_gate14 rwl vss read_gate
-Xread_gate15 rwl vss read_gate
-Xread_gate16 rwl vss read_gate
-Crwl rwl vss 12f
+Xread_enable1 rd_en vpwr vgnd enable_input
+Xread_enable2 rd_en vpwr vgnd enable_input
+Xread_enable3 rd_en vpwr vgnd enable_input
+Xread_enable4 rd_en vpwr vgnd enable_input
+Xread_enable5 rd_en vpwr vgnd enable_input
+Xread_enable6 rd_en vpwr vgnd enable_input
+Xread_enable7 rd_en vpwr vgnd enable_input
+Xread_enable8 rd_en vpwr vgnd enable_input
+Xread_enable9 rd_en vpwr vgnd enable_input
+Xread_enable10 rd_en vpwr vgnd enable_input
+Xread_enable11 rd_en vpwr vgnd enable_input
+Xread_enable12 rd_en vpwr vgnd enable_input
+Xread_enable13 rd_en vpwr vgnd enable_input
+Xread_enable14 rd_en vpwr vgnd enable_input
+Xread_enable15 rd_en vpwr vgnd enable_input
+Xread_enable16 rd_en vpwr vgnd enable_input
+Xread_enable17 rd_en vpwr vgnd enable_input
+Xread_enable18 rd_en vpwr vgnd enable_input
+Xread_enable19 rd_en vpwr vgnd enable_input
+Xread_enable20 rd_en vpwr vgnd enable_input
+Xread_enable21 rd_en vpwr vgnd enable_input
+Xread_enable22 rd_en vpwr vgnd enable_input
+Xread_enable23 rd_en vpwr vgnd enable_input
+Xread_enable24 rd_en vpwr vgnd enable_input
+Xread_enable25 rd_en vpwr vgnd enable_input
+Xread_enable26 rd_en vpwr vgnd enable_input
+Xread_enable27 rd_en vpwr vgnd enable_input
+Xread_enable28 rd_en vpwr vgnd enable_input
+Xread_enable29 rd_en vpwr vgnd enable_input
+Xread_enable30 rd_en vpwr vgnd enable_input
+Xread_enable31 rd_en vpwr vgnd enable_input
+Xrwl vpwr vpwr rd_en rwl vpwr vgnd brz_wordline_driver
+Crden rd_en vgnd 60f
+Xread_gate1 rwl vgnd read_gate
+Xread_gate2 rwl vgnd read_gate
+Xread_gate3 rwl vgnd read_gate
+Xread_gate4 rwl vgnd read_gate
+Xread_gate5 rwl vgnd read_gate
+Xread_gate6 rwl vgnd read_gate
+Xread_gate7 rwl vgnd read_gate
+Xread_gate8 rwl vgnd read_gate
+Xread_gate9 rwl vgnd read_gate
+Xread_gate10 rwl vgnd read_gate
+Xread_gate11 rwl vgnd read_gate
+Xread_gate12 rwl vgnd read_gate
+Xread_gate13 rwl vgnd read_gate
+Xread_gate14 rwl vgnd read_gate
+Xread_gate15 rwl vgnd read_gate
+Xread_gate16 rwl vgnd read_gate
+Crwl rwl vgnd 12f
 
 * WR_EN: 15 idle wordline drivers and one selected, with its write wordline
-Xwrite_enable1 wr_en vdd vss enable_input
-Xwrite_enable2 wr_en vdd vss enable_input
-Xwrite_enable3 wr_en vdd vss enable_input
-Xwrite_enable4 wr_en vdd vss enable_input
-Xwrite_enable5 wr_en vdd vss enable_input
-Xwrite_enable6 wr_en vdd vss enable_input
-Xwrite_enable7 wr_en vdd vss enable_input
-Xwrite_enable8 wr_en vdd vss enable_input
-Xwrite_enable9 wr_en vdd vss enable_input
-Xwrite_enable10 wr_en vdd vss enable_input
-Xwrite_enable11 wr_en vdd vss enable_input
-Xwrite_enable12 wr_en vdd vss enable_input
-Xwrite_enable13 wr_en vdd vss enable_input
-Xwrite_enable14 wr_en vdd vss enable_input
-Xwrite_enable15 wr_en vdd vss enable_input
-Xwwl vdd vdd wr_en wwl vdd vss brz_wordline_driver
-Cwren wr_en vss 40f
-Xaccess_gate1 wwl vss access_gate
-Xaccess_gate2 wwl vss access_gate
-Xaccess_gate3 wwl vss access_gate
-Xaccess_gate4 wwl vss access_gate
-Xaccess_gate5 wwl vss access_gate
-Xaccess_gate6 wwl vss access_gate
-Xaccess_gate7 wwl vss access_gate
-Xaccess_gate8 wwl vss access_gate
-Xaccess_gate9 wwl vss access_gate
-Xaccess_gate10 wwl vss access_gate
-Xaccess_gate11 wwl vss access_gate
-Xaccess_gate12 wwl vss access_gate
-Xaccess_gate13 wwl vss access_gate
-Xaccess_gate14 wwl vss access_gate
-Xaccess_gate15 wwl vss access_gate
-Xaccess_gate16 wwl vss access_gate
-Xaccess_gate17 wwl vss access_gate
-Xaccess_gate18 wwl vss access_gate
-Xaccess_gate19 wwl vss access_gate
-Xaccess_gate20 wwl vss access_gate
-Xaccess_gate21 wwl vss access_gate
-Xaccess_gate22 wwl vss access_gate
-Xaccess_gate23 wwl vss access_gate
-Xaccess_gate24 wwl vss access_gate
-Xaccess_gate25 wwl vss access_gate
-Xaccess_gate26 wwl vss access_gate
-Xaccess_gate27 wwl vss access_gate
-Xaccess_gate28 wwl vss access_gate
-Xaccess_gate29 wwl vss access_gate
-Xaccess_gate30 wwl vss access_gate
-Xaccess_gate31 wwl vss access_gate
-Xaccess_gate32 wwl vss access_gate
-Cwwl wwl vss 12f
+Xwrite_enable1 wr_en vpwr vgnd enable_input
+Xwrite_enable2 wr_en vpwr vgnd enable_input
+Xwrite_enable3 wr_en vpwr vgnd enable_input
+Xwrite_enable4 wr_en vpwr vgnd enable_input
+Xwrite_enable5 wr_en vpwr vgnd enable_input
+Xwrite_enable6 wr_en vpwr vgnd enable_input
+Xwrite_enable7 wr_en vpwr vgnd enable_input
+Xwrite_enable8 wr_en vpwr vgnd enable_input
+Xwrite_enable9 wr_en vpwr vgnd enable_input
+Xwrite_enable10 wr_en vpwr vgnd enable_input
+Xwrite_enable11 wr_en vpwr vgnd enable_input
+Xwrite_enable12 wr_en vpwr vgnd enable_input
+Xwrite_enable13 wr_en vpwr vgnd enable_input
+Xwrite_enable14 wr_en vpwr vgnd enable_input
+Xwrite_enable15 wr_en vpwr vgnd enable_input
+Xwwl vpwr vpwr wr_en wwl vpwr vgnd brz_wordline_driver
+Cwren wr_en vgnd 40f
+Xaccess_gate1 wwl vgnd access_gate
+Xaccess_gate2 wwl vgnd access_gate
+Xaccess_gate3 wwl vgnd access_gate
+Xaccess_gate4 wwl vgnd access_gate
+Xaccess_gate5 wwl vgnd access_gate
+Xaccess_gate6 wwl vgnd access_gate
+Xaccess_gate7 wwl vgnd access_gate
+Xaccess_gate8 wwl vgnd access_gate
+Xaccess_gate9 wwl vgnd access_gate
+Xaccess_gate10 wwl vgnd access_gate
+Xaccess_gate11 wwl vgnd access_gate
+Xaccess_gate12 wwl vgnd access_gate
+Xaccess_gate13 wwl vgnd access_gate
+Xaccess_gate14 wwl vgnd access_gate
+Xaccess_gate15 wwl vgnd access_gate
+Xaccess_gate16 wwl vgnd access_gate
+Xaccess_gate17 wwl vgnd access_gate
+Xaccess_gate18 wwl vgnd access_gate
+Xaccess_gate19 wwl vgnd access_gate
+Xaccess_gate20 wwl vgnd access_gate
+Xaccess_gate21 wwl vgnd access_gate
+Xaccess_gate22 wwl vgnd access_gate
+Xaccess_gate23 wwl vgnd access_gate
+Xaccess_gate24 wwl vgnd access_gate
+Xaccess_gate25 wwl vgnd access_gate
+Xaccess_gate26 wwl vgnd access_gate
+Xaccess_gate27 wwl vgnd access_gate
+Xaccess_gate28 wwl vgnd access_gate
+Xaccess_gate29 wwl vgnd access_gate
+Xaccess_gate30 wwl vgnd access_gate
+Xaccess_gate31 wwl vgnd access_gate
+Xaccess_gate32 wwl vgnd access_gate
+Cwwl wwl vgnd 12f
 
 * CLAMP: 32 clamp nfets and wire
-Xclamp1 clamp vss access_gate
-Xclamp2 clamp vss access_gate
-Xclamp3 clamp vss access_gate
-Xclamp4 clamp vss access_gate
-Xclamp5 clamp vss access_gate
-Xclamp6 clamp vss access_gate
-Xclamp7 clamp vss access_gate
-Xclamp8 clamp vss access_gate
-Xclamp9 clamp vss access_gate
-Xclamp10 clamp vss access_gate
-Xclamp11 clamp vss access_gate
-Xclamp12 clamp vss access_gate
-Xclamp13 clamp vss access_gate
-Xclamp14 clamp vss access_gate
-Xclamp15 clamp vss access_gate
-Xclamp16 clamp vss access_gate
-Xclamp17 clamp vss access_gate
-Xclamp18 clamp vss access_gate
-Xclamp19 clamp vss access_gate
-Xclamp20 clamp vss access_gate
-Xclamp21 clamp vss access_gate
-Xclamp22 clamp vss access_gate
-Xclamp23 clamp vss access_gate
-Xclamp24 clamp vss access_gate
-Xclamp25 clamp vss access_gate
-Xclamp26 clamp vss access_gate
-Xclamp27 clamp vss access_gate
-Xclamp28 clamp vss access_gate
-Xclamp29 clamp vss access_gate
-Xclamp30 clamp vss access_gate
-Xclamp31 clamp vss access_gate
-Xclamp32 clamp vss access_gate
-Cclamp clamp vss 60f
+Xclamp1 clamp vgnd access_gate
+Xclamp2 clamp vgnd access_gate
+Xclamp3 clamp vgnd access_gate
+Xclamp4 clamp vgnd access_gate
+Xclamp5 clamp vgnd access_gate
+Xclamp6 clamp vgnd access_gate
+Xclamp7 clamp vgnd access_gate
+Xclamp8 clamp vgnd access_gate
+Xclamp9 clamp vgnd access_gate
+Xclamp10 clamp vgnd access_gate
+Xclamp11 clamp vgnd access_gate
+Xclamp12 clamp vgnd access_gate
+Xclamp13 clamp vgnd access_gate
+Xclamp14 clamp vgnd access_gate
+Xclamp15 clamp vgnd access_gate
+Xclamp16 clamp vgnd access_gate
+Xclamp17 clamp vgnd access_gate
+Xclamp18 clamp vgnd access_gate
+Xclamp19 clamp vgnd access_gate
+Xclamp20 clamp vgnd access_gate
+Xclamp21 clamp vgnd access_gate
+Xclamp22 clamp vgnd access_gate
+Xclamp23 clamp vgnd access_gate
+Xclamp24 clamp vgnd access_gate
+Xclamp25 clamp vgnd access_gate
+Xclamp26 clamp vgnd access_gate
+Xclamp27 clamp vgnd access_gate
+Xclamp28 clamp vgnd access_gate
+Xclamp29 clamp vgnd access_gate
+Xclamp30 clamp vgnd access_gate
+Xclamp31 clamp vgnd access_gate
+Xclamp32 clamp vgnd access_gate
+Cclamp clamp vgnd 60f
 
 * OPEN: the other 28 input latches and wire
-Xlatch1 vss open vss vss vdd vdd q1 sky130_fd_sc_hd__dlxtp_1
-Xlatch2 vss open vss vss vdd vdd q2 sky130_fd_sc_hd__dlxtp_1
-Xlatch3 vss open vss vss vdd vdd q3 sky130_fd_sc_hd__dlxtp_1
-Xlatch4 vss open vss vss vdd vdd q4 sky130_fd_sc_hd__dlxtp_1
-Xlatch5 vss open vss vss vdd vdd q5 sky130_fd_sc_hd__dlxtp_1
-Xlatch6 vss open vss vss vdd vdd q6 sky130_fd_sc_hd__dlxtp_1
-Xlatch7 vss open vss vss vdd vdd q7 sky130_fd_sc_hd__dlxtp_1
-Xlatch8 vss open vss vss vdd vdd q8 sky130_fd_sc_hd__dlxtp_1
-Xlatch9 vss open vss vss vdd vdd q9 sky130_fd_sc_hd__dlxtp_1
-Xlatch10 vss open vss vss vdd vdd q10 sky130_fd_sc_hd__dlxtp_1
-Xlatch11 vss open vss vss vdd vdd q11 sky130_fd_sc_hd__dlxtp_1
-Xlatch12 vss open vss vss vdd vdd q12 sky130_fd_sc_hd__dlxtp_1
-Xlatch13 vss open vss vss vdd vdd q13 sky130_fd_sc_hd__dlxtp_1
-Xlatch14 vss open vss vss vdd vdd q14 sky130_fd_sc_hd__dlxtp_1
-Xlatch15 vss open vss vss vdd vdd q15 sky130_fd_sc_hd__dlxtp_1
-Xlatch16 vss open vss vss vdd vdd q16 sky130_fd_sc_hd__dlxtp_1
-Xlatch17 vss open vss vss vdd vdd q17 sky130_fd_sc_hd__dlxtp_1
-Xlatch18 vss open vss vss vdd vdd q18 sky130_fd_sc_hd__dlxtp_1
-Xlatch19 vss open vss vss vdd vdd q19 sky130_fd_sc_hd__dlxtp_1
-Xlatch20 vss open vss vss vdd vdd q20 sky130_fd_sc_hd__dlxtp_1
-Xlatch21 vss open vss vss vdd vdd q21 sky130_fd_sc_hd__dlxtp_1
-Xlatch22 vss open vss vss vdd vdd q22 sky130_fd_sc_hd__dlxtp_1
-Xlatch23 vss open vss vss vdd vdd q23 sky130_fd_sc_hd__dlxtp_1
-Xlatch24 vss open vss vss vdd vdd q24 sky130_fd_sc_hd__dlxtp_1
-Xlatch25 vss open vss vss vdd vdd q25 sky130_fd_sc_hd__dlxtp_1
-Xlatch26 vss open vss vss vdd vdd q26 sky130_fd_sc_hd__dlxtp_1
-Xlatch27 vss open vss vss vdd vdd q27 sky130_fd_sc_hd__dlxtp_1
-Xlatch28 vss open vss vss vdd vdd q28 sky130_fd_sc_hd__dlxtp_1
-Copen open vss 60f
+Xlatch1 vgnd open vgnd vgnd vpwr vpwr q1 sky130_fd_sc_hd__dlxtp_1
+Xlatch2 vgnd open vgnd vgnd vpwr vpwr q2 sky130_fd_sc_hd__dlxtp_1
+Xlatch3 vgnd open vgnd vgnd vpwr vpwr q3 sky130_fd_sc_hd__dlxtp_1
+Xlatch4 vgnd open vgnd vgnd vpwr vpwr q4 sky130_fd_sc_hd__dlxtp_1
+Xlatch5 vgnd open vgnd vgnd vpwr vpwr q5 sky130_fd_sc_hd__dlxtp_1
+Xlatch6 vgnd open vgnd vgnd vpwr vpwr q6 sky130_fd_sc_hd__dlxtp_1
+Xlatch7 vgnd open vgnd vgnd vpwr vpwr q7 sky130_fd_sc_hd__dlxtp_1
+Xlatch8 vgnd open vgnd vgnd vpwr vpwr q8 sky130_fd_sc_hd__dlxtp_1
+Xlatch9 vgnd open vgnd vgnd vpwr vpwr q9 sky130_fd_sc_hd__dlxtp_1
+Xlatch10 vgnd open vgnd vgnd vpwr vpwr q10 sky130_fd_sc_hd__dlxtp_1
+Xlatch11 vgnd open vgnd vgnd vpwr vpwr q11 sky130_fd_sc_hd__dlxtp_1
+Xlatch12 vgnd open vgnd vgnd vpwr vpwr q12 sky130_fd_sc_hd__dlxtp_1
+Xlatch13 vgnd open vgnd vgnd vpwr vpwr q13 sky130_fd_sc_hd__dlxtp_1
+Xlatch14 vgnd open vgnd vgnd vpwr vpwr q14 sky130_fd_sc_hd__dlxtp_1
+Xlatch15 vgnd open vgnd vgnd vpwr vpwr q15 sky130_fd_sc_hd__dlxtp_1
+Xlatch16 vgnd open vgnd vgnd vpwr vpwr q16 sky130_fd_sc_hd__dlxtp_1
+Xlatch17 vgnd open vgnd vgnd vpwr vpwr q17 sky130_fd_sc_hd__dlxtp_1
+Xlatch18 vgnd open vgnd vgnd vpwr vpwr q18 sky130_fd_sc_hd__dlxtp_1
+Xlatch19 vgnd open vgnd vgnd vpwr vpwr q19 sky130_fd_sc_hd__dlxtp_1
+Xlatch20 vgnd open vgnd vgnd vpwr vpwr q20 sky130_fd_sc_hd__dlxtp_1
+Xlatch21 vgnd open vgnd vgnd vpwr vpwr q21 sky130_fd_sc_hd__dlxtp_1
+Xlatch22 vgnd open vgnd vgnd vpwr vpwr q22 sky130_fd_sc_hd__dlxtp_1
+Xlatch23 vgnd open vgnd vgnd vpwr vpwr q23 sky130_fd_sc_hd__dlxtp_1
+Xlatch24 vgnd open vgnd vgnd vpwr vpwr q24 sky130_fd_sc_hd__dlxtp_1
+Xlatch25 vgnd open vgnd vgnd vpwr vpwr q25 sky130_fd_sc_hd__dlxtp_1
+Xlatch26 vgnd open vgnd vgnd vpwr vpwr q26 sky130_fd_sc_hd__dlxtp_1
+Xlatch27 vgnd open vgnd vgnd vpwr vpwr q27 sky130_fd_sc_hd__dlxtp_1
+Xlatch28 vgnd open vgnd vgnd vpwr vpwr q28 sky130_fd_sc_hd__dlxtp_1
+Copen open vgnd 60f
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 .param vdd=1.8
 .param period=10n
 
-vsupply VDD 0 {vdd}
+vsupply VPWR 0 {vdd}
 
 * address sequence 0 15 5 10 3 12 6 9
 * A new word arrives 1 ns into each period, as the latches reopen after the replica wordline.
@@ -36,38 +36,38 @@ vaddr3 addr3 0 pwl 0 0
 ven enable 0 pulse 0 {vdd} {period/2} {tr} {tr} {period/2-tr} {period}
 
 * source buffers and transparent input latches
-xbuf_a0 addr0 0 0 VDD VDD d0 sky130_fd_sc_hd__buf_1
-xbuf_a1 addr1 0 0 VDD VDD d1 sky130_fd_sc_hd__buf_1
-xbuf_a2 addr2 0 0 VDD VDD d2 sky130_fd_sc_hd__buf_1
-xbuf_a3 addr3 0 0 VDD VDD d3 sky130_fd_sc_hd__buf_1
-xlat_a0 d0 VDD 0 0 VDD VDD A0 sky130_fd_sc_hd__dlxtp_1
-xlat_a1 d1 VDD 0 0 VDD VDD A1 sky130_fd_sc_hd__dlxtp_1
-xlat_a2 d2 VDD 0 0 VDD VDD A2 sky130_fd_sc_hd__dlxtp_1
-xlat_a3 d3 VDD 0 0 VDD VDD A3 sky130_fd_sc_hd__dlxtp_1
-xbuf_en enable 0 0 VDD VDD EN sky130_fd_sc_hd__buf_4
+xbuf_a0 addr0 0 0 VPWR VPWR d0 sky130_fd_sc_hd__buf_1
+xbuf_a1 addr1 0 0 VPWR VPWR d1 sky130_fd_sc_hd__buf_1
+xbuf_a2 addr2 0 0 VPWR VPWR d2 sky130_fd_sc_hd__buf_1
+xbuf_a3 addr3 0 0 VPWR VPWR d3 sky130_fd_sc_hd__buf_1
+xlat_a0 d0 VPWR 0 0 VPWR VPWR A0 sky130_fd_sc_hd__dlxtp_1
+xlat_a1 d1 VPWR 0 0 VPWR VPWR A1 sky130_fd_sc_hd__dlxtp_1
+xlat_a2 d2 VPWR 0 0 VPWR VPWR A2 sky130_fd_sc_hd__dlxtp_1
+xlat_a3 d3 VPWR 0 0 VPWR VPWR A3 sky130_fd_sc_hd__dlxtp_1
+xbuf_en enable 0 0 VPWR VPWR EN sky130_fd_sc_hd__buf_4
 
 xdut A0 A1 A2 A3 EN WL_0 WL_1 WL_2 WL_3 WL_4 WL_5 WL_6 WL_7
-+ WL_8 WL_9 WL_10 WL_11 WL_12 WL_13 WL_14 WL_15 VDD 0 brz_decoder
++ WL_8 WL_9 WL_10 WL_11 WL_12 WL_13 WL_14 WL_15 VPWR 0 brz_decoder
 
 * write wordline load: 32 access gates and 12 fF of wire
 * Source and drain sit at VSS, which gives the largest gate capacitance.
-.subckt access_gates G VSS
-xm0 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm5 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm6 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm7 VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt access_gates G VGND
+xm0 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm5 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm6 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm7 VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends access_gates
 
-.subckt write_row WL VSS
-xg0 WL VSS access_gates
-xg1 WL VSS access_gates
-xg2 WL VSS access_gates
-xg3 WL VSS access_gates
-cwire WL VSS 12f
+.subckt write_row WL VGND
+xg0 WL VGND access_gates
+xg1 WL VGND access_gates
+xg2 WL VGND access_gates
+xg3 WL VGND access_gates
+cwire WL VGND 12f
 .ends write_row
 
 xrow0 WL_0 0 write_row
@@ -90,12 +90,12 @@ xrow15 WL_15 0 write_row
 .control
 set num_threads=1
 option seed=1
-save v(VDD) v(EN) v(WL_0) v(WL_1) v(WL_2) v(WL_3) v(WL_4) v(WL_5) v(WL_6) v(WL_7)
+save v(VPWR) v(EN) v(WL_0) v(WL_1) v(WL_2) v(WL_3) v(WL_4) v(WL_5) v(WL_6) v(WL_7)
 + v(WL_8) v(WL_9) v(WL_10) v(WL_11) v(WL_12) v(WL_13) v(WL_14) v(WL_15)
 tran 5p 81n
 
 * thresholds from the supply
-meas tran supply find v(VDD) at=1n
+meas tran supply find v(VPWR) at=1n
 let half = supply / 2
 let period = 10e-9
 compose address values 0 15 5 10 3 12 6 9

@@ -13,200 +13,200 @@
 .param rise_at=15n fall_at=15n
 
 * loads
-.subckt enable_input EN VDD VSS
-XN VSS EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0
-XP VDD EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
+.subckt enable_input EN VPWR VGND
+XN VGND EN VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=1.0
+XP VPWR EN VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=0.65
 .ends
-.subckt precharge_gate G VDD
-XP VDD G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
+.subckt precharge_gate G VPWR
+XP VPWR G VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 .ends
-.subckt access_gate G VSS
-XN VSS G VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.subckt access_gate G VGND
+XN VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 
 * supplies
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+Vdd vpwr 0 {vdd}
+Vss vgnd 0 0
 
 * clock, power-down released before the second edge
-Vclk clk_source vss PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
-Xclkbuf clk_source vss vss vdd vdd clk sky130_fd_sc_hd__buf_4
-Vpd pd_source vss PWL(0 {vdd} 7.95n {vdd} 8.05n 0)
-Xpdbuf pd_source vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
+Vclk clk_source vgnd PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+Xclkbuf clk_source vgnd vgnd vpwr vpwr clk sky130_fd_sc_hd__buf_4
+Vpd pd_source vgnd PWL(0 {vdd} 7.95n {vdd} 8.05n 0)
+Xpdbuf pd_source vgnd vgnd vpwr vpwr pd sky130_fd_sc_hd__buf_2
 
 * clock block with its loads
-Xsequencer clk pd pre_en wl_en clamp_in ready vdd vss brz_sequencer
-Xclock clk pre_en wl_en vss clamp_in pre_n rd_en wr_en clamp open vdd vss brz_clock
-Xprecharge1 pre_n vdd precharge_gate
-Xprecharge2 pre_n vdd precharge_gate
-Xprecharge3 pre_n vdd precharge_gate
-Xprecharge4 pre_n vdd precharge_gate
-Xprecharge5 pre_n vdd precharge_gate
-Xprecharge6 pre_n vdd precharge_gate
-Xprecharge7 pre_n vdd precharge_gate
-Xprecharge8 pre_n vdd precharge_gate
-Xprecharge9 pre_n vdd precharge_gate
-Xprecharge10 pre_n vdd precharge_gate
-Xprecharge11 pre_n vdd precharge_gate
-Xprecharge12 pre_n vdd precharge_gate
-Xprecharge13 pre_n vdd precharge_gate
-Xprecharge14 pre_n vdd precharge_gate
-Xprecharge15 pre_n vdd precharge_gate
-Xprecharge16 pre_n vdd precharge_gate
-Xprecharge17 pre_n vdd precharge_gate
-Xprecharge18 pre_n vdd precharge_gate
-Xprecharge19 pre_n vdd precharge_gate
-Xprecharge20 pre_n vdd precharge_gate
-Xprecharge21 pre_n vdd precharge_gate
-Xprecharge22 pre_n vdd precharge_gate
-Xprecharge23 pre_n vdd precharge_gate
-Xprecharge24 pre_n vdd precharge_gate
-Xprecharge25 pre_n vdd precharge_gate
-Xprecharge26 pre_n vdd precharge_gate
-Xprecharge27 pre_n vdd precharge_gate
-Xprecharge28 pre_n vdd precharge_gate
-Xprecharge29 pre_n vdd precharge_gate
-Xprecharge30 pre_n vdd precharge_gate
-Xprecharge31 pre_n vdd precharge_gate
-Xprecharge32 pre_n vdd precharge_gate
-Cpre pre_n vss 60f
-Xread_enable1 rd_en vdd vss enable_input
-Xread_enable2 rd_en vdd vss enable_input
-Xread_enable3 rd_en vdd vss enable_input
-Xread_enable4 rd_en vdd vss enable_input
-Xread_enable5 rd_en vdd vss enable_input
-Xread_enable6 rd_en vdd vss enable_input
-Xread_enable7 rd_en vdd vss enable_input
-Xread_enable8 rd_en vdd vss enable_input
-Xread_enable9 rd_en vdd vss enable_input
-Xread_enable10 rd_en vdd vss enable_input
-Xread_enable11 rd_en vdd vss enable_input
-Xread_enable12 rd_en vdd vss enable_input
-Xread_enable13 rd_en vdd vss enable_input
-Xread_enable14 rd_en vdd vss enable_input
-Xread_enable15 rd_en vdd vss enable_input
-Xread_enable16 rd_en vdd vss enable_input
-Xread_enable17 rd_en vdd vss enable_input
-Xread_enable18 rd_en vdd vss enable_input
-Xread_enable19 rd_en vdd vss enable_input
-Xread_enable20 rd_en vdd vss enable_input
-Xread_enable21 rd_en vdd vss enable_input
-Xread_enable22 rd_en vdd vss enable_input
-Xread_enable23 rd_en vdd vss enable_input
-Xread_enable24 rd_en vdd vss enable_input
-Xread_enable25 rd_en vdd vss enable_input
-Xread_enable26 rd_en vdd vss enable_input
-Xread_enable27 rd_en vdd vss enable_input
-Xread_enable28 rd_en vdd vss enable_input
-Xread_enable29 rd_en vdd vss enable_input
-Xread_enable30 rd_en vdd vss enable_input
-Xread_enable31 rd_en vdd vss enable_input
-Xread_enable32 rd_en vdd vss enable_input
-Crden rd_en vss 60f
-Xwrite_enable1 wr_en vdd vss enable_input
-Xwrite_enable2 wr_en vdd vss enable_input
-Xwrite_enable3 wr_en vdd vss enable_input
-Xwrite_enable4 wr_en vdd vss enable_input
-Xwrite_enable5 wr_en vdd vss enable_input
-Xwrite_enable6 wr_en vdd vss enable_input
-Xwrite_enable7 wr_en vdd vss enable_input
-Xwrite_enable8 wr_en vdd vss enable_input
-Xwrite_enable9 wr_en vdd vss enable_input
-Xwrite_enable10 wr_en vdd vss enable_input
-Xwrite_enable11 wr_en vdd vss enable_input
-Xwrite_enable12 wr_en vdd vss enable_input
-Xwrite_enable13 wr_en vdd vss enable_input
-Xwrite_enable14 wr_en vdd vss enable_input
-Xwrite_enable15 wr_en vdd vss enable_input
-Xwrite_enable16 wr_en vdd vss enable_input
-Cwren wr_en vss 40f
-Xclamp1 clamp vss access_gate
-Xclamp2 clamp vss access_gate
-Xclamp3 clamp vss access_gate
-Xclamp4 clamp vss access_gate
-Xclamp5 clamp vss access_gate
-Xclamp6 clamp vss access_gate
-Xclamp7 clamp vss access_gate
-Xclamp8 clamp vss access_gate
-Xclamp9 clamp vss access_gate
-Xclamp10 clamp vss access_gate
-Xclamp11 clamp vss access_gate
-Xclamp12 clamp vss access_gate
-Xclamp13 clamp vss access_gate
-Xclamp14 clamp vss access_gate
-Xclamp15 clamp vss access_gate
-Xclamp16 clamp vss access_gate
-Xclamp17 clamp vss access_gate
-Xclamp18 clamp vss access_gate
-Xclamp19 clamp vss access_gate
-Xclamp20 clamp vss access_gate
-Xclamp21 clamp vss access_gate
-Xclamp22 clamp vss access_gate
-Xclamp23 clamp vss access_gate
-Xclamp24 clamp vss access_gate
-Xclamp25 clamp vss access_gate
-Xclamp26 clamp vss access_gate
-Xclamp27 clamp vss access_gate
-Xclamp28 clamp vss access_gate
-Xclamp29 clamp vss access_gate
-Xclamp30 clamp vss access_gate
-Xclamp31 clamp vss access_gate
-Xclamp32 clamp vss access_gate
-Cclamp clamp vss 60f
-Copen open vss 60f
+Xsequencer clk pd pre_en wl_en clamp_in ready vpwr vgnd brz_sequencer
+Xclock clk pre_en wl_en vgnd clamp_in pre_n rd_en wr_en clamp open vpwr vgnd brz_clock
+Xprecharge1 pre_n vpwr precharge_gate
+Xprecharge2 pre_n vpwr precharge_gate
+Xprecharge3 pre_n vpwr precharge_gate
+Xprecharge4 pre_n vpwr precharge_gate
+Xprecharge5 pre_n vpwr precharge_gate
+Xprecharge6 pre_n vpwr precharge_gate
+Xprecharge7 pre_n vpwr precharge_gate
+Xprecharge8 pre_n vpwr precharge_gate
+Xprecharge9 pre_n vpwr precharge_gate
+Xprecharge10 pre_n vpwr precharge_gate
+Xprecharge11 pre_n vpwr precharge_gate
+Xprecharge12 pre_n vpwr precharge_gate
+Xprecharge13 pre_n vpwr precharge_gate
+Xprecharge14 pre_n vpwr precharge_gate
+Xprecharge15 pre_n vpwr precharge_gate
+Xprecharge16 pre_n vpwr precharge_gate
+Xprecharge17 pre_n vpwr precharge_gate
+Xprecharge18 pre_n vpwr precharge_gate
+Xprecharge19 pre_n vpwr precharge_gate
+Xprecharge20 pre_n vpwr precharge_gate
+Xprecharge21 pre_n vpwr precharge_gate
+Xprecharge22 pre_n vpwr precharge_gate
+Xprecharge23 pre_n vpwr precharge_gate
+Xprecharge24 pre_n vpwr precharge_gate
+Xprecharge25 pre_n vpwr precharge_gate
+Xprecharge26 pre_n vpwr precharge_gate
+Xprecharge27 pre_n vpwr precharge_gate
+Xprecharge28 pre_n vpwr precharge_gate
+Xprecharge29 pre_n vpwr precharge_gate
+Xprecharge30 pre_n vpwr precharge_gate
+Xprecharge31 pre_n vpwr precharge_gate
+Xprecharge32 pre_n vpwr precharge_gate
+Cpre pre_n vgnd 60f
+Xread_enable1 rd_en vpwr vgnd enable_input
+Xread_enable2 rd_en vpwr vgnd enable_input
+Xread_enable3 rd_en vpwr vgnd enable_input
+Xread_enable4 rd_en vpwr vgnd enable_input
+Xread_enable5 rd_en vpwr vgnd enable_input
+Xread_enable6 rd_en vpwr vgnd enable_input
+Xread_enable7 rd_en vpwr vgnd enable_input
+Xread_enable8 rd_en vpwr vgnd enable_input
+Xread_enable9 rd_en vpwr vgnd enable_input
+Xread_enable10 rd_en vpwr vgnd enable_input
+Xread_enable11 rd_en vpwr vgnd enable_input
+Xread_enable12 rd_en vpwr vgnd enable_input
+Xread_enable13 rd_en vpwr vgnd enable_input
+Xread_enable14 rd_en vpwr vgnd enable_input
+Xread_enable15 rd_en vpwr vgnd enable_input
+Xread_enable16 rd_en vpwr vgnd enable_input
+Xread_enable17 rd_en vpwr vgnd enable_input
+Xread_enable18 rd_en vpwr vgnd enable_input
+Xread_enable19 rd_en vpwr vgnd enable_input
+Xread_enable20 rd_en vpwr vgnd enable_input
+Xread_enable21 rd_en vpwr vgnd enable_input
+Xread_enable22 rd_en vpwr vgnd enable_input
+Xread_enable23 rd_en vpwr vgnd enable_input
+Xread_enable24 rd_en vpwr vgnd enable_input
+Xread_enable25 rd_en vpwr vgnd enable_input
+Xread_enable26 rd_en vpwr vgnd enable_input
+Xread_enable27 rd_en vpwr vgnd enable_input
+Xread_enable28 rd_en vpwr vgnd enable_input
+Xread_enable29 rd_en vpwr vgnd enable_input
+Xread_enable30 rd_en vpwr vgnd enable_input
+Xread_enable31 rd_en vpwr vgnd enable_input
+Xread_enable32 rd_en vpwr vgnd enable_input
+Crden rd_en vgnd 60f
+Xwrite_enable1 wr_en vpwr vgnd enable_input
+Xwrite_enable2 wr_en vpwr vgnd enable_input
+Xwrite_enable3 wr_en vpwr vgnd enable_input
+Xwrite_enable4 wr_en vpwr vgnd enable_input
+Xwrite_enable5 wr_en vpwr vgnd enable_input
+Xwrite_enable6 wr_en vpwr vgnd enable_input
+Xwrite_enable7 wr_en vpwr vgnd enable_input
+Xwrite_enable8 wr_en vpwr vgnd enable_input
+Xwrite_enable9 wr_en vpwr vgnd enable_input
+Xwrite_enable10 wr_en vpwr vgnd enable_input
+Xwrite_enable11 wr_en vpwr vgnd enable_input
+Xwrite_enable12 wr_en vpwr vgnd enable_input
+Xwrite_enable13 wr_en vpwr vgnd enable_input
+Xwrite_enable14 wr_en vpwr vgnd enable_input
+Xwrite_enable15 wr_en vpwr vgnd enable_input
+Xwrite_enable16 wr_en vpwr vgnd enable_input
+Cwren wr_en vgnd 40f
+Xclamp1 clamp vgnd access_gate
+Xclamp2 clamp vgnd access_gate
+Xclamp3 clamp vgnd access_gate
+Xclamp4 clamp vgnd access_gate
+Xclamp5 clamp vgnd access_gate
+Xclamp6 clamp vgnd access_gate
+Xclamp7 clamp vgnd access_gate
+Xclamp8 clamp vgnd access_gate
+Xclamp9 clamp vgnd access_gate
+Xclamp10 clamp vgnd access_gate
+Xclamp11 clamp vgnd access_gate
+Xclamp12 clamp vgnd access_gate
+Xclamp13 clamp vgnd access_gate
+Xclamp14 clamp vgnd access_gate
+Xclamp15 clamp vgnd access_gate
+Xclamp16 clamp vgnd access_gate
+Xclamp17 clamp vgnd access_gate
+Xclamp18 clamp vgnd access_gate
+Xclamp19 clamp vgnd access_gate
+Xclamp20 clamp vgnd access_gate
+Xclamp21 clamp vgnd access_gate
+Xclamp22 clamp vgnd access_gate
+Xclamp23 clamp vgnd access_gate
+Xclamp24 clamp vgnd access_gate
+Xclamp25 clamp vgnd access_gate
+Xclamp26 clamp vgnd access_gate
+Xclamp27 clamp vgnd access_gate
+Xclamp28 clamp vgnd access_gate
+Xclamp29 clamp vgnd access_gate
+Xclamp30 clamp vgnd access_gate
+Xclamp31 clamp vgnd access_gate
+Xclamp32 clamp vgnd access_gate
+Cclamp clamp vgnd 60f
+Copen open vgnd 60f
 
 * core flops that toggle every cycle, each into an input latch
-Xflop1 clk next1 vss vss vdd vdd core1 sky130_fd_sc_hd__dfxtp_1
-Xtoggle1 core1 vss vss vdd vdd next1 sky130_fd_sc_hd__inv_1
-Ccore1 core1 vss 10f
-Xlatch1 core1 open vss vss vdd vdd held1 sky130_fd_sc_hd__dlxtp_1
-Xflop2 clk next2 vss vss vdd vdd core2 sky130_fd_sc_hd__dfxtp_1
-Xtoggle2 core2 vss vss vdd vdd next2 sky130_fd_sc_hd__inv_1
-Ccore2 core2 vss 10f
-Xlatch2 core2 open vss vss vdd vdd held2 sky130_fd_sc_hd__dlxtp_1
-Xflop3 clk next3 vss vss vdd vdd core3 sky130_fd_sc_hd__dfxtp_1
-Xtoggle3 core3 vss vss vdd vdd next3 sky130_fd_sc_hd__inv_1
-Ccore3 core3 vss 10f
-Xlatch3 core3 open vss vss vdd vdd held3 sky130_fd_sc_hd__dlxtp_1
-Xflop4 clk next4 vss vss vdd vdd core4 sky130_fd_sc_hd__dfxtp_1
-Xtoggle4 core4 vss vss vdd vdd next4 sky130_fd_sc_hd__inv_1
-Ccore4 core4 vss 10f
-Xlatch4 core4 open vss vss vdd vdd held4 sky130_fd_sc_hd__dlxtp_1
+Xflop1 clk next1 vgnd vgnd vpwr vpwr core1 sky130_fd_sc_hd__dfxtp_1
+Xtoggle1 core1 vgnd vgnd vpwr vpwr next1 sky130_fd_sc_hd__inv_1
+Ccore1 core1 vgnd 10f
+Xlatch1 core1 open vgnd vgnd vpwr vpwr held1 sky130_fd_sc_hd__dlxtp_1
+Xflop2 clk next2 vgnd vgnd vpwr vpwr core2 sky130_fd_sc_hd__dfxtp_1
+Xtoggle2 core2 vgnd vgnd vpwr vpwr next2 sky130_fd_sc_hd__inv_1
+Ccore2 core2 vgnd 10f
+Xlatch2 core2 open vgnd vgnd vpwr vpwr held2 sky130_fd_sc_hd__dlxtp_1
+Xflop3 clk next3 vgnd vgnd vpwr vpwr core3 sky130_fd_sc_hd__dfxtp_1
+Xtoggle3 core3 vgnd vgnd vpwr vpwr next3 sky130_fd_sc_hd__inv_1
+Ccore3 core3 vgnd 10f
+Xlatch3 core3 open vgnd vgnd vpwr vpwr held3 sky130_fd_sc_hd__dlxtp_1
+Xflop4 clk next4 vgnd vgnd vpwr vpwr core4 sky130_fd_sc_hd__dfxtp_1
+Xtoggle4 core4 vgnd vgnd vpwr vpwr next4 sky130_fd_sc_hd__inv_1
+Ccore4 core4 vgnd 10f
+Xlatch4 core4 open vgnd vgnd vpwr vpwr held4 sky130_fd_sc_hd__dlxtp_1
 
 * hold probes, one rising and one falling data edge
-Vrise rise_source vss PWL(0 0 {rise_at} 0 {rise_at+100p} {vdd})
-Xrisebuf rise_source vss vss vdd vdd rise_d sky130_fd_sc_hd__buf_1
-Crise rise_d vss 10f
-Xriselatch rise_d open vss vss vdd vdd rise_q sky130_fd_sc_hd__dlxtp_1
-Vfall fall_source vss PWL(0 {vdd} {fall_at} {vdd} {fall_at+100p} 0)
-Xfallbuf fall_source vss vss vdd vdd fall_d sky130_fd_sc_hd__buf_1
-Cfall fall_d vss 10f
-Xfalllatch fall_d open vss vss vdd vdd fall_q sky130_fd_sc_hd__dlxtp_1
+Vrise rise_source vgnd PWL(0 0 {rise_at} 0 {rise_at+100p} {vdd})
+Xrisebuf rise_source vgnd vgnd vpwr vpwr rise_d sky130_fd_sc_hd__buf_1
+Crise rise_d vgnd 10f
+Xriselatch rise_d open vgnd vgnd vpwr vpwr rise_q sky130_fd_sc_hd__dlxtp_1
+Vfall fall_source vgnd PWL(0 {vdd} {fall_at} {vdd} {fall_at+100p} 0)
+Xfallbuf fall_source vgnd vgnd vpwr vpwr fall_d sky130_fd_sc_hd__buf_1
+Cfall fall_d vgnd 10f
+Xfalllatch fall_d open vgnd vgnd vpwr vpwr fall_q sky130_fd_sc_hd__dlxtp_1
 
 * the other 23 input latches
-Xidle1 vss open vss vss vdd vdd idle1 sky130_fd_sc_hd__dlxtp_1
-Xidle2 vss open vss vss vdd vdd idle2 sky130_fd_sc_hd__dlxtp_1
-Xidle3 vss open vss vss vdd vdd idle3 sky130_fd_sc_hd__dlxtp_1
-Xidle4 vss open vss vss vdd vdd idle4 sky130_fd_sc_hd__dlxtp_1
-Xidle5 vss open vss vss vdd vdd idle5 sky130_fd_sc_hd__dlxtp_1
-Xidle6 vss open vss vss vdd vdd idle6 sky130_fd_sc_hd__dlxtp_1
-Xidle7 vss open vss vss vdd vdd idle7 sky130_fd_sc_hd__dlxtp_1
-Xidle8 vss open vss vss vdd vdd idle8 sky130_fd_sc_hd__dlxtp_1
-Xidle9 vss open vss vss vdd vdd idle9 sky130_fd_sc_hd__dlxtp_1
-Xidle10 vss open vss vss vdd vdd idle10 sky130_fd_sc_hd__dlxtp_1
-Xidle11 vss open vss vss vdd vdd idle11 sky130_fd_sc_hd__dlxtp_1
-Xidle12 vss open vss vss vdd vdd idle12 sky130_fd_sc_hd__dlxtp_1
-Xidle13 vss open vss vss vdd vdd idle13 sky130_fd_sc_hd__dlxtp_1
-Xidle14 vss open vss vss vdd vdd idle14 sky130_fd_sc_hd__dlxtp_1
-Xidle15 vss open vss vss vdd vdd idle15 sky130_fd_sc_hd__dlxtp_1
-Xidle16 vss open vss vss vdd vdd idle16 sky130_fd_sc_hd__dlxtp_1
-Xidle17 vss open vss vss vdd vdd idle17 sky130_fd_sc_hd__dlxtp_1
-Xidle18 vss open vss vss vdd vdd idle18 sky130_fd_sc_hd__dlxtp_1
-Xidle19 vss open vss vss vdd vdd idle19 sky130_fd_sc_hd__dlxtp_1
-Xidle20 vss open vss vss vdd vdd idle20 sky130_fd_sc_hd__dlxtp_1
-Xidle21 vss open vss vss vdd vdd idle21 sky130_fd_sc_hd__dlxtp_1
-Xidle22 vss open vss vss vdd vdd idle22 sky130_fd_sc_hd__dlxtp_1
-Xidle23 vss open vss vss vdd vdd idle23 sky130_fd_sc_hd__dlxtp_1
+Xidle1 vgnd open vgnd vgnd vpwr vpwr idle1 sky130_fd_sc_hd__dlxtp_1
+Xidle2 vgnd open vgnd vgnd vpwr vpwr idle2 sky130_fd_sc_hd__dlxtp_1
+Xidle3 vgnd open vgnd vgnd vpwr vpwr idle3 sky130_fd_sc_hd__dlxtp_1
+Xidle4 vgnd open vgnd vgnd vpwr vpwr idle4 sky130_fd_sc_hd__dlxtp_1
+Xidle5 vgnd open vgnd vgnd vpwr vpwr idle5 sky130_fd_sc_hd__dlxtp_1
+Xidle6 vgnd open vgnd vgnd vpwr vpwr idle6 sky130_fd_sc_hd__dlxtp_1
+Xidle7 vgnd open vgnd vgnd vpwr vpwr idle7 sky130_fd_sc_hd__dlxtp_1
+Xidle8 vgnd open vgnd vgnd vpwr vpwr idle8 sky130_fd_sc_hd__dlxtp_1
+Xidle9 vgnd open vgnd vgnd vpwr vpwr idle9 sky130_fd_sc_hd__dlxtp_1
+Xidle10 vgnd open vgnd vgnd vpwr vpwr idle10 sky130_fd_sc_hd__dlxtp_1
+Xidle11 vgnd open vgnd vgnd vpwr vpwr idle11 sky130_fd_sc_hd__dlxtp_1
+Xidle12 vgnd open vgnd vgnd vpwr vpwr idle12 sky130_fd_sc_hd__dlxtp_1
+Xidle13 vgnd open vgnd vgnd vpwr vpwr idle13 sky130_fd_sc_hd__dlxtp_1
+Xidle14 vgnd open vgnd vgnd vpwr vpwr idle14 sky130_fd_sc_hd__dlxtp_1
+Xidle15 vgnd open vgnd vgnd vpwr vpwr idle15 sky130_fd_sc_hd__dlxtp_1
+Xidle16 vgnd open vgnd vgnd vpwr vpwr idle16 sky130_fd_sc_hd__dlxtp_1
+Xidle17 vgnd open vgnd vgnd vpwr vpwr idle17 sky130_fd_sc_hd__dlxtp_1
+Xidle18 vgnd open vgnd vgnd vpwr vpwr idle18 sky130_fd_sc_hd__dlxtp_1
+Xidle19 vgnd open vgnd vgnd vpwr vpwr idle19 sky130_fd_sc_hd__dlxtp_1
+Xidle20 vgnd open vgnd vgnd vpwr vpwr idle20 sky130_fd_sc_hd__dlxtp_1
+Xidle21 vgnd open vgnd vgnd vpwr vpwr idle21 sky130_fd_sc_hd__dlxtp_1
+Xidle22 vgnd open vgnd vgnd vpwr vpwr idle22 sky130_fd_sc_hd__dlxtp_1
+Xidle23 vgnd open vgnd vgnd vpwr vpwr idle23 sky130_fd_sc_hd__dlxtp_1
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@
 .param vdd=1.8
 .param tr=0.1n
 
-vsupply VDD 0 {vdd}
+vsupply VPWR 0 {vdd}
 
 * write a 1 into the far cell, then nullify with DEAD high and again with DEAD low
 vwwl wordline 0 pwl 0 0 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0
@@ -17,21 +17,21 @@ vdead dead 0 pwl 0 0 4n 0 {4n+tr} {vdd} 14n {vdd} {14n+tr} 0
 vnullify nullify 0 pwl 0 0 6n 0 {6n+tr} {vdd} 12n {vdd} {12n+tr} 0
 + 16n 0 {16n+tr} {vdd} 20n {vdd} {20n+tr} 0
 
-xbuf_wwl wordline 0 0 VDD VDD WWL sky130_fd_sc_hd__buf_2
-xbuf_wbl VDD 0 0 VDD VDD WBL sky130_fd_sc_hd__buf_1
-xbuf_wblb 0 0 0 VDD VDD WBLB sky130_fd_sc_hd__buf_1
-xbuf_dead dead 0 0 VDD VDD DEAD sky130_fd_sc_hd__buf_1
-xbuf_nullify nullify 0 0 VDD VDD NULLIFY sky130_fd_sc_hd__buf_4
+xbuf_wwl wordline 0 0 VPWR VPWR WWL sky130_fd_sc_hd__buf_2
+xbuf_wbl VPWR 0 0 VPWR VPWR WBL sky130_fd_sc_hd__buf_1
+xbuf_wblb 0 0 0 VPWR VPWR WBLB sky130_fd_sc_hd__buf_1
+xbuf_dead dead 0 0 VPWR VPWR DEAD sky130_fd_sc_hd__buf_1
+xbuf_nullify nullify 0 0 VPWR VPWR NULLIFY sky130_fd_sc_hd__buf_4
 
-xdut DEAD NULLIFY NL VDD 0 brz_nullify_driver
+xdut DEAD NULLIFY NL VPWR 0 brz_nullify_driver
 
 * line load: fifteen discharge gates, the far cell and 12 fF of wire
-.subckt discharge_gates NL VSS
-xm0 VSS NL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1 VSS NL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 VSS NL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 VSS NL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 VSS NL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt discharge_gates NL VGND
+xm0 VGND NL VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1 VGND NL VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 VGND NL VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 VGND NL VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 VGND NL VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends discharge_gates
 
 xload0 NL 0 discharge_gates
@@ -39,15 +39,15 @@ xload1 NL 0 discharge_gates
 xload2 NL 0 discharge_gates
 cw_nl NL 0 12f
 cw_wwl WWL 0 12f
-xcell WWL WBL WBLB 0 0 VDD VDD NL VDD 0 brz_bitcell
+xcell WWL WBL WBLB 0 0 VPWR VPWR NL VPWR 0 brz_bitcell
 
 .control
 set num_threads=1
 option seed=1
-save v(VDD) v(NULLIFY) v(NL) v(xcell.q)
+save v(VPWR) v(NULLIFY) v(NL) v(xcell.q)
 tran 2p 22n
 
-meas tran supply find v(VDD) at=1n
+meas tran supply find v(VPWR) at=1n
 let half = supply / 2
 
 * nullify with DEAD high

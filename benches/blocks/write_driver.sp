@@ -9,7 +9,7 @@
 .param vdd=1.8
 .param period=10n tr=0.1n
 
-vsupply VDD 0 {vdd}
+vsupply VPWR 0 {vdd}
 
 * data 0, 1, 0, changing 1 ns into each period while the latch is open
 vdata data 0 pwl 0 0 {period+1n} 0 {period+1n+tr} {vdd} {2*period+1n} {vdd} {2*period+1n+tr} 0
@@ -17,20 +17,20 @@ vdata data 0 pwl 0 0 {period+1n} 0 {period+1n+tr} {vdd} {2*period+1n} {vdd} {2*p
 * write wordline for the high phase of every period
 vwwl wordline 0 pulse 0 {vdd} {period/2+0.5n} {tr} {tr} {period/2-0.6n} {period}
 
-xbuf_data data 0 0 VDD VDD data_buffered sky130_fd_sc_hd__buf_1
-xlat_data data_buffered VDD 0 0 VDD VDD D sky130_fd_sc_hd__dlxtp_1
-xbuf_wwl wordline 0 0 VDD VDD WWL sky130_fd_sc_hd__buf_4
+xbuf_data data 0 0 VPWR VPWR data_buffered sky130_fd_sc_hd__buf_1
+xlat_data data_buffered VPWR 0 0 VPWR VPWR D sky130_fd_sc_hd__dlxtp_1
+xbuf_wwl wordline 0 0 VPWR VPWR WWL sky130_fd_sc_hd__buf_4
 cw_wwl WWL 0 12f
 
-xdut D WBL WBLB VDD 0 brz_write_driver
+xdut D WBL WBLB VPWR 0 brz_write_driver
 
 * column load: fifteen closed access devices, one cell and 10 fF of wire on each bitline
-.subckt access_drains BL VSS
-xm0 BL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm1 BL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 BL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm3 BL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 BL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt access_drains BL VGND
+xm0 BL VGND VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1 BL VGND VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2 BL VGND VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3 BL VGND VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm4 BL VGND VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends access_drains
 
 xload_wbl0 WBL 0 access_drains
@@ -41,15 +41,15 @@ xload_wblb1 WBLB 0 access_drains
 xload_wblb2 WBLB 0 access_drains
 cw_wbl WBL 0 10f
 cw_wblb WBLB 0 10f
-xcell WWL WBL WBLB 0 0 VDD VDD 0 VDD 0 brz_bitcell
+xcell WWL WBL WBLB 0 0 VPWR VPWR 0 VPWR 0 brz_bitcell
 
 .control
 set num_threads=1
 option seed=1
-save v(VDD) v(D) v(WBL) v(WBLB) v(WWL) v(xcell.q) v(xcell.qb)
+save v(VPWR) v(D) v(WBL) v(WBLB) v(WWL) v(xcell.q) v(xcell.qb)
 tran 2p 30n
 
-meas tran supply find v(VDD) at=1n
+meas tran supply find v(VPWR) at=1n
 let half = supply / 2
 let period = 10e-9
 compose written values 0 1 0

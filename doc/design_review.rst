@@ -1,0 +1,240 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, the first landed circuit
+was reviewed by running it, and the revised plan was read again. Each finding is listed below
+with its failing case, its severity, the fix, and the test or run that covers it. Unless a line
+says otherwise, the runs are the whole ``signoff run -j 4 signoff/brinz.toml`` whose figures are
+in the README, on the schematic with estimated wire loads. A finding whose run has not been made
+says so.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR1
+     - Inputs held only until the falling edge change WDATA while the write wordline is still
+       open (it closes up to 1.1 ns after the edge at ss), and a WE that changes at the edge can
+       glitch WR_EN onto a live word.
+     - blocker
+     - 29 input latches close at the rising edge and reopen only after the replica far wordline
+       has fallen. The interface is setup before the rising edge and a hold shorter than a kit
+       flip-flop's clock-to-output.
+     - patterns at every corner with inputs from dfxtp_1 flip-flops, whose last two cycles hold
+       WE low with WADDR on live word 5 and read word 5 back. Outside CI, ``make falling-edge``
+       with every synchronous input changing at the falling edge.
+     - 0 of 1632 bits wrong at all five corners. With inputs changing at the falling edge,
+       0 of 1632 bits wrong at tt_1v80_27C and at ss_1v62_0C (``signoff sim``).
+   * - DR2
+     - A falling neighbour bitline couples about 4.5 fF into a 20 fF read bitline and takes a
+       bitline that reads 0 to about 0.5 VDD. No netlist held the coupling.
+     - major
+     - VSS track between the read bitlines and at the column edges, to be drawn with the
+       column. Until then the wire estimate assumes it, with coupling capacitors of 1 fF in
+       brz_column (port 0 to port 1) and brz_array (port 1 to the next column's port 0).
+     - bitline_hold, reading the 0 on port 0 while port 1 reads a 1 and falls beside it.
+     - 0.970 VDD at ff_1v98_100C, with the neighbour falling to -0.03 V.
+   * - DR3
+     - Reading a 0 under fifteen 1s leaves sixteen single-off stacks, and sf leaks about twice ff
+       with a weaker keeper. Only ff was checked.
+     - major
+     - Keeper checked at sf. The nullify bench reads one dead word under fifteen 1s on the whole
+       macro at every corner.
+     - Own row bitline_hold_sf. nullify_function at every corner.
+     - 0.970 VDD at sf_1v98_100C. nullify read 0 of 768 bits wrong at all five corners.
+   * - DR4
+     - The non-overlap was set at brz_clock, but the far wordline falls later, so precharge
+       fought an open stack for 0.1 to 0.25 ns.
+     - minor
+     - Precharge and latch reopening wait for the replica far wordline.
+     - patterns prints the gap from the read wordline falling to precharge on.
+     - 0.236 ns at ff_1v98_100C, 0.352 ns at ss_1v62_0C, positive at every corner.
+   * - DR5
+     - supply_current averaged over the whole run, walking one included, reads about 15 % low.
+     - minor
+     - Average over the checkerboard and inverse cycles only, from the macro's own supply.
+     - ``tests/test_post.py`` holds 1 mA inside the window and 5 mA outside it and expects 1 mA.
+       supply_current.
+     - The test passes. 0.390 mA at tt_1v80_27C.
+   * - DR6
+     - A planted fault aimed at a patterns row would need about 90 minutes against signoff's
+       60-minute limit for a fault.
+     - major
+     - No fault aims at patterns or nullify.
+     - The time of the whole run, in the README.
+     - 128 core-minutes and 35 minutes of wall time with no faults planted. No fault is built
+       yet; the four stand in ``signoff/pending``.
+   * - DR7
+     - One bench a pattern breaks the locked rows that name patterns and its 1536 bits.
+     - major
+     - patterns stays one bench, shortened if needed by overlapping patterns, fewer saved nodes
+       and a careful step.
+     - function_coverage at every corner.
+     - 1632 bits at all five corners, 14.9 minutes of CPU time at tt_1v80_27C, inside the
+       15-minute aim, so nothing was shortened.
+   * - DR8
+     - A sampled row with no corners runs at the typical corner alone.
+     - major
+     - The locked hold_snm row names all five corners.
+     - hold_snm, 30 samples at 1.62 V at each corner.
+     - Worst 409 mV at sf_1v98_100C, best 610 mV at fs_1v62_0C.
+   * - DR9
+     - CLK to RD_EN cannot fit 0.5 ns at ss once it holds the non-overlap.
+     - minor
+     - Budget 1.0 ns for that stage, taken from the wordline and bitline stages.
+     - patterns prints CLK to RD_EN and RD_EN to the wordline.
+     - 0.599 ns and 0.233 ns at ss_1v62_0C, 0.494 ns and 0.195 ns at fs_1v62_0C.
+   * - DR10
+     - On wake-up the precharge came on before the clamp let go at ss.
+     - minor
+     - PRE_EN is not PD and not CLAMP_IN. Wake is budgeted at 0.7 ns to precharge on and
+       1.3 ns of precharge.
+     - wake prints the clamp and precharge overlap and the bitline when the first wordline
+       fires.
+     - At ss_1v62_0C the clamp is off 0.19 ns before the precharge turns on (no overlap), and
+       the bitline is at 0.994 VDD when the wordline fires. wake_time 3.46 ns.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - The SPICE levels named the supply net VDD, and the simulation header defines
+       ``.param vdd``. ngspice replaced the word, brz_array ran unpowered and every stored 1
+       read as 0.
+     - blocker
+     - Supply nets VPWR and VGND at every level, xschem pins, the sequencer's cell netlist and
+       the bench decks included. Done with the first circuit; the note on macro read-back has
+       the cause.
+     - patterns, nullify and wake at every corner that their rows name.
+       ``tests/test_netnames.py`` fails when an own netlist names a net after a parameter.
+     - 0 bit errors in patterns and nullify at all five corners, wake 3.46 ns at ss_1v62_0C.
+       The test flags 22 netlists of the first cut and none now.
+   * - R2
+     - read_access printed 0 ns and counted as met from a run in which no 1 was read.
+     - major
+     - The patterns post exits non-zero when no read of a 1 was timed. Done with the first
+       circuit. The wake post already failed on a wrong first read.
+     - ``tests/test_post.py`` runs the post on a run with no 1 read.
+     - The post exits non-zero and prints no access. The README's figures are all from runs
+       after R1's fix.
+   * - R3
+     - The powerdown bench powers down an array cleared to zeros and gives its clamping edge
+       before the clock stops.
+     - minor
+     - Write a checkerboard, raise PD, give one rising CLK edge, then stop the clock low.
+     - powerdown at tt_1v80_27C.
+     - Not done yet. The bench still powers down a cleared array (0.077 uA). Listed in
+       ``signoff/pending``.
+   * - R4
+     - A whole-macro run takes about 3.8 GB, and five side by side filled the machine.
+     - major
+     - ``-j`` from the cores and the free memory at 4.5 GB a run.
+     - The whole run's core-minutes and largest process, in the README.
+     - 128 core-minutes, largest process 3.9 GB. The nullify bench is not restructured yet.
+   * - R5
+     - RDATA returns to zero when precharge comes back after CLK falls, and nothing states
+       how long it stays valid.
+     - minor
+     - patterns prints RDATA's hold after CLK falls, and an own row holds it against the
+       capture latch's hold time.
+     - patterns at every corner.
+     - Not done yet. Listed in ``signoff/pending``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - RV1
+     - Rows, faults and the column's configuration together exceed what 2 cores give in
+       120 minutes.
+     - blocker
+     - The whole sign-off stays within 170 core-minutes, measured.
+     - The whole run's user plus system time, in the README.
+     - 128 core-minutes for the rows alone. Faults, the model bench and the column's
+       configuration are not built yet.
+   * - RV2
+     - ``-j`` from free memory alone gives 4 runs on a 2-core machine.
+     - major
+     - N is the smaller of the cores and the free memory over 4.5 GB. Each bench's
+       ``minutes`` is about 1.5 times its one-core time.
+     - ``make signoff`` (called by ``.ci/run``) and the benches' ``minutes``.
+     - Done. patterns 25 minutes against 14.9 measured, nullify 18 against 11.2.
+   * - RV3
+     - Once the column is extracted, a circuit fault planted in brz_column, brz_sense or
+       brz_bitcell moves no simulated figure.
+     - major
+     - The circuit fault aims at a block still simulated as a schematic, and the model-moving
+       fault goes into brz_array.spice.
+     - The fault entries and their catches.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - RV4
+     - Leakage taken after a nullify measures the recharge of the stack nodes, not the leakage.
+     - major
+     - Every state starts from the operating point. Zeros are held by the nullify lines from
+       time zero and ones are written from 0 to 1.
+     - leakage bench now, the model bench later.
+     - The leakage bench already starts that way: ratio 0.134 at ff_1v98_100C. The model bench
+       is not built yet.
+   * - RV5
+     - A late-falling DEAD bit on a live word is never simulated.
+     - minor
+     - A word marked dead, rewritten with ones and released exactly the published setup before
+       NULLIFY rises for another word reads back as all ones.
+     - nullify at every corner.
+     - Not done yet. Listed in ``signoff/pending``.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. None has been simulated yet. Each stands in
+``signoff/pending`` under the key given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Case
+     - What it needs
+     - Pending key
+   * - Input setup has no figure, and flip-flop inputs hide a slow decode.
+     - Setup of addresses, WDATA and WE measured at every corner and published, and patterns
+       run with inputs at that setup.
+     - input_setup
+   * - DEAD changing as NULLIFY rises can pulse the nullify line of a live word.
+     - An interface rule that DEAD bits of live words settle a stated setup before NULLIFY
+       rises, exercised in the nullify bench.
+     - dead_setup_rule
+   * - Two dead masks cannot show that each DEAD bit reaches its own word.
+     - Nullify every word alone in address order, reading the next live word on the other port.
+     - nullify_each_word
+   * - With the clock stopped as PD rises, the bitlines are never clamped.
+     - One rising CLK edge after every PD rise, and a powerdown bench that uses exactly that.
+     - powerdown_edge_rule

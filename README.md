@@ -19,47 +19,82 @@ power-down state with clamped bitlines and a defined wake-up.
 
 Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd cells and written
-as SPICE by OpenROAD. Benches are ngspice decks in `benches/`.
+as SPICE by OpenROAD. Supply nets are VPWR and VGND at every level. Benches are ngspice decks in
+`benches/`, and the review of the plan with the run that covers each finding is in
+`doc/design_review.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one `signoff sim` run of
-the named bench at the named corner.
+Every figure below is from one whole run of `signoff run -j 4 signoff/brinz.toml` on this
+machine, on the schematic with estimated wire loads (no block is drawn yet). A row's figure is its
+worst over the corners that the row names.
 
-| Row | Bench, corner | Figure | Limit | State |
+| Row | Figure | Corner of the figure | Limit | State |
 |---|---|---|---|---|
-| powerdown_current | powerdown, tt_1v80_27C | 0.055 uA | 1.0 uA | met |
-| nullify_time | nullify, tt_1v80_27C | 0.22 ns | 5.0 ns (at ss) | ss not run |
-| nullify_function | nullify, tt_1v80_27C | 640 of 768 bits wrong | 0 | missed |
-| wake_time | wake, fs_1v62_0C | 32 of 64 bits wrong, no figure | 6.0 ns (at ss) | missed |
-| bitline_hold | bitline_hold, ff_1v98_100C | 0.970 VDD | 0.70 VDD | met on the schematic |
-| leakage_ratio | leakage, ff_1v98_100C | 0.134 | 0.35 | met on the schematic |
-| hold_snm | hold_snm, each corner | 409 mV worst (sf) | 150 mV | met |
-| function_typical | patterns, tt_1v80_27C | not yet measured | 0 errors | open |
+| function_typical | 0 bit errors | tt_1v80_27C | 0 | met |
+| function_corners | 0 bit errors at each of the five corners | all | 0 | met |
+| function_coverage | 1632 bits | all | at least 1536 | met |
+| read_access | 1.527 ns | ss_1v62_0C | 4.0 ns | met on the schematic, extracted column not drawn |
+| supply_current | 0.390 mA | tt_1v80_27C | 1.5 mA | met |
+| nullify_time | 0.425 ns | ss_1v62_0C | 5.0 ns | met |
+| nullify_function | 0 bit errors at each of the five corners | all | 0 | met |
+| nullify_coverage | 768 bits | all | at least 512 | met |
+| bitline_hold | 0.970 VDD | ff_1v98_100C | at least 0.70 VDD | met on the schematic, extracted column not drawn |
+| bitline_hold_sf (own row) | 0.970 VDD | sf_1v98_100C | at least 0.70 VDD | met |
+| leakage_ratio | 0.134 | ff_1v98_100C | 0.35 | met on the schematic, extracted column not drawn |
+| wake_time | 3.460 ns | ss_1v62_0C | 6.0 ns | met |
+| hold_snm | 409 mV, mean less 3 sigma of 30 samples | sf_1v98_100C at 1.62 V | at least 150 mV | met |
+| powerdown_current (stretch) | 0.077 uA | tt_1v80_27C | 1.0 uA | met |
+| model_agreement, breakeven | no figure | | | model not built |
+| logic and flow rows | no figure | | | not built |
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The patterns bench also prints the stage delays of a read and the supply current window.
 
-## CPU time a run (one thread)
+| Corner | Access | CLK to RD_EN | RD_EN to wordline | Wordline fall to precharge | Supply |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 1.007 ns | 0.412 ns | 0.159 ns | 0.261 ns | 0.390 mA |
+| ss_1v62_0C | 1.527 ns | 0.599 ns | 0.233 ns | 0.352 ns | 0.342 mA |
+| ff_1v98_100C | 0.780 ns | 0.327 ns | 0.123 ns | 0.236 ns | 0.505 mA |
+| fs_1v62_0C | 1.252 ns | 0.494 ns | 0.195 ns | 0.303 ns | 0.350 mA |
+| sf_1v98_100C | 0.898 ns | 0.370 ns | 0.147 ns | 0.245 ns | 0.452 mA |
 
-| Bench | tt_1v80_27C | fs_1v62_0C |
-|---|---|---|
-| powerdown | 49 s | not run |
-| wake | not run | 95 s |
-| nullify | 552 s | not run |
-| patterns | not finished (over 30 min with the default solver) | not run |
-| bitline_hold | about 8 s | not run |
-| leakage | about 6 s | not run |
-| hold_snm | about 24 s for 30 samples | not run |
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The rows that
+the specification holds on the extracted column are met here on the schematic only, and stand
+in that list until the column is drawn.
+
+## Run time
+
+CPU time of one run of each bench, one ngspice thread, measured with `signoff sim` and
+`/usr/bin/time` while four runs shared the machine. A whole-macro run peaks at 3.9 GB.
+
+| Bench | tt_1v80_27C | fs_1v62_0C | `minutes` |
+|---|---|---|---|
+| patterns | 14.9 min | 13.9 min | 25 |
+| nullify | 11.2 min | 10.9 min | 18 |
+| wake | 1.7 min | 1.8 min | 4 |
+| powerdown | 0.9 min | 0.9 min | 3 |
+| bitline_hold | 10 s | 9 s | 1 |
+| leakage | 6 s | 6 s | 1 |
+| hold_snm, 30 samples | 24 s | 24 s | 1 |
+
+The whole sign-off, `signoff run -j 4`, took 35 minutes of wall time and 128 core-minutes (user
+plus system time), with 3.9 GB in its largest process. CI runs it with `-j` set to the smaller of
+the cores and the free memory over 4.5 GB.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine, with xschem, ngspice, Yosys,
-OpenROAD and the sky130A kit under `PDK_ROOT`. On a fresh machine:
+The project needs `signoff`, the sign-off command installed on this machine, with xschem,
+ngspice, Yosys, OpenROAD and the sky130A kit under `PDK_ROOT`. On a fresh machine:
 
 ```
-.ci/run                 # build from source, unit tests, then signoff run on every configuration
-make test               # unit tests of the measurement scripts
+make signoff            # build from source, then signoff run on every configuration in signoff/
+make test               # build from source, then the unit tests of the measurement scripts
 ```
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that rows
-stand in `signoff/pending`.
+`.ci/run` runs both and prints `signoff/pending`. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off. SIGNOFF OPEN means that every failed item stands in
+`signoff/pending`.
+
+Outside CI, `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, and
+`make falling-edge CORNER=NAME` runs the patterns bench with its synchronous inputs changing
+exactly at the falling edge of CLK instead of from flip-flops.
