@@ -79,7 +79,9 @@ CPU time of one run of each bench, one ngspice thread, measured with `signoff si
 
 The whole sign-off, `signoff run -j 4`, took 35 minutes of wall time and 128 core-minutes (user
 plus system time), with 3.9 GB in its largest process. CI runs it with `-j` set to the smaller of
-the cores and the free memory over 4.5 GB.
+the cores and the free memory over 4.5 GB. On this 8-core machine with 23 GB free that gave
+`-j 5`, and `.ci/run` on a clean clone took 28 minutes for the sign-off, 135 core-minutes, with
+the same figures to the last printed digit.
 
 ## Use
 
