@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(bench)_stim.spice)
 
-.PHONY: all netlists sequencer stimuli test signoff sim falling-edge clean
+.PHONY: all netlists sequencer stimuli test signoff sim falling-edge powerdown-stopped clean
 
 all: netlists sequencer stimuli
 
@@ -91,6 +91,24 @@ $(FALLING_DECK): benches/patterns.sp
 falling-edge: all $(FALLING_DECK) $(FALLING_STIM)
 	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
 	  -D pattern_deck=$(FALLING_DECK) --out $(BUILD)/falling-edge
+
+# Outside CI: the clock stopped low before PD rises, with no rising edge after
+# it, which the interface forbids. The clamp never engages, so the keepers feed
+# the read stacks' leakage for the whole power-down.
+STOPPED_DECK := $(BUILD)/benches/powerdown_stopped.sp
+STOPPED_STIM := $(BUILD)/benches/powerdown_stopped_stim.spice
+
+$(STOPPED_STIM): benches/stimulus.py benches/sequence.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/stimulus.py powerdown_stopped -o $@
+
+$(STOPPED_DECK): benches/powerdown.sp
+	@mkdir -p $(dir $@)
+	sed -e 's#\.\./#../../#g' -e 's#powerdown_stim#powerdown_stopped_stim#' $< > $@
+
+powerdown-stopped: all $(STOPPED_DECK) $(STOPPED_STIM)
+	signoff sim signoff/brinz.toml powerdown --corner $(CORNER) \
+	  -D powerdown_deck=$(STOPPED_DECK) --out $(BUILD)/powerdown-stopped
 
 clean:
 	rm -rf $(BUILD)

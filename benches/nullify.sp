@@ -1,4 +1,4 @@
-* Brinz nullify: one dead word under fifteen live all-ones words, then a wider mask
+* Brinz nullify: every word nullified alone under live all-ones words, then a word released just before NULLIFY
 
 .include ../spice/brz_column.spice
 .include ../spice/brz_array.spice
@@ -19,12 +19,12 @@ save v(clk) i(vmacro)
 + v(rdata1_6) v(rdata1_7) v(rdata1_8) v(rdata1_9) v(rdata1_10) v(rdata1_11) v(rdata1_12)
 + v(rdata1_13) v(rdata1_14) v(rdata1_15)
 + v(nullify)
-+ v(xmacro.xarray.xcol0.x3.q) v(xmacro.xarray.xcol1.x3.q) v(xmacro.xarray.xcol2.x3.q)
-+ v(xmacro.xarray.xcol3.x3.q) v(xmacro.xarray.xcol4.x3.q) v(xmacro.xarray.xcol5.x3.q)
-+ v(xmacro.xarray.xcol6.x3.q) v(xmacro.xarray.xcol7.x3.q) v(xmacro.xarray.xcol8.x3.q)
-+ v(xmacro.xarray.xcol9.x3.q) v(xmacro.xarray.xcol10.x3.q) v(xmacro.xarray.xcol11.x3.q)
-+ v(xmacro.xarray.xcol12.x3.q) v(xmacro.xarray.xcol13.x3.q) v(xmacro.xarray.xcol14.x3.q)
-+ v(xmacro.xarray.xcol15.x3.q)
++ v(xmacro.xarray.xcol0.x0.q) v(xmacro.xarray.xcol1.x0.q) v(xmacro.xarray.xcol2.x0.q)
++ v(xmacro.xarray.xcol3.x0.q) v(xmacro.xarray.xcol4.x0.q) v(xmacro.xarray.xcol5.x0.q)
++ v(xmacro.xarray.xcol6.x0.q) v(xmacro.xarray.xcol7.x0.q) v(xmacro.xarray.xcol8.x0.q)
++ v(xmacro.xarray.xcol9.x0.q) v(xmacro.xarray.xcol10.x0.q) v(xmacro.xarray.xcol11.x0.q)
++ v(xmacro.xarray.xcol12.x0.q) v(xmacro.xarray.xcol13.x0.q) v(xmacro.xarray.xcol14.x0.q)
++ v(xmacro.xarray.xcol15.x0.q)
 run
 set filetype=binary
 write nullify.raw

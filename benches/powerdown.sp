@@ -1,4 +1,4 @@
-* Brinz power-down current, clock stopped low
+* Brinz power-down current: checkerboard stored, one clamping edge, clock stopped low
 
 .include ../spice/brz_column.spice
 .include ../spice/brz_array.spice
@@ -8,11 +8,16 @@
 .include ../build/benches/powerdown_stim.spice
 
 .control
-save i(vmacro) v(clk) v(pd)
+save i(vmacro) v(clk) v(pd) v(xmacro.clamp)
 run
-meas tran idd_avg avg i(vmacro) from=40n to=80n
-let idd_ua = -idd_avg * 1e6
+meas tran idd_first avg i(vmacro) from=$&idle_from to=$&idle_mid
+meas tran idd_second avg i(vmacro) from=$&idle_mid to=$&idle_to
+meas tran clamp_level find v(xmacro.clamp) at=$&idle_to
+let idd_ua = -idd_second * 1e6
+let settle_pct = 100 * abs(idd_second - idd_first) / abs(idd_second)
 echo "idd_ua = $&idd_ua"
+echo "settle_pct = $&settle_pct"
+echo "clamp_v = $&clamp_level"
 .endc
 
 .end

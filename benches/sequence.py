@@ -7,6 +7,9 @@ BITS = 16
 MASK = (1 << BITS) - 1
 PERIOD_NS = 10.0
 
+# published setup of a live word's DEAD bit falling before NULLIFY rises
+DEAD_SETUP_NS = 0.5
+
 
 @dataclass
 class Cycle:
@@ -31,6 +34,14 @@ class Cycle:
     label: str = ""
     # how long before the edge the asynchronous pins change
     async_lead_ns: float = 4.0
+    # DEAD may move apart from the other asynchronous pins
+    dead_lead_ns: float = None
+    # NULLIFY drops this long before the edge and rises again at async_lead_ns
+    nullify_drop_ns: float = None
+
+    def dead_time(self):
+        lead = self.async_lead_ns if self.dead_lead_ns is None else self.dead_lead_ns
+        return self.edge_ns - lead
 
 
 @dataclass
@@ -42,6 +53,8 @@ class Sequence:
     window: tuple = (0, 0)
     # asynchronous pins after the last cycle: (time in ns, pd, dead, nullify)
     after: tuple = None
+    # idle supply windows once the clock has stopped: (start in ns, length in ns)
+    window_ns: tuple = None
 
 
 def checkerboard(word):
@@ -131,21 +144,46 @@ def patterns(period=PERIOD_NS):
     return sequence
 
 
-def nullify(period=PERIOD_NS, first_dead=3, wider_dead=0b1010_0000_1001_0100):
-    """All ones everywhere, one dead word, then a wider dead mask.
+def nullify(period=PERIOD_NS, rewritten=6, other=9):
+    """All ones everywhere, then every word nullified alone in address order.
 
-    The single dead word reads back as a 0 under fifteen 1s in every column.
+    Word 0 is nullified under fifteen 1s.  Each nullify cycle reads the word
+    just nullified on port 0 and the next, still live, word on port 1.
+    NULLIFY drops between words and rises DEAD_SETUP_NS after DEAD moves, so
+    the bit of the word released each cycle falls exactly the setup before it.
+    The last cycles mark a word dead with NULLIFY low, rewrite it with ones,
+    and release it exactly the setup before NULLIFY rises for another word.
     """
     cycles = _startup(period)
+
+    def edge():
+        return period * (len(cycles) + 1)
+
     for word in range(WORDS):
-        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=word,
-                            wdata=MASK, raddr0=(word + 15) % WORDS, raddr1=(word + 14) % WORDS,
+        cycles.append(Cycle(edge_ns=edge(), we=True, waddr=word, wdata=MASK,
+                            raddr0=(word + 15) % WORDS, raddr1=(word + 14) % WORDS,
                             label=f"fill{word}"))
-    for dead, reads, tag in ((1 << first_dead, WORDS, "single"), (wider_dead, WORDS // 2, "wide")):
-        for k in range(reads):
-            cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), raddr0=k,
-                                raddr1=(k + WORDS // 2) % WORDS, check0=True, check1=True,
-                                dead=dead, nullify=True, label=f"{tag}{k}"))
+
+    rise = 3.0
+    for word in range(WORDS):
+        cycles.append(Cycle(edge_ns=edge(), raddr0=word, raddr1=(word + 1) % WORDS,
+                            check0=True, check1=True, dead=1 << word, nullify=True,
+                            async_lead_ns=rise, dead_lead_ns=rise + DEAD_SETUP_NS,
+                            nullify_drop_ns=None if word == 0 else rise + DEAD_SETUP_NS + 0.5,
+                            label=f"alone{word}"))
+
+    # released word with ones, DEAD falling exactly the setup before NULLIFY rises
+    cycles.append(Cycle(edge_ns=edge(), we=True, waddr=other, wdata=MASK, raddr0=15, raddr1=14,
+                        check0=True, check1=True, dead=1 << rewritten,
+                        dead_lead_ns=rise + DEAD_SETUP_NS, label="mark"))
+    cycles.append(Cycle(edge_ns=edge(), we=True, waddr=rewritten, wdata=MASK, raddr0=other,
+                        raddr1=15, check0=True, check1=True, dead=1 << rewritten,
+                        label="rewrite"))
+    for port0, port1, tag in ((rewritten, other, "release"), (other, rewritten, "held")):
+        cycles.append(Cycle(edge_ns=edge(), raddr0=port0, raddr1=port1, check0=True,
+                            check1=True, dead=1 << other, nullify=True, async_lead_ns=rise,
+                            dead_lead_ns=rise + DEAD_SETUP_NS, label=tag))
+
     sequence = Sequence("nullify", cycles)
     sequence.stop_ns = cycles[-1].edge_ns + period
     return sequence
@@ -175,12 +213,29 @@ def wake(period=PERIOD_NS, t_wake_ns=2.0, word=5):
     return sequence
 
 
-def powerdown(period=PERIOD_NS, stop_ns=80.0):
-    """PD high from power-up, one clamping edge, then the clock stopped low."""
-    sequence = Sequence("powerdown", _startup(period))
-    sequence.after = (2 * period, True, 0, False)
-    sequence.stop_ns = stop_ns
+def powerdown(period=PERIOD_NS, clamp_edge=True, settle_ns=100.0, window_ns=50.0):
+    """Checkerboard written, PD high, one rising edge, then the clock stopped low.
+
+    With clamp_edge False the clock stops before PD rises, which the interface
+    forbids: the clamp never engages.
+    """
+    cycles = _startup(period)
+    for word in range(WORDS):
+        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=word,
+                            wdata=checkerboard(word), label=f"write{word}"))
+    if clamp_edge:
+        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), pd=True, label="clamp"))
+        sequence = Sequence("powerdown", cycles)
+    else:
+        sequence = Sequence("powerdown", cycles)
+        sequence.after = (cycles[-1].edge_ns + period - 4.0, True, 0, False)
+    sequence.window_ns = (cycles[-1].edge_ns + settle_ns, window_ns)
+    sequence.stop_ns = sequence.window_ns[0] + 2 * window_ns
     return sequence
+
+
+def powerdown_stopped(period=PERIOD_NS):
+    return powerdown(period, clamp_edge=False)
 
 
 def release_ns(sequence):
@@ -194,4 +249,5 @@ def release_ns(sequence):
     return found
 
 
-SEQUENCES = {"patterns": patterns, "nullify": nullify, "wake": wake, "powerdown": powerdown}
+SEQUENCES = {"patterns": patterns, "nullify": nullify, "wake": wake, "powerdown": powerdown,
+             "powerdown_stopped": powerdown_stopped}

@@ -87,8 +87,13 @@ def async_changes(sequence, pin):
     first = cycles[0]
     changes = [(0.0, async_values(first.pd, first.dead, first.nullify)[pin])]
     for cycle in cycles[1:]:
-        changes.append((cycle.edge_ns - cycle.async_lead_ns,
-                        async_values(cycle.pd, cycle.dead, cycle.nullify)[pin]))
+        value = async_values(cycle.pd, cycle.dead, cycle.nullify)[pin]
+        if pin.startswith("dead_"):
+            changes.append((cycle.dead_time(), value))
+            continue
+        if pin == "nullify" and cycle.nullify_drop_ns is not None:
+            changes.append((cycle.edge_ns - cycle.nullify_drop_ns, 0))
+        changes.append((cycle.edge_ns - cycle.async_lead_ns, value))
     if sequence.after:
         time, pd, dead, nullify = sequence.after
         changes.append((time, async_values(pd, dead, nullify)[pin]))
@@ -131,6 +136,12 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=200):
     lines.append(f"xready_load ready 0 0 vddb vddb ready_buf {HD}buf_1")
     # KLU factors this matrix about eight times faster than the default solver. The
     # step cap keeps the idle half-cycles from running at the print step.
+    if sequence.window_ns:
+        start, length = sequence.window_ns
+        lines += ["", "* idle supply windows, as vectors for the deck's control block",
+                  f".csparam idle_from={start:g}e-9",
+                  f".csparam idle_mid={start + length:g}e-9",
+                  f".csparam idle_to={start + 2 * length:g}e-9"]
     lines += ["", ".options klu", f".tran {step_ps}p {sequence.stop_ns:g}n 0 {max_step_ps}p", ""]
     return "\n".join(lines) + "\n"
 

@@ -86,13 +86,14 @@ def nullify_waves(delays):
     waves = ideal_waves(sequence)
     time = waves["time"] * 1e9
     index = seq.first_nullify_cycle(sequence)
+    word = sequence.cycles[index].dead.bit_length() - 1
     asserted = sequence.cycles[index].edge_ns - sequence.cycles[index].async_lead_ns
     waves["v(nullify)"] = 1.8 * square(time, [asserted], [sequence.stop_ns + 1])
     for column in range(seq.BITS):
         fall = asserted + delays.get(column, 0.5)
         # linear fall over 0.4 ns, so 10 % of VDD is passed 0.36 ns after the start
         node = np.clip(1 - (time - fall) / 0.4, 0, 1)
-        waves[f"v(xmacro.xarray.xcol{column}.x3.q)"] = 1.8 * node
+        waves[f"v(xmacro.xarray.xcol{column}.x{word}.q)"] = 1.8 * node
     return waves
 
 
@@ -108,7 +109,7 @@ def test_nullify_time_is_the_slowest_column(tmp_path, delays):
 
 def test_nullify_column_that_never_clears_fails(tmp_path):
     waves = nullify_waves({})
-    waves["v(xmacro.xarray.xcol4.x3.q)"] = np.full_like(waves["time"], 1.8)
+    waves["v(xmacro.xarray.xcol4.x0.q)"] = np.full_like(waves["time"], 1.8)
     save(waves, tmp_path / "nullify.raw")
     assert run_post("nullify.py", tmp_path).returncode != 0
 

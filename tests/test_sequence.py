@@ -32,16 +32,30 @@ def test_write_enable_low_cycle_keeps_the_word():
     assert seq.expected_reads(sequence)[-1][3] == seq.walking_one(idle.waddr)
 
 
-def test_nullify_reads_zero_under_ones():
+def test_nullify_reads_each_word_alone_and_the_next_live_word():
     sequence = seq.nullify()
-    reads = seq.expected_reads(sequence)
-    single = [word for index, _, address, word in reads
-              if sequence.cycles[index].label.startswith("single") and address == 3]
-    others = [word for index, _, address, word in reads
-              if sequence.cycles[index].label.startswith("single") and address != 3]
-    assert single and set(single) == {0}
-    assert set(others) == {seq.MASK}
+    reads = {(index, port): (address, word) for index, port, address, word in seq.expected_reads(sequence)}
+    alone = [index for index, cycle in enumerate(sequence.cycles) if cycle.label.startswith("alone")]
+    assert [sequence.cycles[index].dead for index in alone] == [1 << word for word in range(seq.WORDS)]
+    for word, index in enumerate(alone):
+        assert reads[index, 0] == (word, 0)
+        if word < seq.WORDS - 1:
+            assert reads[index, 1] == (word + 1, seq.MASK)
+    # word 0 goes first, under fifteen 1s
+    assert sequence.cycles[alone[0] - 1].label == "fill15"
     assert len(reads) * seq.BITS >= 512
+    assert len(sequence.cycles) < 41
+
+
+def test_released_word_keeps_its_ones():
+    sequence = seq.nullify()
+    labels = [cycle.label for cycle in sequence.cycles]
+    release = labels.index("release")
+    word = sequence.cycles[release].raddr0
+    assert sequence.cycles[release - 1].dead == 1 << word
+    assert not sequence.cycles[release].dead >> word & 1
+    reads = [read for read in seq.expected_reads(sequence) if read[0] >= release and read[2] == word]
+    assert len(reads) == 2 and all(read[3] == seq.MASK for read in reads)
 
 
 def test_reading_the_word_being_written_is_refused():
@@ -55,3 +69,20 @@ def test_reading_the_word_being_written_is_refused():
 def test_wake_releases_at_t_wake_before_the_edge():
     sequence = seq.wake()
     assert sequence.cycles[-1].edge_ns - seq.release_ns(sequence) == pytest.approx(2.0)
+
+
+def swap_bits(mask, first, second):
+    one, two = mask >> first & 1, mask >> second & 1
+    mask &= ~(1 << first | 1 << second)
+    return mask | two << first | one << second
+
+
+def test_every_pair_of_crossed_nullify_lines_changes_a_checked_read():
+    sequence = seq.nullify()
+    expected = seq.expected_reads(sequence)
+    for first in range(seq.WORDS):
+        for second in range(first + 1, seq.WORDS):
+            crossed = seq.nullify()
+            for cycle in crossed.cycles:
+                cycle.dead = swap_bits(cycle.dead, first, second)
+            assert seq.expected_reads(crossed) != expected, (first, second)

@@ -30,3 +30,42 @@ def test_falling_launch_drives_the_pins_through_buffers():
     assert "xbuf_wdata_15 s_wdata_15 0 0 vddb vddb wdata_15 sky130_fd_sc_hd__buf_2" in text
     flop = stimulus.harness(seq.patterns())
     assert "xff_we clk d_we 0 0 vddb vddb we sky130_fd_sc_hd__dfxtp_1" in flop
+
+
+def rise_after(changes, start):
+    level = None
+    for time, new in changes:
+        if time >= start and level == 0 and new == 1:
+            return time
+        level = new
+    raise AssertionError("no rise")
+
+
+def test_released_dead_bit_falls_the_published_setup_before_nullify():
+    sequence = seq.nullify()
+    release = next(cycle for cycle in sequence.cycles if cycle.label == "release")
+    word = release.raddr0
+    fall = [time for time, level in stimulus.async_changes(sequence, f"dead_{word}")
+            if level == 0 and release.edge_ns - 10 < time < release.edge_ns]
+    rise = rise_after(stimulus.async_changes(sequence, "nullify"), release.edge_ns - 10)
+    assert len(fall) == 1
+    assert rise - fall[0] == pytest.approx(seq.DEAD_SETUP_NS)
+
+
+def test_nullify_drops_before_dead_moves():
+    sequence = seq.nullify()
+    cycle = next(cycle for cycle in sequence.cycles if cycle.label == "alone5")
+    changes = stimulus.async_changes(sequence, "nullify")
+    window = [(time, level) for time, level in changes if cycle.edge_ns - 10 < time < cycle.edge_ns]
+    assert [level for _, level in window] == [0, 1]
+    assert window[0][0] < cycle.dead_time() < window[1][0]
+
+
+def test_powerdown_gives_one_edge_with_pd_high_and_the_stopped_variant_none():
+    for name, edges_with_pd in (("powerdown", 1), ("powerdown_stopped", 0)):
+        sequence = seq.SEQUENCES[name]()
+        pd = stimulus.async_changes(sequence, "pd")
+        rise = rise_after(pd, 20.0)
+        edges = [cycle.edge_ns for cycle in sequence.cycles if cycle.edge_ns > rise]
+        assert len(edges) == edges_with_pd
+        assert sequence.window_ns[0] > sequence.cycles[-1].edge_ns + seq.PERIOD_NS
