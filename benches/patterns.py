@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the patterns bench: read-back errors, access time, stage delays and supply current."""
+"""Figures of the patterns bench: read-back errors, access, stage delays, supply and RDATA hold."""
 
 import os
 import sys
@@ -62,6 +62,11 @@ def main():
     print(f"clk_to_rd_en_ns = {to_enable:.4f}")
     print(f"rd_en_to_wordline_ns = {to_wordline:.4f}")
     print(f"wordline_to_precharge_ns = {to_precharge:.4f}")
+    hold = reads.rdata_hold(waves, sequence, vdd)
+    if hold is None:
+        sys.exit("patterns: no read of a 1, so RDATA has no hold")
+    print(f"rdata_hold_ns = {hold[0]:.4f}")
+    print(f"capture_hold_ns = {hold[1]:.4f}")
 
 
 if __name__ == "__main__":

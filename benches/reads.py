@@ -64,3 +64,38 @@ def check(waves, sequence, vdd):
                 access = edges[0] - rising[index]
                 worst = access if worst is None else max(worst, access)
     return errors, bits, worst, misses
+
+
+def rdata_hold(waves, sequence, vdd):
+    """Shortest hold of a read 1 on RDATA, in ns: (after the CLK pin falls, after the capture gate closes).
+
+    RDATA returns low once the precharge is back after CLK falls.  The
+    capture latches close on the rising edge of clk_n.  Returns None when no
+    1 was read.
+    """
+    time = signal(waves, "time") * 1e9
+    rising, falling = clock_edges(time, signal(waves, "v(clk)"), vdd, len(sequence.cycles))
+    gate = crossings(time, signal(waves, "v(clk_n)"), vdd / 2, rising=True)
+    from_clock = from_gate = None
+    for index, port, address, word in seq.expected_reads(sequence):
+        closes = gate[gate > rising[index]]
+        if len(closes) == 0:
+            raise SequenceMismatch(f"the capture gate never closes after edge {index}")
+        for bit in range(seq.BITS):
+            if not word >> bit & 1:
+                continue
+            pin = signal(waves, f"v(rdata{port}_{bit})")
+            up = crossings(time, pin, vdd / 2, rising=True)
+            up = up[up > rising[index]]
+            down = crossings(time, pin, vdd / 2, rising=False)
+            down = down[down > up[0]] if len(up) else down[:0]
+            if len(down) == 0:
+                raise SequenceMismatch(f"{sequence.cycles[index].label} port {port} word {address} "
+                                       f"bit {bit}: RDATA never returned low")
+            hold = down[0] - falling[index]
+            from_clock = hold if from_clock is None else min(from_clock, hold)
+            hold = down[0] - closes[0]
+            from_gate = hold if from_gate is None else min(from_gate, hold)
+    if from_clock is None:
+        return None
+    return from_clock, from_gate

@@ -53,3 +53,37 @@ def test_missing_vector_fails():
     del waves["v(cap0_3)"]
     with pytest.raises(ValueError):
         reads.check(waves, sequence, 1.8)
+
+
+def test_rdata_hold_from_the_clock_and_from_the_capture_gate():
+    sequence = seq.patterns()
+    hold = reads.rdata_hold(ideal_waves(sequence, hold_ns=0.6, gate_ns=0.05), sequence, 1.8)
+    assert hold[0] == pytest.approx(0.6, abs=0.02)
+    assert hold[1] == pytest.approx(0.55, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.8), (0.8, 0.3)])
+def test_shortest_rdata_hold_in_either_order(order):
+    sequence = seq.patterns()
+    waves = ideal_waves(sequence, hold_ns=1.0, hold_of={10: order[0], 20: order[1]})
+    assert reads.rdata_hold(waves, sequence, 1.8)[0] == pytest.approx(0.3, abs=0.02)
+
+
+def test_rdata_that_never_falls_fails():
+    sequence = seq.patterns()
+    waves = ideal_waves(sequence)
+    index, port, _, word = next(read for read in seq.expected_reads(sequence) if read[3])
+    bit = (word & -word).bit_length() - 1
+    pin = waves[f"v(rdata{port}_{bit})"]
+    start = int(sequence.cycles[index].edge_ns / 0.01) + 300
+    pin[start:] = 1.8
+    with pytest.raises(reads.SequenceMismatch):
+        reads.rdata_hold(waves, sequence, 1.8)
+
+
+def test_rdata_hold_without_the_capture_gate_fails():
+    sequence = seq.patterns()
+    waves = ideal_waves(sequence)
+    del waves["v(clk_n)"]
+    with pytest.raises(ValueError):
+        reads.rdata_hold(waves, sequence, 1.8)
