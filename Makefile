@@ -14,7 +14,7 @@ STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(be
 
 .PHONY: all netlists sequencer stimuli test signoff sim falling-edge clean
 
-all: netlists sequencer stimuli
+all: netlists sequencer stimuli layout
 
 netlists: $(LEAF_NETLISTS)
 
@@ -91,6 +91,19 @@ $(FALLING_DECK): benches/patterns.sp
 falling-edge: all $(FALLING_DECK) $(FALLING_STIM)
 	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
 	  -D pattern_deck=$(FALLING_DECK) --out $(BUILD)/falling-edge
+
+# Drawn read column. Magic stops a script at its first error and then reads
+# stdin, so stdin is closed and the GDS, which the script deletes first, is
+# tested for.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout
+layout: $(BUILD)/layout/brz_column.gds
+
+$(BUILD)/layout/brz_column.gds: layout/brz_column.tcl
+	@mkdir -p $(dir $@)
+	LAYOUT_DIR=$(abspath $(dir $@)) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > $(dir $@)magic.log 2>&1 || { cat $(dir $@)magic.log; exit 1; }
+	@test -s $@ || { cat $(dir $@)magic.log; echo "magic wrote no $@"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-* Brinz read column: sixteen bit cells, two read senses, estimated wire loads
+* Brinz read column: sixteen bit cells, two read senses
 
 .subckt brz_column WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9 WWL_10 WWL_11 WWL_12 WWL_13 WWL_14 WWL_15
 + RWL0_0 RWL0_1 RWL0_2 RWL0_3 RWL0_4 RWL0_5 RWL0_6 RWL0_7 RWL0_8 RWL0_9 RWL0_10 RWL0_11 RWL0_12 RWL0_13 RWL0_14 RWL0_15
@@ -28,12 +28,4 @@ x15 WWL_15 WBL WBLB RWL0_15 RWL1_15 RBL0 RBL1 NL_15 VPWR VGND brz_bitcell
 xsense0 RBL0 PRE_N CLAMP DOUT0 VPRE VPWR VGND brz_sense
 xsense1 RBL1 PRE_N CLAMP DOUT1 VPRE VPWR VGND brz_sense
 
-* estimated wire loads until the column is drawn
-* Each bitline runs about 55 um in met2 over sixteen cells and the senses, at about 0.18 fF/um.
-* A VGND track between the read bitlines leaves about 1 fF of coupling, against 4.5 fF without it.
-cwire_rbl0 RBL0 VGND 10f
-cwire_rbl1 RBL1 VGND 10f
-ccouple_rbl RBL0 RBL1 1.0f
-cwire_wbl WBL VGND 10f
-cwire_wblb WBLB VGND 10f
 .ends brz_column
