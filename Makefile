@@ -105,5 +105,11 @@ $(BUILD)/layout/brz_column.gds: layout/brz_column.tcl
 	  < /dev/null > $(dir $@)magic.log 2>&1 || { cat $(dir $@)magic.log; exit 1; }
 	@test -s $@ || { cat $(dir $@)magic.log; echo "magic wrote no $@"; exit 1; }
 
+# the committed picture of the column, remade by hand after a layout change
+PYTHON_EXE ?= python3
+.PHONY: picture
+picture: $(BUILD)/layout/brz_column.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< doc/brz_column.png
+
 clean:
 	rm -rf $(BUILD)

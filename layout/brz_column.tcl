@@ -58,11 +58,13 @@ proc via12 {x y} {
 # Vertical met2 tracks, symmetric about the centre so that a sense block
 # turned by 180 degrees lands every track on its own net. Each read bit line
 # has VGND on both sides: the write bit lines can switch as a read starts.
+# The edge tracks are centred on the column's sides and shared with the
+# neighbouring columns, whose contacts there overlap these exactly.
 set W 5.2
 set C [expr {$W / 2.0}]
 set H 4.98
 set TRACK 0.26
-set xGND   [list 0.13 [expr {$C - 1.67}] [expr {$C - 0.4}] [expr {$C + 0.4}] [expr {$C + 1.67}] [expr {$W - 0.13}]]
+set xGND   [list 0 [expr {$C - 1.67}] [expr {$C - 0.4}] [expr {$C + 0.4}] [expr {$C + 1.67}] $W]
 set xWBL   [expr {$C - 2.07}]
 set xWBLB  [expr {$C + 2.07}]
 set xRBL0  [expr {$C - 0.99}]
@@ -77,8 +79,8 @@ proc track {x y1 y2} {
 proc ground_rail {y} {
     global W xGND C
     rect psd 0 [expr {$y - 0.205}] $W [expr {$y + 0.205}]
-    rect li 0 [expr {$y - 0.085}] $W [expr {$y + 0.085}]
-    rect m1 0 [expr {$y - 0.17}] $W [expr {$y + 0.17}]
+    rect li -0.085 [expr {$y - 0.085}] [expr {$W + 0.085}] [expr {$y + 0.085}]
+    rect m1 -0.13 [expr {$y - 0.17}] [expr {$W + 0.13}] [expr {$y + 0.17}]
     foreach x [list 0.45 [expr {$C - 0.4}] $C [expr {$C + 0.4}] [expr {$W - 0.45}]] {
         cut psc $x $y
     }
@@ -201,8 +203,6 @@ rect li 0 [expr {$H - 0.085}] $W [expr {$H + 0.085}]
 rect m1 0 [expr {$H - 0.17}] $W [expr {$H + 0.17}]
 foreach x [list 0.45 [expr {$C - 0.4}] $C [expr {$C + 0.4}] [expr {$W - 0.45}]] {
     cut nsc $x $H
-}
-foreach x [concat $xGND $C] {
     cut mcon $x $H
 }
 cut via1 $xPWR $H 0.26
@@ -416,7 +416,7 @@ port_label DOUT0 m1 [expr {$xOut - 0.115}] [expr {$yOut0 - 0.115}] [expr {$xOut 
 port_label DOUT1 m1 [expr {$W - $xOut - 0.115}] [expr {-$yGates - 0.115}] [expr {$W - $xOut + 0.115}] [expr {-$yGates + 0.115}]
 port_label VPRE m1 0 [expr {-$HS - 0.17}] 0.3 [expr {-$HS + 0.17}]
 port_label VPWR m2 [expr {$xPWR - 0.13}] [expr {$top - 0.5}] [expr {$xPWR + 0.13}] $top
-port_label VGND m2 0 [expr {$top - 0.5}] 0.26 $top
+port_label VGND m2 -0.13 [expr {$top - 0.5}] 0.13 $top
 
 select top cell
 save brz_column
