@@ -6,6 +6,8 @@ snap internal
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 cd $out
+
+# Magic's load would read the cells of an earlier run, so their files go first.
 file delete -force {*}[glob -nocomplain *.mag] brz_column.gds
 
 proc rect {layer x1 y1 x2 y2} {
@@ -63,7 +65,6 @@ proc via12 {x y} {
 set W 5.2
 set C [expr {$W / 2.0}]
 set H 4.98
-set TRACK 0.26
 set xGND   [list 0 [expr {$C - 1.67}] [expr {$C - 0.4}] [expr {$C + 0.4}] [expr {$C + 1.67}] $W]
 set xWBL   [expr {$C - 2.07}]
 set xWBLB  [expr {$C + 2.07}]
@@ -422,7 +423,6 @@ select top cell
 save brz_column
 
 # GDS with every cell, for sign-off
-cif ostyle
 gds write brz_column.gds
 puts "brz_column: [llength $ports] ports, [box width] x [box height] internal units"
 quit -noprompt
