@@ -14,7 +14,7 @@ STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(be
 
 .PHONY: all netlists sequencer stimuli test signoff sim falling-edge powerdown-stopped clean
 
-all: netlists sequencer stimuli
+all: netlists sequencer stimuli layout
 
 netlists: $(LEAF_NETLISTS)
 
@@ -109,6 +109,25 @@ $(STOPPED_DECK): benches/powerdown.sp
 powerdown-stopped: all $(STOPPED_DECK) $(STOPPED_STIM)
 	signoff sim signoff/brinz.toml powerdown --corner $(CORNER) \
 	  -D powerdown_deck=$(STOPPED_DECK) --out $(BUILD)/powerdown-stopped
+
+# Drawn read column. Magic stops a script at its first error and then reads
+# stdin, so stdin is closed and the GDS, which the script deletes first, is
+# tested for.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout
+layout: $(BUILD)/layout/brz_column.gds
+
+$(BUILD)/layout/brz_column.gds: layout/brz_column.tcl
+	@mkdir -p $(dir $@)
+	LAYOUT_DIR=$(abspath $(dir $@)) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > $(dir $@)magic.log 2>&1 || { cat $(dir $@)magic.log; exit 1; }
+	@test -s $@ || { cat $(dir $@)magic.log; echo "magic wrote no $@"; exit 1; }
+
+# the committed picture of the column, remade by hand after a layout change
+PYTHON_EXE ?= python3
+.PHONY: picture
+picture: $(BUILD)/layout/brz_column.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< doc/brz_column.png
 
 clean:
 	rm -rf $(BUILD)
