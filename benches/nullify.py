@@ -26,7 +26,7 @@ def nullify_time(waves, sequence, vdd):
     asserted = asserted[asserted > start][0]
     latest = 0.0
     for column in range(seq.BITS):
-        node = signal(waves, f"v(xmacro.xarray.xcol{column}.x{word}.q)")
+        node = signal(waves, f"v(xmacro.xarray.xcol{column}.x{word}_q)")
         falls = crossings(time, node, ZERO * vdd, rising=False)
         falls = falls[falls > asserted]
         if len(falls) == 0:

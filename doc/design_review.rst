@@ -214,27 +214,57 @@ Review of the revised plan
 Second review of the plan
 -------------------------
 
-These cases were found by reading the plan. None has been simulated yet. Each stands in
-``signoff/pending`` under the key given here.
+These cases were found by reading the plan. Each was then run on the shortest bench that shows
+it, and the fix is exercised by a bench that runs at every corner that its rows name.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 40 26
+   :widths: 5 27 22 23 23
 
    * - Case
-     - What it needs
-     - Pending key
-   * - Input setup has no figure, and flip-flop inputs hide a slow decode.
-     - Setup of addresses, WDATA and WE measured at every corner and published, and patterns
-       run with inputs at that setup.
-     - input_setup
-   * - DEAD changing as NULLIFY rises can pulse the nullify line of a live word.
-     - An interface rule that DEAD bits of live words settle a stated setup before NULLIFY
-       rises, exercised in the nullify bench.
-     - dead_setup_rule
-   * - Two dead masks cannot show that each DEAD bit reaches its own word.
-     - Nullify every word alone in address order, reading the next live word on the other port.
-     - nullify_each_word
-   * - With the clock stopped as PD rises, the bitlines are never clamped.
-     - One rising CLK edge after every PD rise, and a powerdown bench that uses exactly that.
-     - powerdown_edge_rule
+     - Failing case
+     - Run that shows it
+     - Fix
+     - Test or run and result
+   * - S1
+     - Input setup had no figure. The bench's flip-flops launch every input just after the
+       previous edge, so a slow latch and decode path would pass every row while a core that
+       sends an address shortly before the edge opens the previous word.
+     - INPUT_SETUP_SHOWN
+     - INPUT_SETUP_FIX
+     - INPUT_SETUP_RESULT
+   * - S2
+     - NULLIFY and DEAD changing together can pulse the nullify line of a live word. The old
+       bench set the mask before it raised NULLIFY, so it never saw the race.
+     - ``benches/blocks/dead_setup.sp`` (nullify driver, its line load and one written cell) at
+       ff_1v98_100C and ss_1v62_0C, with the live word's DEAD bit falling 0.5, 0.2 and 0 ns
+       before NULLIFY rises and 0.2 and 0.5 ns after it. With DEAD 0.2 ns late the line reaches
+       0.99 VDD (ff) and 0.88 VDD (ss) and the stored 1 is lost at both corners. With DEAD
+       first by any of the three setups the line stays under 0.002 VDD and the cell keeps
+       its 1.
+     - Interface rule: a live word's DEAD bit is low at least 0.5 ns before NULLIFY rises and
+       stays low until NULLIFY has fallen. The nullify bench drops NULLIFY between words and
+       moves DEAD exactly 0.5 ns before it rises again, and RV5's word is released with the same
+       setup.
+     - nullify at every corner (nullify_function). NULLIFY_RESULT
+   * - S3
+     - Two dead masks sort the sixteen words into at most four groups, so two crossed nullify
+       lines in one group are invisible, and nullify_function still passes.
+     - ``tests/test_sequence.py`` replays the old two masks and the new sequence with every pair
+       of DEAD bits crossed. The old masks leave crossed pairs unseen (8 and 9 among them); the
+       new sequence changes a checked read for all 120 pairs.
+     - The nullify bench fills every word with ones and then nullifies each word alone in
+       address order, reading it on port 0 and the next, still live, word on port 1. Word 0
+       goes first, under fifteen 1s. The bench is 37 cycles against 41 before.
+     - nullify at every corner. NULLIFY_RESULT
+   * - S4
+     - With the clock stopped low as PD rises, no rising edge reaches the sequencer, CLAMP_IN
+       stays 0 and the bitlines are never clamped, so the keepers feed the read stacks'
+       leakage through the whole power-down.
+     - ``make powerdown-stopped`` at tt_1v80_27C, a checkerboard stored and the clock stopped
+       before PD rises: CLAMP stays at 0 V through the power-down and the macro draws
+       0.079 uA, against 0.073 uA with the clamp engaged. The difference is small at 27 C,
+       where the stacks leak little.
+     - Interface rule: after every rise of PD, at least one rising CLK edge comes before the
+       clock stops. The powerdown bench uses exactly that sequence (R3).
+     - powerdown at tt_1v80_27C: CLAMP at VDD once the clock has stopped. POWERDOWN_RESULT

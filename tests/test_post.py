@@ -93,7 +93,7 @@ def nullify_waves(delays):
         fall = asserted + delays.get(column, 0.5)
         # linear fall over 0.4 ns, so 10 % of VDD is passed 0.36 ns after the start
         node = np.clip(1 - (time - fall) / 0.4, 0, 1)
-        waves[f"v(xmacro.xarray.xcol{column}.x{word}.q)"] = 1.8 * node
+        waves[f"v(xmacro.xarray.xcol{column}.x{word}_q)"] = 1.8 * node
     return waves
 
 
@@ -109,7 +109,7 @@ def test_nullify_time_is_the_slowest_column(tmp_path, delays):
 
 def test_nullify_column_that_never_clears_fails(tmp_path):
     waves = nullify_waves({})
-    waves["v(xmacro.xarray.xcol4.x0.q)"] = np.full_like(waves["time"], 1.8)
+    waves["v(xmacro.xarray.xcol4.x0_q)"] = np.full_like(waves["time"], 1.8)
     save(waves, tmp_path / "nullify.raw")
     assert run_post("nullify.py", tmp_path).returncode != 0
 

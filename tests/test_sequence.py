@@ -86,3 +86,24 @@ def test_every_pair_of_crossed_nullify_lines_changes_a_checked_read():
             for cycle in crossed.cycles:
                 cycle.dead = swap_bits(cycle.dead, first, second)
             assert seq.expected_reads(crossed) != expected, (first, second)
+
+
+def two_mask_sequence():
+    """The earlier nullify bench: one dead word, then one wider mask, read back in full."""
+    cycles = [seq.Cycle(edge_ns=10.0, pd=True, dead=seq.MASK, nullify=True)]
+    for word in range(seq.WORDS):
+        cycles.append(seq.Cycle(edge_ns=10.0 * (len(cycles) + 1), we=True, waddr=word,
+                                wdata=seq.MASK))
+    for dead, reads in ((1 << 3, seq.WORDS), (0b1010_0000_1001_0100, seq.WORDS // 2)):
+        for k in range(reads):
+            cycles.append(seq.Cycle(edge_ns=10.0 * (len(cycles) + 1), raddr0=k,
+                                    raddr1=(k + 8) % seq.WORDS, check0=True, check1=True,
+                                    dead=dead, nullify=True))
+    return seq.Sequence("two masks", cycles)
+
+
+def test_two_masks_miss_crossed_lines_8_and_9():
+    crossed = two_mask_sequence()
+    for cycle in crossed.cycles:
+        cycle.dead = swap_bits(cycle.dead, 8, 9)
+    assert seq.expected_reads(crossed) == seq.expected_reads(two_mask_sequence())
