@@ -92,5 +92,26 @@ falling-edge: all $(FALLING_DECK) $(FALLING_STIM)
 	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
 	  -D pattern_deck=$(FALLING_DECK) --out $(BUILD)/falling-edge
 
+# Outside CI: each block's shortest bench at the locked corners and at the
+# crossings of benches/crossings.toml, two runs side by side. summary.log holds
+# every figure and row verdict, runs/spec/values.csv the rows at each corner.
+CROSSING_BENCHES := bitcell clock decoder latch_hold nullify_driver sense write_driver \
+  bitline_hold leakage hold_snm
+CROSSING_CORNERS := tt_1v80_27C ss_1v62_0C ff_1v98_100C fs_1v62_0C sf_1v98_100C \
+  ss_1v98_0C ff_1v62_100C ss_1v62_0C_rc_low ff_1v98_100C_rc_high fs_1v62_100C sf_1v62_100C
+CROSSINGS_OUT ?= $(BUILD)/crossings
+comma := ,
+space := $(subst x, ,x)
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(CROSSINGS_OUT)
+	@{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(subst $(space),$(comma),$(strip $(CROSSING_CORNERS))) \
+	    -j 2 --out $(CROSSINGS_OUT)/runs 2>&1; echo $$? > $(CROSSINGS_OUT)/status; } \
+	  | tee $(CROSSINGS_OUT)/summary.log
+	@echo "crossings: $(CROSSINGS_OUT)/summary.log and $(CROSSINGS_OUT)/runs/spec/values.csv"
+	@exit $$(cat $(CROSSINGS_OUT)/status)
+
 clean:
 	rm -rf $(BUILD)

@@ -1,12 +1,6 @@
 Brinz bit cell: write 1, write 0 and nullify of a 1 on word 0 of a column
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice fs
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_bitcell.spice
-.include ../../build/xschem/brz_sense.spice
 .include ../../spice/brz_column.spice
-.temp 0
-.param vdd=1.62
 
 * supplies
 vpwr vpwr 0 {vdd}

@@ -1,12 +1,6 @@
 * Brinz brz_clock and brz_sequencer: phases, replica wordline and wake-up
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_clock.spice
-.include ../../build/xschem/brz_wordline_driver.spice
 .include ../../build/seq/brz_sequencer.spice
-.temp 27
-.param vdd=1.8
 .option seed=1
 .csparam half='vdd/2'
 

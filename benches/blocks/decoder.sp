@@ -1,13 +1,7 @@
 * Brinz decoder: enable to wordline delay and one-hot check over eight addresses
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_predecoder.spice
-.include ../../build/xschem/brz_wordline_driver.spice
 .include ../../spice/brz_decoder.spice
 
-.temp 27
-.param vdd=1.8
 .param period=10n
 
 vsupply VPWR 0 {vdd}

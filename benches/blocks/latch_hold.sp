@@ -1,11 +1,6 @@
 * Brinz input latches against the clock-to-output of the core's flops
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_clock.spice
 .include ../../build/seq/brz_sequencer.spice
-.temp 27
-.param vdd=1.8
 .option seed=1
 .csparam half='vdd/2'
 

@@ -1,12 +1,5 @@
 * Brinz nullify driver: NULLIFY to the far end of the nullify line
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_nullify_driver.spice
-.include ../../build/xschem/brz_bitcell.spice
-
-.temp 27
-.param vdd=1.8
 .param tr=0.1n
 
 vsupply VPWR 0 {vdd}

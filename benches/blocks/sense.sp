@@ -1,12 +1,6 @@
 Brinz read sense: read a 1 against the keeper, then precharge restore
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_bitcell.spice
-.include ../../build/xschem/brz_sense.spice
 .include ../../spice/brz_column.spice
-.temp 0
-.param vdd=1.62
 
 * supplies
 vpwr vpwr 0 {vdd}

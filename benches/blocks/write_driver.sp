@@ -1,12 +1,5 @@
 * Brinz write driver: data to write bitlines and a cell write at the far end
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/brz_write_driver.spice
-.include ../../build/xschem/brz_bitcell.spice
-
-.temp 27
-.param vdd=1.8
 .param period=10n tr=0.1n
 
 vsupply VPWR 0 {vdd}

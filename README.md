@@ -99,4 +99,7 @@ make test               # build from source, then the unit tests of the measurem
 
 Outside CI, `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, and
 `make falling-edge CORNER=NAME` runs the patterns bench with its synchronous inputs changing
-exactly at the falling edge of CLK instead of from flip-flops.
+exactly at the falling edge of CLK instead of from flip-flops. `make crossings` runs each block's
+shortest bench, with bitline_hold, leakage and hold_snm, at the locked corners and at the
+crossings of process, supply, temperature and passives in `benches/crossings.toml`. Its results
+are in the crossings note under `doc/notes`.
