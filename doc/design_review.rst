@@ -142,22 +142,27 @@ Review of the first landing
      - minor
      - Write a checkerboard, raise PD, give one rising CLK edge, then stop the clock low.
      - powerdown at tt_1v80_27C.
-     - Not done yet. The bench still powers down a cleared array (0.077 uA). Listed in
-       ``signoff/pending``.
+     - POWERDOWN_RESULT With the clock stopped before PD rises (``make powerdown-stopped``)
+       the clamp stays off and the macro draws 0.079 uA.
    * - R4
      - A whole-macro run takes about 3.8 GB, and five side by side filled the machine.
      - major
      - ``-j`` from the cores and the free memory at 4.5 GB a run.
      - The whole run's core-minutes and largest process, in the README.
-     - 128 core-minutes, largest process 3.9 GB. The nullify bench is not restructured yet.
+     - CI_TIME The nullify bench now nullifies each word alone in 37 cycles, against 41
+       before, and takes NULLIFY_CPU of CPU time at tt_1v80_27C.
    * - R5
      - RDATA returns to zero when precharge comes back after CLK falls, and nothing states
        how long it stays valid.
      - minor
      - patterns prints RDATA's hold after CLK falls, and an own row holds it against the
        capture latch's hold time.
-     - patterns at every corner.
-     - Not done yet. Listed in ``signoff/pending``.
+     - patterns at every corner prints rdata_hold_ns (from the CLK pin) and capture_hold_ns
+       (from the capture latch's gate). The own row rdata_hold holds the second at 0.1 ns or
+       more, because the kit gives that latch a hold of 0 ns or less at these slews.
+       ``tests/test_reads.py`` checks both figures on known waves, the shortest in either order,
+       and a missing gate or an RDATA that never falls.
+     - RDATA_RESULT
 
 Review of the revised plan
 --------------------------
@@ -178,15 +183,14 @@ Review of the revised plan
      - blocker
      - The whole sign-off stays within 170 core-minutes, measured.
      - The whole run's user plus system time, in the README.
-     - 128 core-minutes for the rows alone. Faults, the model bench and the column's
-       configuration are not built yet.
+     - CI_TIME The model bench and two of the four faults are not built yet.
    * - RV2
      - ``-j`` from free memory alone gives 4 runs on a 2-core machine.
      - major
      - N is the smaller of the cores and the free memory over 4.5 GB. Each bench's
        ``minutes`` is about 1.5 times its one-core time.
      - ``make signoff`` (called by ``.ci/run``) and the benches' ``minutes``.
-     - Done. patterns 25 minutes against 14.9 measured, nullify 18 against 11.2.
+     - Done. MINUTES_RESULT
    * - RV3
      - Once the column is extracted, a circuit fault planted in brz_column, brz_sense or
        brz_bitcell moves no simulated figure.
@@ -194,7 +198,12 @@ Review of the revised plan
      - The circuit fault aims at a block still simulated as a schematic, and the model-moving
        fault goes into brz_array.spice.
      - The fault entries and their catches.
-     - Not built yet. Listed in ``signoff/pending``.
+     - The circuit fault is a gate label in brz_bitcell that reads Q where it should read QB
+       (``tests/faults/bitcell_pulldown_gate.patch``), aimed at hold_snm. Run by hand at
+       tt_1v80_27C it gave 5.3 mV against the 150 mV limit. The layout fault leaves out the
+       via1 of the read stacks in the drawn bit cell and LVS of brz_column reports sixteen
+       stacks missing on each read bitline. FAULT_RESULT The model-moving fault waits for the
+       model.
    * - RV4
      - Leakage taken after a nullify measures the recharge of the stack nodes, not the leakage.
      - major
@@ -209,7 +218,7 @@ Review of the revised plan
      - A word marked dead, rewritten with ones and released exactly the published setup before
        NULLIFY rises for another word reads back as all ones.
      - nullify at every corner.
-     - Not done yet. Listed in ``signoff/pending``.
+     - NULLIFY_RESULT
 
 Second review of the plan
 -------------------------

@@ -351,6 +351,40 @@ leakage is mostly gmin, so model agreement at those corners compares simulator f
 model bench lowers gmin. At ff_1v98_100C gmin adds about 70 pA to the zeros and moves the locked
 figure from 0.123 to 0.134.
 
+Drawn column and DEAD setup
+---------------------------
+
+Once brz_column was drawn, ``benches/crossings.toml`` takes its extraction as
+``signoff/brinz.toml`` does, and the column benches were run again at all eleven corners with
+``signoff sim benches/crossings.toml bitline_hold leakage dead_setup``. The DEAD setup deck of the
+nullify driver (``benches/blocks/dead_setup.sp``) joined the block benches at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v98_0C / ss_1v62_0C
+     - ff_1v62_100C / ff_1v98_100C
+     - fs_1v62_100C / fs_1v62_0C
+     - sf_1v62_100C / sf_1v98_100C
+   * - lowest read bitline, share of VDD (extracted)
+     - 0.993 / 0.993
+     - 0.993 / 0.993
+     - 0.993 / 0.993
+     - 0.993 / 0.993
+   * - leakage, zeros over ones (extracted)
+     - 0.993 / 0.994
+     - 0.147 / 0.127
+     - 0.559 / 0.995
+     - 0.124 / 0.100
+
+The lowest bitline lies between 0.9925 and 0.9930 VDD at every corner, because the drawn VGND
+tracks leave 0.13 fF between the two read bitlines. The leakage ratio keeps the pattern of the
+schematic, with the same gmin floor at 0 C. In the DEAD setup deck the stored 1 is kept at
+every corner whenever DEAD falls 0 to 0.5 ns before NULLIFY rises (the nullify line stays under
+0.002 VDD), and it is lost at every corner when DEAD falls 0.2 or 0.5 ns after it. The rule
+that a live word's DEAD bit falls at least 0.5 ns before NULLIFY rises holds at every crossing.
+
 What was not run
 ----------------
 
@@ -359,7 +393,8 @@ What was not run
 - hold_snm was not run at 1.98 V.
 - Fast and cold at high supply (ff_1v98_0C) and the other fs and sf combinations (fs at 1.98 V,
   sf at 0 C) were not run.
-- Nothing here is extracted. Every figure is from the schematic with estimated wire loads.
+- The table of results above is from the schematic with estimated wire loads. Only the column
+  benches of the last section ran on the extracted column.
 
 The run took 27 minutes of wall time and 53 core-minutes with two runs side by side, on a machine
 shared with other simulations.
