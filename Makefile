@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(bench)_stim.spice)
 
-.PHONY: all netlists sequencer stimuli test signoff sim falling-edge clean
+.PHONY: all netlists sequencer stimuli test signoff sim falling-edge setup-patterns clean
 
 all: netlists sequencer stimuli
 
@@ -91,6 +91,24 @@ $(FALLING_DECK): benches/patterns.sp
 falling-edge: all $(FALLING_DECK) $(FALLING_STIM)
 	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
 	  -D pattern_deck=$(FALLING_DECK) --out $(BUILD)/falling-edge
+
+# Outside CI: patterns with every synchronous input arriving the published setup
+# before the rising edge, at the slow corner unless CORNER is given.
+SETUP_DECK := $(BUILD)/benches/patterns_setup.sp
+SETUP_STIM := $(BUILD)/benches/patterns_setup_stim.spice
+
+$(SETUP_STIM): benches/stimulus.py benches/sequence.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/stimulus.py patterns --launch setup -o $@
+
+$(SETUP_DECK): benches/patterns.sp
+	@mkdir -p $(dir $@)
+	sed -e 's#\.\./#../../#g' -e 's#patterns_stim#patterns_setup_stim#' $< > $@
+
+setup-patterns: CORNER = ss_1v62_0C
+setup-patterns: all $(SETUP_DECK) $(SETUP_STIM)
+	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
+	  -D pattern_deck=$(SETUP_DECK) --out $(BUILD)/setup-patterns
 
 clean:
 	rm -rf $(BUILD)

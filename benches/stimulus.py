@@ -12,6 +12,11 @@ EDGE_NS = 0.1
 SETUP_NS = 2.0
 HD = "sky130_fd_sc_hd__"
 
+# Input setup published for addresses, WDATA and WE, and a bound on how much later the
+# clock buffer switches than an input buffer (48 ps at ss in the setup bench, the most).
+INPUT_SETUP_NS = 0.4
+CLOCK_BUFFER_LAG_NS = 0.05
+
 
 def bus(name, width):
     return [f"{name}_{bit}" for bit in range(width)]
@@ -69,17 +74,32 @@ def sync_changes(sequence, pin, launch="flop"):
 
     With launch "flop" the flip-flops take cycle n's inputs at edge n-1 and
     the source changes SETUP_NS before it.  With launch "falling" the pin
-    itself changes with the clock's falling edge of cycle n-1.
+    itself changes with the clock's falling edge of cycle n-1.  With launch
+    "setup" it changes the published input setup before edge n.
     """
     cycles = sequence.cycles
     changes = [(0.0, sync_values(cycles[0])[pin])]
     for previous, cycle in zip(cycles, cycles[1:]):
         if launch == "flop":
             time = previous.edge_ns - SETUP_NS
-        else:
+        elif launch == "falling":
             time = previous.edge_ns + seq.PERIOD_NS / 2 - EDGE_NS / 2
+        else:
+            time = setup_launch_ns(cycle.edge_ns)
         changes.append((time, sync_values(cycle)[pin]))
     return changes
+
+
+def setup_launch_ns(edge_ns):
+    """Start of the ramp of a source whose pin changes the published setup before CLK.
+
+    The source's midpoint lies INPUT_SETUP_NS before the clock source's. The input
+    buffer's delay makes the arrival at the pin later, and the clock buffer's delay,
+    which exceeds it by less than CLOCK_BUFFER_LAG_NS, makes the edge later. The source
+    is moved CLOCK_BUFFER_LAG_NS later as well, so at the pins the input arrives at most
+    the published setup before CLK and the test is if anything harder.
+    """
+    return edge_ns - INPUT_SETUP_NS + CLOCK_BUFFER_LAG_NS - EDGE_NS / 2
 
 
 def async_changes(sequence, pin):
@@ -113,7 +133,10 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=200):
             lines.append(f"vd_{pin} d_{pin} 0 {pwl(sync_changes(sequence, pin))}")
             lines.append(f"xff_{pin} clk d_{pin} 0 0 vddb vddb {pin} {HD}dfxtp_1")
     else:
-        lines.append("* synchronous inputs changing with the falling edge of CLK")
+        if launch == "falling":
+            lines.append("* synchronous inputs changing with the falling edge of CLK")
+        else:
+            lines.append(f"* synchronous inputs {INPUT_SETUP_NS:g} ns before the rising edge")
         for pin in SYNC_PINS:
             lines.append(f"vs_{pin} s_{pin} 0 {pwl(sync_changes(sequence, pin, launch))}")
             lines.append(f"xbuf_{pin} s_{pin} 0 0 vddb vddb {pin} {HD}buf_2")
@@ -139,8 +162,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sequence", choices=sorted(seq.SEQUENCES))
     parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--launch", choices=("flop", "falling"), default="flop",
-                        help="synchronous inputs from flip-flops, or changing at the falling edge")
+    parser.add_argument("--launch", choices=("flop", "falling", "setup"), default="flop",
+                        help="synchronous inputs from flip-flops, changing at the falling edge, "
+                             "or arriving the published setup before the rising edge")
     args = parser.parse_args(argv)
     text = harness(seq.SEQUENCES[args.sequence](), launch=args.launch)
     Path(args.output).write_text(text)

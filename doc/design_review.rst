@@ -33,7 +33,10 @@ Review of the plan
        WE low with WADDR on live word 5 and read word 5 back. Outside CI, ``make falling-edge``
        with every synchronous input changing at the falling edge.
      - 0 of 1632 bits wrong at all five corners. With inputs changing at the falling edge,
-       0 of 1632 bits wrong at tt_1v80_27C and at ss_1v62_0C (``signoff sim``).
+       0 of 1632 bits wrong at tt_1v80_27C and at ss_1v62_0C (``signoff sim``). The setup
+       bench measured an input setup of 0.204 ns at worst (ss), 0.4 ns is published, and with
+       every input arriving 0.4 ns before the edge 0 of 1632 bits were wrong at ss_1v62_0C
+       (``make setup-patterns``).
    * - DR2
      - A falling neighbour bitline couples about 4.5 fF into a 20 fF read bitline and takes a
        bitline that reads 0 to about 0.5 VDD. No netlist held the coupling.

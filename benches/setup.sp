@@ -1,0 +1,557 @@
+Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK
+
+.include ../spice/brz_column.spice
+.include ../spice/brz_decoder.spice
+.include ../build/seq/brz_sequencer.spice
+
+* arrival of the stepped inputs before their test edges, moved by the search below
+.param lead=1n
+.options klu
+
+* loads
+.subckt enable_input EN VPWR VGND
+xn VGND EN VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ NAND3 enable nfet of a wordline driver
+xp VPWR EN VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ and its pfet
+.ends enable_input
+.subckt precharge_gate G VPWR
+xp VPWR G VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ precharge pfet of brz_sense
+.ends precharge_gate
+.subckt clamp_gate G VGND
+xn VGND G VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ clamp nfet of brz_sense
+.ends clamp_gate
+
+* fifteen more cells of a word whose wordlines are checked, as in the other columns
+* Their write bitlines hold a 0 and their read bitlines sit precharged.
+.subckt word_cells WWL RWL0 NL VPWR VGND
+x1 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x2 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x3 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x4 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x5 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x6 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x7 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x8 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x9 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x10 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x11 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x12 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x13 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x14 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+x15 WWL VGND VPWR RWL0 VGND VPWR VPWR NL VPWR VGND brz_bitcell
+.ends word_cells
+
+* clock inverters of a dlxtp_1, the load that a latch off the tested paths puts on OPEN
+.subckt latch_gate GATE VPWR VGND
+xn1 gate_n GATE VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ the kit cell's sizes
+xp1 gate_n GATE VPWR VPWR sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ the kit cell's sizes
+xn2 gate_p gate_n VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ the kit cell's sizes
+xp2 gate_p gate_n VPWR VPWR sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ the kit cell's sizes
+.ends latch_gate
+
+* supply
+vpwr vpwr 0 {vdd}
+
+* clock, rising edges at 5 ns and every 10 ns after, into the harness's clock buffer and inverter
+vclk clk_source 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+xclkbuf clk_source 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_16
+xclkinv clk 0 0 vpwr vpwr clk_n sky130_fd_sc_hd__clkinv_4
+cclk_n clk_n 0 60f
+
+* Test edges 1 to 4 at 5, 15, 25 and 35 ns. A stepped input moves lead before its edge,
+* every other move comes 1 ns after an edge, as from a flip-flop.
+*   edge 1: WADDR 0 to 15 and WDATA 0 to 1 write a 1 over the 0 of word 15, RADDR 0 to 15
+*   edge 2: WADDR 15 to 0 and WDATA 1 to 0 write a 0 over the 1 of word 0, RADDR 15 to 0
+*   edge 3: WE falls while WADDR 15 and WDATA 0 would overwrite the 1 of word 15
+*   edge 4: WE rises and writes that 0
+vraddr raddr_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0)
+vwaddr waddr_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0 15.95n 0 16.05n {vdd})
+vwdata wdata_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0)
+vwe we_source 0 pwl(0 {vdd} {25n-lead-50p} {vdd} {25n-lead+50p} 0 {35n-lead-50p} 0 {35n-lead+50p} {vdd})
+
+* word 0 of the column starts at 1, every other cell is cleared through its nullify line
+.ic v(xcolumn.x0.q)={vdd} v(xcolumn.x0.qb)=0
+vclear clear 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+
+* pins through kit buffers
+xbuf_raddr0_0 raddr_source 0 0 vpwr vpwr raddr0_0 sky130_fd_sc_hd__buf_2
+xbuf_raddr0_1 raddr_source 0 0 vpwr vpwr raddr0_1 sky130_fd_sc_hd__buf_2
+xbuf_raddr0_2 raddr_source 0 0 vpwr vpwr raddr0_2 sky130_fd_sc_hd__buf_2
+xbuf_raddr0_3 raddr_source 0 0 vpwr vpwr raddr0_3 sky130_fd_sc_hd__buf_2
+xbuf_waddr_0 waddr_source 0 0 vpwr vpwr waddr_0 sky130_fd_sc_hd__buf_2
+xbuf_waddr_1 waddr_source 0 0 vpwr vpwr waddr_1 sky130_fd_sc_hd__buf_2
+xbuf_waddr_2 waddr_source 0 0 vpwr vpwr waddr_2 sky130_fd_sc_hd__buf_2
+xbuf_waddr_3 waddr_source 0 0 vpwr vpwr waddr_3 sky130_fd_sc_hd__buf_2
+xbuf_wdata_0 wdata_source 0 0 vpwr vpwr wdata_0 sky130_fd_sc_hd__buf_2
+xbuf_we we_source 0 0 vpwr vpwr we sky130_fd_sc_hd__buf_2
+
+* sequencer in normal running: PD low from the start resets the clamp flop
+xsequencer clk 0 pre_en wl_en clamp_in ready vpwr 0 brz_sequencer
+
+* clock phases
+xclock clk pre_en wl_en we_l clamp_in pre_n rd_en wr_en clamp open vpwr 0 brz_clock
+
+* input latches
+xlat_raddr0_0 raddr0_0 open 0 0 vpwr vpwr ra0_0 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_1 raddr0_1 open 0 0 vpwr vpwr ra0_1 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_2 raddr0_2 open 0 0 vpwr vpwr ra0_2 sky130_fd_sc_hd__dlxtp_1
+xlat_raddr0_3 raddr0_3 open 0 0 vpwr vpwr ra0_3 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_0 waddr_0 open 0 0 vpwr vpwr wa_0 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_1 waddr_1 open 0 0 vpwr vpwr wa_1 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_2 waddr_2 open 0 0 vpwr vpwr wa_2 sky130_fd_sc_hd__dlxtp_1
+xlat_waddr_3 waddr_3 open 0 0 vpwr vpwr wa_3 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_0 wdata_0 open 0 0 vpwr vpwr wd_0 sky130_fd_sc_hd__dlxtp_1
+xlat_we we open 0 0 vpwr vpwr we_l sky130_fd_sc_hd__dlxtp_1
+
+* the other 19 latches on OPEN, RADDR1 and WDATA 1 to 15
+xlatch_gate1 open vpwr 0 latch_gate
+xlatch_gate2 open vpwr 0 latch_gate
+xlatch_gate3 open vpwr 0 latch_gate
+xlatch_gate4 open vpwr 0 latch_gate
+xlatch_gate5 open vpwr 0 latch_gate
+xlatch_gate6 open vpwr 0 latch_gate
+xlatch_gate7 open vpwr 0 latch_gate
+xlatch_gate8 open vpwr 0 latch_gate
+xlatch_gate9 open vpwr 0 latch_gate
+xlatch_gate10 open vpwr 0 latch_gate
+xlatch_gate11 open vpwr 0 latch_gate
+xlatch_gate12 open vpwr 0 latch_gate
+xlatch_gate13 open vpwr 0 latch_gate
+xlatch_gate14 open vpwr 0 latch_gate
+xlatch_gate15 open vpwr 0 latch_gate
+xlatch_gate16 open vpwr 0 latch_gate
+xlatch_gate17 open vpwr 0 latch_gate
+xlatch_gate18 open vpwr 0 latch_gate
+xlatch_gate19 open vpwr 0 latch_gate
+
+* read port 0 and write decoders
+xdec_read0 ra0_0 ra0_1 ra0_2 ra0_3 rd_en rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7
++ rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 vpwr 0 brz_decoder
+xdec_write wa_0 wa_1 wa_2 wa_3 wr_en wwl_0 wwl_1 wwl_2 wwl_3 wwl_4 wwl_5 wwl_6 wwl_7
++ wwl_8 wwl_9 wwl_10 wwl_11 wwl_12 wwl_13 wwl_14 wwl_15 vpwr 0 brz_decoder
+
+* read port 1 decoder as enable load
+xread1_enable1 rd_en vpwr 0 enable_input
+xread1_enable2 rd_en vpwr 0 enable_input
+xread1_enable3 rd_en vpwr 0 enable_input
+xread1_enable4 rd_en vpwr 0 enable_input
+xread1_enable5 rd_en vpwr 0 enable_input
+xread1_enable6 rd_en vpwr 0 enable_input
+xread1_enable7 rd_en vpwr 0 enable_input
+xread1_enable8 rd_en vpwr 0 enable_input
+xread1_enable9 rd_en vpwr 0 enable_input
+xread1_enable10 rd_en vpwr 0 enable_input
+xread1_enable11 rd_en vpwr 0 enable_input
+xread1_enable12 rd_en vpwr 0 enable_input
+xread1_enable13 rd_en vpwr 0 enable_input
+xread1_enable14 rd_en vpwr 0 enable_input
+xread1_enable15 rd_en vpwr 0 enable_input
+xread1_enable16 rd_en vpwr 0 enable_input
+
+* write driver and one column, read port 1 idle, VPRE tied to VPWR as in the macro
+xwrite0 wd_0 wbl_0 wblb_0 vpwr 0 brz_write_driver
+xcolumn wwl_0 wwl_1 wwl_2 wwl_3 wwl_4 wwl_5 wwl_6 wwl_7 wwl_8 wwl_9 wwl_10 wwl_11 wwl_12 wwl_13 wwl_14 wwl_15
++ rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 clear clear clear clear clear clear clear clear clear clear clear clear clear clear clear
++ wbl_0 wblb_0 pre_n clamp rbl0_0 rbl1_0 dout0_0 dout1_0 vpwr vpwr 0 brz_column
+cw_dout0_0 dout0_0 0 10f
+cw_dout1_0 dout1_0 0 10f
+
+* the other fifteen columns, as cells on words 0 and 15 and as gate capacitance on the rest
+* The estimate is that of the access and read gates below threshold, the least they
+* offer, so a glitch on those words is if anything overstated.
+xword0 wwl_0 rwl0_0 clear vpwr 0 word_cells
+xword15 wwl_15 rwl0_15 clear vpwr 0 word_cells
+cg_wwl_1 wwl_1 0 11f
+cg_wwl_2 wwl_2 0 11f
+cg_wwl_3 wwl_3 0 11f
+cg_wwl_4 wwl_4 0 11f
+cg_wwl_5 wwl_5 0 11f
+cg_wwl_6 wwl_6 0 11f
+cg_wwl_7 wwl_7 0 11f
+cg_wwl_8 wwl_8 0 11f
+cg_wwl_9 wwl_9 0 11f
+cg_wwl_10 wwl_10 0 11f
+cg_wwl_11 wwl_11 0 11f
+cg_wwl_12 wwl_12 0 11f
+cg_wwl_13 wwl_13 0 11f
+cg_wwl_14 wwl_14 0 11f
+cg_rwl0_1 rwl0_1 0 5f
+cg_rwl0_2 rwl0_2 0 5f
+cg_rwl0_3 rwl0_3 0 5f
+cg_rwl0_4 rwl0_4 0 5f
+cg_rwl0_5 rwl0_5 0 5f
+cg_rwl0_6 rwl0_6 0 5f
+cg_rwl0_7 rwl0_7 0 5f
+cg_rwl0_8 rwl0_8 0 5f
+cg_rwl0_9 rwl0_9 0 5f
+cg_rwl0_10 rwl0_10 0 5f
+cg_rwl0_11 rwl0_11 0 5f
+cg_rwl0_12 rwl0_12 0 5f
+cg_rwl0_13 rwl0_13 0 5f
+cg_rwl0_14 rwl0_14 0 5f
+
+* wordline wire of the array
+cw_wwl_0 wwl_0 0 12f
+cw_wwl_1 wwl_1 0 12f
+cw_wwl_2 wwl_2 0 12f
+cw_wwl_3 wwl_3 0 12f
+cw_wwl_4 wwl_4 0 12f
+cw_wwl_5 wwl_5 0 12f
+cw_wwl_6 wwl_6 0 12f
+cw_wwl_7 wwl_7 0 12f
+cw_wwl_8 wwl_8 0 12f
+cw_wwl_9 wwl_9 0 12f
+cw_wwl_10 wwl_10 0 12f
+cw_wwl_11 wwl_11 0 12f
+cw_wwl_12 wwl_12 0 12f
+cw_wwl_13 wwl_13 0 12f
+cw_wwl_14 wwl_14 0 12f
+cw_wwl_15 wwl_15 0 12f
+cw_rwl0_0 rwl0_0 0 12f
+cw_rwl0_1 rwl0_1 0 12f
+cw_rwl0_2 rwl0_2 0 12f
+cw_rwl0_3 rwl0_3 0 12f
+cw_rwl0_4 rwl0_4 0 12f
+cw_rwl0_5 rwl0_5 0 12f
+cw_rwl0_6 rwl0_6 0 12f
+cw_rwl0_7 rwl0_7 0 12f
+cw_rwl0_8 rwl0_8 0 12f
+cw_rwl0_9 rwl0_9 0 12f
+cw_rwl0_10 rwl0_10 0 12f
+cw_rwl0_11 rwl0_11 0 12f
+cw_rwl0_12 rwl0_12 0 12f
+cw_rwl0_13 rwl0_13 0 12f
+cw_rwl0_14 rwl0_14 0 12f
+cw_rwl0_15 rwl0_15 0 12f
+
+* the other thirty senses on PRE_N and CLAMP
+xprecharge1 pre_n vpwr precharge_gate
+xprecharge2 pre_n vpwr precharge_gate
+xprecharge3 pre_n vpwr precharge_gate
+xprecharge4 pre_n vpwr precharge_gate
+xprecharge5 pre_n vpwr precharge_gate
+xprecharge6 pre_n vpwr precharge_gate
+xprecharge7 pre_n vpwr precharge_gate
+xprecharge8 pre_n vpwr precharge_gate
+xprecharge9 pre_n vpwr precharge_gate
+xprecharge10 pre_n vpwr precharge_gate
+xprecharge11 pre_n vpwr precharge_gate
+xprecharge12 pre_n vpwr precharge_gate
+xprecharge13 pre_n vpwr precharge_gate
+xprecharge14 pre_n vpwr precharge_gate
+xprecharge15 pre_n vpwr precharge_gate
+xprecharge16 pre_n vpwr precharge_gate
+xprecharge17 pre_n vpwr precharge_gate
+xprecharge18 pre_n vpwr precharge_gate
+xprecharge19 pre_n vpwr precharge_gate
+xprecharge20 pre_n vpwr precharge_gate
+xprecharge21 pre_n vpwr precharge_gate
+xprecharge22 pre_n vpwr precharge_gate
+xprecharge23 pre_n vpwr precharge_gate
+xprecharge24 pre_n vpwr precharge_gate
+xprecharge25 pre_n vpwr precharge_gate
+xprecharge26 pre_n vpwr precharge_gate
+xprecharge27 pre_n vpwr precharge_gate
+xprecharge28 pre_n vpwr precharge_gate
+xprecharge29 pre_n vpwr precharge_gate
+xprecharge30 pre_n vpwr precharge_gate
+xclamp1 clamp 0 clamp_gate
+xclamp2 clamp 0 clamp_gate
+xclamp3 clamp 0 clamp_gate
+xclamp4 clamp 0 clamp_gate
+xclamp5 clamp 0 clamp_gate
+xclamp6 clamp 0 clamp_gate
+xclamp7 clamp 0 clamp_gate
+xclamp8 clamp 0 clamp_gate
+xclamp9 clamp 0 clamp_gate
+xclamp10 clamp 0 clamp_gate
+xclamp11 clamp 0 clamp_gate
+xclamp12 clamp 0 clamp_gate
+xclamp13 clamp 0 clamp_gate
+xclamp14 clamp 0 clamp_gate
+xclamp15 clamp 0 clamp_gate
+xclamp16 clamp 0 clamp_gate
+xclamp17 clamp 0 clamp_gate
+xclamp18 clamp 0 clamp_gate
+xclamp19 clamp 0 clamp_gate
+xclamp20 clamp 0 clamp_gate
+xclamp21 clamp 0 clamp_gate
+xclamp22 clamp 0 clamp_gate
+xclamp23 clamp 0 clamp_gate
+xclamp24 clamp 0 clamp_gate
+xclamp25 clamp 0 clamp_gate
+xclamp26 clamp 0 clamp_gate
+xclamp27 clamp 0 clamp_gate
+xclamp28 clamp 0 clamp_gate
+xclamp29 clamp 0 clamp_gate
+xclamp30 clamp 0 clamp_gate
+
+* wire of the phase lines, as in the macro
+cw_pre_n pre_n 0 60f
+cw_clamp clamp 0 60f
+cw_rd_en rd_en 0 60f
+cw_wr_en wr_en 0 40f
+cw_open open 0 60f
+
+.control
+set num_threads=1
+option seed=1
+save v(vpwr) v(clk) v(raddr0_0) v(waddr_0) v(wdata_0) v(we) v(xcolumn.x0.q) v(xcolumn.x15.q)
++ v(rwl0_0) v(rwl0_1) v(rwl0_2) v(rwl0_3) v(rwl0_4) v(rwl0_5) v(rwl0_6) v(rwl0_7)
++ v(rwl0_8) v(rwl0_9) v(rwl0_10) v(rwl0_11) v(rwl0_12) v(rwl0_13) v(rwl0_14) v(rwl0_15)
++ v(wwl_0) v(wwl_1) v(wwl_2) v(wwl_3) v(wwl_4) v(wwl_5) v(wwl_6) v(wwl_7)
++ v(wwl_8) v(wwl_9) v(wwl_10) v(wwl_11) v(wwl_12) v(wwl_13) v(wwl_14) v(wwl_15)
+
+* Results are kept in the constants plot, which the plot of every run can see.
+* Inputs are numbered 0 RADDR, 1 WADDR, 2 WDATA, 3 WE.
+setplot const
+
+* per edge: the wordline that fires (99 for none), the data written, the input charged
+* with a wrong wordline or a disturbed word, and the input charged with a word left unwritten
+compose read_line values 99 15 0
+compose write_line values 99 15 0 99 15
+compose write_data values 0 1 0 0 0
+compose line_input values 0 1 1 3 3
+compose data_input values 0 2 2 3 3
+let read_reference = vector(3) * 0
+let write_reference = vector(5) * 0
+let unbroken = vector(4) * 0 + 1
+let setup = vector(4) * 0 + 10e-9
+let failing_points = 0
+let first_run = 1
+let clock_buffer_lag_ns = 0
+* A new wordline may reach 90 % of VDD up to 50 ps later than with the earliest arrival.
+let push = 50e-12
+
+* arrivals, earliest first, the first being the reference of the wordline delays
+foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
+  alterparam lead=$lead
+  reset
+  tran 20p 42n 0 100p
+
+  * thresholds from the supply
+  let supply = 0
+  meas tran supply find v(vpwr) at=1n
+  let low = 0.1 * supply
+  let half = 0.5 * supply
+  let high = 0.9 * supply
+
+  * Each measure is preset to a failing value, so one that finds nothing fails the point.
+  * A wordline that never rises can still be given a time past the end of the run.
+  let passed = vector(4) * 0 + 1
+  let arrival = vector(4) * 0 - 10e-9
+
+  * read port 0
+  let cycle = 1
+  while cycle < 3
+    let edge_at = cycle * 10e-9 - 5e-9
+    let window_from = edge_at - 1e-9
+    let window_to = edge_at + 7e-9
+    let pin_from = edge_at - 4.5e-9
+    let clk_at = -1
+    let pin_at = -1
+    meas tran clk_at when v(clk)=$&half rise=1 from=$&window_from
+    meas tran pin_at when v(raddr0_0)=$&half cross=1 from=$&pin_from
+    if clk_at < 0 or pin_at < 0
+      let passed[0] = 0
+    else
+      if clk_at - pin_at > arrival[0]
+        let arrival[0] = clk_at - pin_at
+      end
+    end
+    let expected = read_line[cycle]
+    let line = 0
+    while line < 16
+      if line = expected
+        let wordline_at = -1
+        meas tran wordline_at when v(rwl0_$&line)=$&high rise=1 from=$&window_from
+        if wordline_at < 0 or wordline_at > window_to or clk_at < 0
+          let passed[0] = 0
+        else
+          if first_run > 0
+            let read_reference[cycle] = wordline_at - clk_at
+          end
+          if wordline_at - clk_at > read_reference[cycle] + push
+            let passed[0] = 0
+          end
+        end
+      else
+        let peak = supply
+        meas tran peak max v(rwl0_$&line) from=$&window_from to=$&window_to
+        if peak > low
+          let passed[0] = 0
+        end
+      end
+      let line = line + 1
+    end
+    let cycle = cycle + 1
+  end
+
+  * write port
+  let cycle = 1
+  while cycle < 5
+    let edge_at = cycle * 10e-9 - 5e-9
+    let window_from = edge_at - 1e-9
+    let window_to = edge_at + 7e-9
+    let pin_from = edge_at - 4.5e-9
+    let line_fails = line_input[cycle]
+    let data_fails = data_input[cycle]
+    let clk_at = -1
+    meas tran clk_at when v(clk)=$&half rise=1 from=$&window_from
+    if clk_at < 0
+      let passed[line_fails] = 0
+      let passed[data_fails] = 0
+    end
+
+    * arrivals of the stepped pins
+    if cycle < 3
+      let pin_at = -1
+      meas tran pin_at when v(waddr_0)=$&half cross=1 from=$&pin_from
+      if clk_at < 0 or pin_at < 0
+        let passed[1] = 0
+      else
+        if clk_at - pin_at > arrival[1]
+          let arrival[1] = clk_at - pin_at
+        end
+      end
+      let pin_at = -1
+      meas tran pin_at when v(wdata_0)=$&half cross=1 from=$&pin_from
+      if clk_at < 0 or pin_at < 0
+        let passed[2] = 0
+      else
+        if clk_at - pin_at > arrival[2]
+          let arrival[2] = clk_at - pin_at
+        end
+      end
+    else
+      let pin_at = -1
+      meas tran pin_at when v(we)=$&half cross=1 from=$&pin_from
+      if clk_at < 0 or pin_at < 0
+        let passed[3] = 0
+      else
+        if clk_at - pin_at > arrival[3]
+          let arrival[3] = clk_at - pin_at
+        end
+      end
+    end
+
+    * the selected write wordline rises in time, every other one stays low
+    let expected = write_line[cycle]
+    let line = 0
+    while line < 16
+      if line = expected
+        let wordline_at = -1
+        meas tran wordline_at when v(wwl_$&line)=$&high rise=1 from=$&window_from
+        if wordline_at < 0 or wordline_at > window_to or clk_at < 0
+          let passed[line_fails] = 0
+        else
+          if first_run > 0
+            let write_reference[cycle] = wordline_at - clk_at
+          end
+          if wordline_at - clk_at > write_reference[cycle] + push
+            let passed[line_fails] = 0
+          end
+        end
+      else
+        let peak = supply
+        meas tran peak max v(wwl_$&line) from=$&window_from to=$&window_to
+        if peak > low
+          let passed[line_fails] = 0
+        end
+      end
+      let line = line + 1
+    end
+
+    * The written word takes the data, the other keeps what it held a cycle before.
+    let sample = edge_at + 7e-9
+    let previous = sample - 10e-9
+    let q0_before = -1
+    let q15_before = -1
+    let q0_after = -1
+    let q15_after = -1
+    meas tran q0_before find v(xcolumn.x0.q) at=$&previous
+    meas tran q15_before find v(xcolumn.x15.q) at=$&previous
+    meas tran q0_after find v(xcolumn.x0.q) at=$&sample
+    meas tran q15_after find v(xcolumn.x15.q) at=$&sample
+    let target0 = 0
+    let target15 = 0
+    let word0_fails = line_fails
+    let word15_fails = line_fails
+    if q0_before > half
+      let target0 = 1
+    end
+    if q15_before > half
+      let target15 = 1
+    end
+    if expected = 0
+      let target0 = write_data[cycle]
+      let word0_fails = data_fails
+    end
+    if expected = 15
+      let target15 = write_data[cycle]
+      let word15_fails = data_fails
+    end
+    if target0 > 0.5
+      if q0_after < high
+        let passed[word0_fails] = 0
+      end
+    else
+      if q0_after > low or q0_after < 0 - low
+        let passed[word0_fails] = 0
+      end
+    end
+    if target15 > 0.5
+      if q15_after < high
+        let passed[word15_fails] = 0
+      end
+    else
+      if q15_after > low or q15_after < 0 - low
+        let passed[word15_fails] = 0
+      end
+    end
+    let cycle = cycle + 1
+  end
+
+  * setup as the latest arrival of an unbroken run of passing points from the earliest
+  let stepped = 0
+  while stepped < 4
+    if passed[stepped] < 0.5
+      let failing_points = failing_points + 1
+      let unbroken[stepped] = 0
+    else
+      if unbroken[stepped] > 0.5
+        let setup[stepped] = arrival[stepped]
+      end
+    end
+    let stepped = stepped + 1
+  end
+  * how much later the clock buffer switches than the input buffers, for the setup launch
+  if first_run > 0
+    let clock_buffer_lag_ns = (vecmax(arrival) - $lead) * 1e9
+  end
+  let first_run = 0
+  let raddr_at = arrival[0] * 1e9
+  let waddr_at = arrival[1] * 1e9
+  let wdata_at = arrival[2] * 1e9
+  let we_at = arrival[3] * 1e9
+  let raddr_ok = passed[0]
+  let waddr_ok = passed[1]
+  let wdata_ok = passed[2]
+  let we_ok = passed[3]
+  echo "lead $lead s, arrival in ns and pass: RADDR $&raddr_at $&raddr_ok, WADDR $&waddr_at $&waddr_ok, WDATA $&wdata_at $&wdata_ok, WE $&we_at $&we_ok"
+end
+
+* figures in ns before the rising edge at the CLK pin
+let setup_raddr_ns = setup[0] * 1e9
+let setup_waddr_ns = setup[1] * 1e9
+let setup_addr_ns = setup_raddr_ns
+if setup_waddr_ns > setup_addr_ns
+  let setup_addr_ns = setup_waddr_ns
+end
+let setup_wdata_ns = setup[2] * 1e9
+let setup_we_ns = setup[3] * 1e9
+print setup_raddr_ns setup_waddr_ns setup_addr_ns setup_wdata_ns setup_we_ns failing_points clock_buffer_lag_ns
+.endc
+
+.end

@@ -26,7 +26,8 @@ as SPICE by OpenROAD. Supply nets are VPWR and VGND at every level. Benches are 
 ## Results
 
 Every figure below is from one whole run of `signoff run -j 4 signoff/brinz.toml` on this
-machine, on the schematic with estimated wire loads (no block is drawn yet). A row's figure is its
+machine, on the schematic with estimated wire loads (no block is drawn yet), except the input
+setup rows, which came later and were run with `signoff sim` at each corner. A row's figure is its
 worst over the corners that the row names.
 
 | Row | Figure | Corner of the figure | Limit | State |
@@ -45,6 +46,7 @@ worst over the corners that the row names.
 | wake_time | 3.460 ns | ss_1v62_0C | 6.0 ns | met |
 | hold_snm | 409 mV, mean less 3 sigma of 30 samples | sf_1v98_100C at 1.62 V | at least 150 mV | met |
 | powerdown_current (stretch) | 0.077 uA | tt_1v80_27C | 1.0 uA | met |
+| input_setup_addr, input_setup_wdata, input_setup_we (own rows) | 0.204 ns each | ss_1v62_0C | 0.4 ns | met, from `signoff sim` at each corner |
 | model_agreement, breakeven | no figure | | | model not built |
 | logic and flow rows | no figure | | | not built |
 
@@ -76,9 +78,11 @@ CPU time of one run of each bench, one ngspice thread, measured with `signoff si
 | bitline_hold | 10 s | 9 s | 1 |
 | leakage | 6 s | 6 s | 1 |
 | hold_snm, 30 samples | 24 s | 24 s | 1 |
+| setup, nine arrivals | 2.7 min | 2.2 min | 4 |
 
 The whole sign-off, `signoff run -j 4`, took 35 minutes of wall time and 128 core-minutes (user
-plus system time), with 3.9 GB in its largest process. CI runs it with `-j` set to the smaller of
+plus system time), with 3.9 GB in its largest process. The setup bench came later and adds
+12.3 core-minutes over the five corners, at 1.1 GB a run. CI runs it with `-j` set to the smaller of
 the cores and the free memory over 4.5 GB. On this 8-core machine with 23 GB free that gave
 `-j 5`, and `.ci/run` on a clean clone took 28 minutes for the sign-off, 135 core-minutes, with
 the same figures to the last printed digit.
@@ -97,6 +101,9 @@ make test               # build from source, then the unit tests of the measurem
 `signoff run` is signed off. SIGNOFF OPEN means that every failed item stands in
 `signoff/pending`.
 
-Outside CI, `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner, and
+Outside CI, `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner,
 `make falling-edge CORNER=NAME` runs the patterns bench with its synchronous inputs changing
-exactly at the falling edge of CLK instead of from flip-flops.
+exactly at the falling edge of CLK instead of from flip-flops, and `make setup-patterns` runs it
+with every synchronous input arriving the published setup (0.4 ns) before the rising edge, at
+ss_1v62_0C unless CORNER is given. The input setup and that run are described in
+`doc/notes/input_setup.rst`.
