@@ -33,7 +33,10 @@ Review of the plan
        WE low with WADDR on live word 5 and read word 5 back. Outside CI, ``make falling-edge``
        with every synchronous input changing at the falling edge.
      - 0 of 1632 bits wrong at all five corners. With inputs changing at the falling edge,
-       0 of 1632 bits wrong at tt_1v80_27C and at ss_1v62_0C (``signoff sim``).
+       0 of 1632 bits wrong at tt_1v80_27C and at ss_1v62_0C (``signoff sim``). The setup
+       bench measured an input setup of 0.204 ns at worst (ss), 0.4 ns is published, and with
+       every input arriving 0.4 ns before the edge 0 of 1632 bits were wrong at ss_1v62_0C
+       (``make setup-patterns``).
    * - DR2
      - A falling neighbour bitline couples about 4.5 fF into a 20 fF read bitline and takes a
        bitline that reads 0 to about 0.5 VDD. No netlist held the coupling.
@@ -239,9 +242,20 @@ it, and the fix is exercised by a bench that runs at every corner that its rows 
      - Input setup had no figure. The bench's flip-flops launch every input just after the
        previous edge, so a slow latch and decode path would pass every row while a core that
        sends an address shortly before the edge opens the previous word.
-     - INPUT_SETUP_SHOWN
-     - INPUT_SETUP_FIX
-     - INPUT_SETUP_RESULT
+     - The setup bench (``benches/setup.sp``: brz_clock with the sequencer, the input latches,
+       a read and the write decoder, a write driver and the column) steps each input's arrival
+       through nine points from 1.0 ns before the edge to 0 ns. At ss_1v62_0C, extra arrivals
+       run by hand between the last passing and first failing point showed the race: at 0.159 ns
+       the address latch resolved late, the old read wordline rose to 27 % of VDD and the new one
+       fired 0.15 ns late.
+     - Setup measured at every corner and published as 0.4 ns for addresses, WDATA and WE (the
+       worst, 0.204 ns at ss, with 0.1 ns of margin for wiring and mismatch, rounded up). The
+       latch's capture window sets it, not the decode. Own rows input_setup_addr,
+       input_setup_wdata and input_setup_we hold each figure to 0.4 ns at every corner.
+     - setup at every corner: 0.134 ns (tt), 0.204 ns (ss), 0.077 ns (ff), 0.089 ns (fs),
+       0.131 ns (sf). ``make setup-patterns`` at ss_1v62_0C with every input arriving 0.4 ns
+       before the edge read 1632 bits with 0 errors (schematic column, before the column was
+       drawn).
    * - S2
      - NULLIFY and DEAD changing together can pulse the nullify line of a live word. The old
        bench set the mask before it raised NULLIFY, so it never saw the race.
