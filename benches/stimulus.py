@@ -157,14 +157,14 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=200):
         lines.append(f"xlat_{pin} {pin} clk_n 0 0 vddb vddb {capture} {HD}dlxtn_1")
         lines.append(f"cw_{pin} {pin} 0 10f")
     lines.append(f"xready_load ready 0 0 vddb vddb ready_buf {HD}buf_1")
-    # KLU factors this matrix about eight times faster than the default solver. The
-    # step cap keeps the idle half-cycles from running at the print step.
     if sequence.window_ns:
         start, length = sequence.window_ns
         lines += ["", "* idle supply windows, as vectors for the deck's control block",
                   f".csparam idle_from={start:g}e-9",
                   f".csparam idle_mid={start + length:g}e-9",
                   f".csparam idle_to={start + 2 * length:g}e-9"]
+    # KLU factors this matrix about eight times faster than the default solver. The
+    # step cap keeps the idle half-cycles from running at the print step.
     lines += ["", ".options klu", f".tran {step_ps}p {sequence.stop_ns:g}n 0 {max_step_ps}p", ""]
     return "\n".join(lines) + "\n"
 

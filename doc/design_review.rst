@@ -4,9 +4,10 @@ Design review
 The plan was reviewed against the specification before design work, the first landed circuit
 was reviewed by running it, and the revised plan was read again. Each finding is listed below
 with its failing case, its severity, the fix, and the test or run that covers it. Unless a line
-says otherwise, the runs are the whole ``signoff run -j 4 signoff/brinz.toml`` whose figures are
-in the README, on the schematic with estimated wire loads. A finding whose run has not been made
-says so.
+says otherwise, the runs are the whole sign-off that ``.ci/run`` made on a clean clone of commit
+572359a, whose figures are in the README. brz_column is simulated there from the extraction of
+its layout, and the other blocks from their schematics with estimated wire loads. A finding whose
+run has not been made says so.
 
 Review of the plan
 ------------------
@@ -41,11 +42,12 @@ Review of the plan
      - A falling neighbour bitline couples about 4.5 fF into a 20 fF read bitline and takes a
        bitline that reads 0 to about 0.5 VDD. No netlist held the coupling.
      - major
-     - VSS track between the read bitlines and at the column edges, to be drawn with the
-       column. Until then the wire estimate assumes it, with coupling capacitors of 1 fF in
-       brz_column (port 0 to port 1) and brz_array (port 1 to the next column's port 0).
+     - VGND tracks between the read bitlines and at the column edges, drawn with the column.
+       Every read bitline has VGND on both sides, and the extraction gives 0.13 fF between the
+       two read bitlines of a column.
      - bitline_hold, reading the 0 on port 0 while port 1 reads a 1 and falls beside it.
-     - 0.970 VDD at ff_1v98_100C, with the neighbour falling to -0.03 V.
+     - 0.993 VDD at ff_1v98_100C on the extracted column, with the neighbour falling to
+       -0.03 V (0.970 VDD on the schematic with its 1 fF estimate).
    * - DR3
      - Reading a 0 under fifteen 1s leaves sixteen single-off stacks, and sf leaks about twice ff
        with a weaker keeper. Only ff was checked.
@@ -53,37 +55,39 @@ Review of the plan
      - Keeper checked at sf. The nullify bench reads one dead word under fifteen 1s on the whole
        macro at every corner.
      - Own row bitline_hold_sf. nullify_function at every corner.
-     - 0.970 VDD at sf_1v98_100C. nullify read 0 of 768 bits wrong at all five corners.
+     - 0.993 VDD at sf_1v98_100C on the extracted column. nullify read 0 of 640 bits wrong at
+       all five corners.
    * - DR4
      - The non-overlap was set at brz_clock, but the far wordline falls later, so precharge
        fought an open stack for 0.1 to 0.25 ns.
      - minor
      - Precharge and latch reopening wait for the replica far wordline.
      - patterns prints the gap from the read wordline falling to precharge on.
-     - 0.236 ns at ff_1v98_100C, 0.352 ns at ss_1v62_0C, positive at every corner.
+     - 0.277 ns at ff_1v98_100C, 0.400 ns at ss_1v62_0C, positive at every corner.
    * - DR5
      - supply_current averaged over the whole run, walking one included, reads about 15 % low.
      - minor
      - Average over the checkerboard and inverse cycles only, from the macro's own supply.
      - ``tests/test_post.py`` holds 1 mA inside the window and 5 mA outside it and expects 1 mA.
        supply_current.
-     - The test passes. 0.390 mA at tt_1v80_27C.
+     - The test passes. 0.496 mA at tt_1v80_27C.
    * - DR6
      - A planted fault aimed at a patterns row would need about 90 minutes against signoff's
        60-minute limit for a fault.
      - major
      - No fault aims at patterns or nullify.
      - The time of the whole run, in the README.
-     - 128 core-minutes and 35 minutes of wall time with no faults planted. No fault is built
-       yet; the four stand in ``signoff/pending``.
+     - 167.5 core-minutes and 36.8 minutes of wall time, with the bit cell fault (hold_snm) and
+       the layout fault (LVS of brz_column) planted and caught. The model and logic faults are
+       not built yet.
    * - DR7
      - One bench a pattern breaks the locked rows that name patterns and its 1536 bits.
      - major
      - patterns stays one bench, shortened if needed by overlapping patterns, fewer saved nodes
        and a careful step.
      - function_coverage at every corner.
-     - 1632 bits at all five corners, 14.9 minutes of CPU time at tt_1v80_27C, inside the
-       15-minute aim, so nothing was shortened.
+     - 1632 bits at all five corners. 16.8 minutes of CPU time at tt_1v80_27C on the
+       extracted column, against the 15-minute aim.
    * - DR8
      - A sampled row with no corners runs at the typical corner alone.
      - major
@@ -95,7 +99,7 @@ Review of the plan
      - minor
      - Budget 1.0 ns for that stage, taken from the wordline and bitline stages.
      - patterns prints CLK to RD_EN and RD_EN to the wordline.
-     - 0.599 ns and 0.233 ns at ss_1v62_0C, 0.494 ns and 0.195 ns at fs_1v62_0C.
+     - 0.712 ns and 0.281 ns at ss_1v62_0C, 0.585 ns and 0.235 ns at fs_1v62_0C.
    * - DR10
      - On wake-up the precharge came on before the clamp let go at ss.
      - minor
@@ -103,8 +107,8 @@ Review of the plan
        1.3 ns of precharge.
      - wake prints the clamp and precharge overlap and the bitline when the first wordline
        fires.
-     - At ss_1v62_0C the clamp is off 0.19 ns before the precharge turns on (no overlap), and
-       the bitline is at 0.994 VDD when the wordline fires. wake_time 3.46 ns.
+     - At ss_1v62_0C the clamp is off 0.16 ns before the precharge turns on (no overlap), and
+       the bitline is at VDD when the wordline fires. wake_time 3.79 ns.
 
 Review of the first landing
 ---------------------------
@@ -129,7 +133,7 @@ Review of the first landing
        the cause.
      - patterns, nullify and wake at every corner that their rows name.
        ``tests/test_netnames.py`` fails when an own netlist names a net after a parameter.
-     - 0 bit errors in patterns and nullify at all five corners, wake 3.46 ns at ss_1v62_0C.
+     - 0 bit errors in patterns and nullify at all five corners, wake 3.79 ns at ss_1v62_0C.
        The test flags 22 netlists of the first cut and none now.
    * - R2
      - read_access printed 0 ns and counted as met from a run in which no 1 was read.
@@ -145,15 +149,22 @@ Review of the first landing
      - minor
      - Write a checkerboard, raise PD, give one rising CLK edge, then stop the clock low.
      - powerdown at tt_1v80_27C.
-     - POWERDOWN_RESULT With the clock stopped before PD rises (``make powerdown-stopped``)
-       the clamp stays off and the macro draws 0.079 uA.
+     - 0.073 uA at tt_1v80_27C with a checkerboard stored, CLAMP at VDD once the clock has
+       stopped, and the two 50 ns averaging windows within 2.3 % of each other. With the clock
+       stopped before PD rises (``make powerdown-stopped``, schematic column) the clamp stays
+       off and the macro draws 0.079 uA.
    * - R4
      - A whole-macro run takes about 3.8 GB, and five side by side filled the machine.
      - major
      - ``-j`` from the cores and the free memory at 4.5 GB a run.
      - The whole run's core-minutes and largest process, in the README.
-     - CI_TIME The nullify bench now nullifies each word alone in 37 cycles, against 41
-       before, and takes NULLIFY_CPU of CPU time at tt_1v80_27C.
+     - 167.5 core-minutes and 36.8 minutes of wall time for both configurations, faults
+       included, at ``-j 5``, largest process 3.9 GB. The nullify bench now nullifies each word
+       alone in 37 cycles, against 41 before, and takes 12.3 minutes of CPU time at
+       tt_1v80_27C. patterns takes 16.8 minutes at tt_1v80_27C against the
+       15-minute aim. A 100 ps step cap (18.9 minutes) and Gear integration (22.6 minutes)
+       were both slower, and each moved RD_EN to wordline by 7 to 9 %, so the harness keeps
+       KLU with its 200 ps cap.
    * - R5
      - RDATA returns to zero when precharge comes back after CLK falls, and nothing states
        how long it stays valid.
@@ -165,7 +176,8 @@ Review of the first landing
        more, because the kit gives that latch a hold of 0 ns or less at these slews.
        ``tests/test_reads.py`` checks both figures on known waves, the shortest in either order,
        and a missing gate or an RDATA that never falls.
-     - RDATA_RESULT
+     - The shortest hold is at ff_1v98_100C: 1.02 ns after CLK falls and 0.949 ns after the
+       capture gate closes (1.94 and 1.81 ns at ss_1v62_0C).
 
 Review of the revised plan
 --------------------------
@@ -186,14 +198,16 @@ Review of the revised plan
      - blocker
      - The whole sign-off stays within 170 core-minutes, measured.
      - The whole run's user plus system time, in the README.
-     - CI_TIME The model bench and two of the four faults are not built yet.
+     - 167.5 core-minutes, so within the 170 but with little to spare. The model bench and two
+       of the four faults are not built yet, and will need room found for them.
    * - RV2
      - ``-j`` from free memory alone gives 4 runs on a 2-core machine.
      - major
      - N is the smaller of the cores and the free memory over 4.5 GB. Each bench's
        ``minutes`` is about 1.5 times its one-core time.
      - ``make signoff`` (called by ``.ci/run``) and the benches' ``minutes``.
-     - Done. MINUTES_RESULT
+     - Done. Measured again on the extracted column at tt_1v80_27C: patterns 16.8 minutes
+       (``minutes`` 25), nullify 12.3 (18), powerdown 7.6 (11), setup 3.3 (5).
    * - RV3
      - Once the column is extracted, a circuit fault planted in brz_column, brz_sense or
        brz_bitcell moves no simulated figure.
@@ -205,23 +219,24 @@ Review of the revised plan
        (``tests/faults/bitcell_pulldown_gate.patch``), aimed at hold_snm. Run by hand at
        tt_1v80_27C it gave 5.3 mV against the 150 mV limit. The layout fault leaves out the
        via1 of the read stacks in the drawn bit cell and LVS of brz_column reports sixteen
-       stacks missing on each read bitline. FAULT_RESULT The model-moving fault waits for the
-       model.
+       stacks missing on each read bitline. In the whole run both were planted and caught.
+       The model-moving fault waits for the model.
    * - RV4
      - Leakage taken after a nullify measures the recharge of the stack nodes, not the leakage.
      - major
      - Every state starts from the operating point. Zeros are held by the nullify lines from
        time zero and ones are written from 0 to 1.
      - leakage bench now, the model bench later.
-     - The leakage bench already starts that way: ratio 0.134 at ff_1v98_100C. The model bench
-       is not built yet.
+     - The leakage bench already starts that way: ratio 0.127 at ff_1v98_100C on the extracted
+       column. The model bench is not built yet.
    * - RV5
      - A late-falling DEAD bit on a live word is never simulated.
      - minor
      - A word marked dead, rewritten with ones and released exactly the published setup before
        NULLIFY rises for another word reads back as all ones.
      - nullify at every corner.
-     - NULLIFY_RESULT
+     - 0 of 640 bits wrong at all five corners, and the released word read as all ones on
+       both ports at each.
 
 Second review of the plan
 -------------------------
@@ -253,7 +268,7 @@ it, and the fix is exercised by a bench that runs at every corner that its rows 
        latch's capture window sets it, not the decode. Own rows input_setup_addr,
        input_setup_wdata and input_setup_we hold each figure to 0.4 ns at every corner.
      - setup at every corner: 0.134 ns (tt), 0.204 ns (ss), 0.077 ns (ff), 0.089 ns (fs),
-       0.131 ns (sf). ``make setup-patterns`` at ss_1v62_0C with every input arriving 0.4 ns
+       0.131 ns (sf), with WE passing one point sooner at tt and sf (0.082 and 0.080 ns). ``make setup-patterns`` at ss_1v62_0C with every input arriving 0.4 ns
        before the edge read 1632 bits with 0 errors (schematic column, before the column was
        drawn).
    * - S2
@@ -264,12 +279,13 @@ it, and the fix is exercised by a bench that runs at every corner that its rows 
        before NULLIFY rises and 0.2 and 0.5 ns after it. With DEAD 0.2 ns late the line reaches
        0.99 VDD (ff) and 0.88 VDD (ss) and the stored 1 is lost at both corners. With DEAD
        first by any of the three setups the line stays under 0.002 VDD and the cell keeps
-       its 1.
+       its 1. The same holds at all eleven corners of ``benches/crossings.toml``.
      - Interface rule: a live word's DEAD bit is low at least 0.5 ns before NULLIFY rises and
        stays low until NULLIFY has fallen. The nullify bench drops NULLIFY between words and
        moves DEAD exactly 0.5 ns before it rises again, and RV5's word is released with the same
        setup.
-     - nullify at every corner (nullify_function). NULLIFY_RESULT
+     - nullify at every corner (nullify_function). 0 of 640 bits wrong at all five corners,
+       and the released word read as all ones on both ports at each.
    * - S3
      - Two dead masks sort the sixteen words into at most four groups, so two crossed nullify
        lines in one group are invisible, and nullify_function still passes.
@@ -279,15 +295,16 @@ it, and the fix is exercised by a bench that runs at every corner that its rows 
      - The nullify bench fills every word with ones and then nullifies each word alone in
        address order, reading it on port 0 and the next, still live, word on port 1. Word 0
        goes first, under fifteen 1s. The bench is 37 cycles against 41 before.
-     - nullify at every corner. NULLIFY_RESULT
+     - nullify at every corner. 0 of 640 bits wrong at all five corners, and the released
+       word read as all ones on both ports at each.
    * - S4
      - With the clock stopped low as PD rises, no rising edge reaches the sequencer, CLAMP_IN
        stays 0 and the bitlines are never clamped, so the keepers feed the read stacks'
        leakage through the whole power-down.
-     - ``make powerdown-stopped`` at tt_1v80_27C, a checkerboard stored and the clock stopped
-       before PD rises: CLAMP stays at 0 V through the power-down and the macro draws
-       0.079 uA, against 0.073 uA with the clamp engaged. The difference is small at 27 C,
-       where the stacks leak little.
+     - ``make powerdown-stopped``, a checkerboard stored and the clock stopped before PD rises:
+       CLAMP stays at 0 V through the power-down. The macro draws 0.079 uA against 0.073 uA
+       with the clamp engaged at tt_1v80_27C (schematic column), and 28.8 uA against 25.9 uA
+       at ff_1v98_100C (extracted column), where the read stacks leak most.
      - Interface rule: after every rise of PD, at least one rising CLK edge comes before the
        clock stops. The powerdown bench uses exactly that sequence (R3).
-     - powerdown at tt_1v80_27C: CLAMP at VDD once the clock has stopped. POWERDOWN_RESULT
+     - powerdown at tt_1v80_27C: CLAMP at VDD once the clock has stopped. 0.073 uA.

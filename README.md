@@ -19,73 +19,128 @@ power-down state with clamped bitlines and a defined wake-up.
 
 Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd cells and written
-as SPICE by OpenROAD. Supply nets are VPWR and VGND at every level. Benches are ngspice decks in
-`benches/`, and the review of the plan with the run that covers each finding is in
-`doc/design_review.rst`.
+as SPICE by OpenROAD. One read column, brz_column, is drawn by a Magic script in `layout/`
+(picture in `doc/brz_column.png`), and every bench that holds the column simulates its
+extraction. Supply nets are VPWR and VGND at every level. Benches are ngspice decks in
+`benches/`, design notes are in `doc/notes/`, and the review of the plan with the run that
+covers each finding is in `doc/design_review.rst`.
+
+## Interface
+
+CLK runs at 100 MHz with a 50 % duty cycle. Low precharges the read bitlines, high reads and
+writes. The synchronous inputs (RADDR0, RADDR1, WADDR, WDATA, WE) are latched at the rising edge.
+RDATA is captured on the falling edge.
+
+| Rule | Value |
+|---|---|
+| Setup of RADDR0, RADDR1, WADDR, WDATA and WE before the rising edge | 0.4 ns |
+| Hold after the rising edge | shorter than a sky130_fd_sc_hd flip-flop's clock-to-output by at least 0.1 ns |
+| RDATA valid after the rising edge (read access) | 1.87 ns at most |
+| RDATA held after CLK falls | 1.0 ns at least |
+| A live word's DEAD bit low before NULLIFY rises, and until NULLIFY has fallen | 0.5 ns |
+| A word is not written while its nullify line (DEAD and NULLIFY) is high | |
+| PD changes only while CLK is low, and CLK stops low | |
+| After every rise of PD, rising CLK edges before the clock stops | at least one |
+| After power-up, PD held high for rising CLK edges | at least one |
+| PD release to the first rising edge (t_wake) | 2.0 ns at least |
+
+The setup is the worst measured (0.204 ns at ss_1v62_0C) with 0.1 ns of margin, rounded up
+(`doc/notes/input_setup.rst`). A live word keeps its data at every corner when its DEAD bit
+falls anywhere from 0 to 0.5 ns before NULLIFY rises, and loses it when the bit falls 0.2 ns
+after, so the 0.5 ns rule leaves room for skew in the core's wiring (`doc/notes/crossings.rst`).
+Without a rising edge after PD rises, the bitline clamp never engages.
 
 ## Results
 
-Every figure below is from one whole run of `signoff run -j 4 signoff/brinz.toml` on this
-machine, on the schematic with estimated wire loads (no block is drawn yet), except the input
-setup rows, which came later and were run with `signoff sim` at each corner. A row's figure is its
-worst over the corners that the row names.
+The figures below are from `.ci/run` on a clean clone of commit 572359a, that is
+`signoff run -j 5` on each configuration, which reproduced the figures of the single-bench runs
+made while designing. brz_column is simulated from the extraction of its layout (parasitics "c")
+in every bench that holds it. The other blocks, the input latches and the bench's kit cells are
+schematics with estimated wire loads, which signoff reports as "met on the schematic". A row's
+figure is its worst over the corners that the row names.
 
 | Row | Figure | Corner of the figure | Limit | State |
 |---|---|---|---|---|
 | function_typical | 0 bit errors | tt_1v80_27C | 0 | met |
 | function_corners | 0 bit errors at each of the five corners | all | 0 | met |
 | function_coverage | 1632 bits | all | at least 1536 | met |
-| read_access | 1.527 ns | ss_1v62_0C | 4.0 ns | met on the schematic, extracted column not drawn |
-| supply_current | 0.390 mA | tt_1v80_27C | 1.5 mA | met |
-| nullify_time | 0.425 ns | ss_1v62_0C | 5.0 ns | met |
+| read_access | 1.869 ns | ss_1v62_0C | 4.0 ns | met, extracted column |
+| supply_current | 0.496 mA | tt_1v80_27C | 1.5 mA | met, extracted column |
+| nullify_time | 0.539 ns | ss_1v62_0C | 5.0 ns | met |
 | nullify_function | 0 bit errors at each of the five corners | all | 0 | met |
-| nullify_coverage | 768 bits | all | at least 512 | met |
-| bitline_hold | 0.970 VDD | ff_1v98_100C | at least 0.70 VDD | met on the schematic, extracted column not drawn |
-| bitline_hold_sf (own row) | 0.970 VDD | sf_1v98_100C | at least 0.70 VDD | met |
-| leakage_ratio | 0.134 | ff_1v98_100C | 0.35 | met on the schematic, extracted column not drawn |
-| wake_time | 3.460 ns | ss_1v62_0C | 6.0 ns | met |
-| hold_snm | 409 mV, mean less 3 sigma of 30 samples | sf_1v98_100C at 1.62 V | at least 150 mV | met |
-| powerdown_current (stretch) | 0.077 uA | tt_1v80_27C | 1.0 uA | met |
-| input_setup_addr, input_setup_wdata, input_setup_we (own rows) | 0.204 ns each | ss_1v62_0C | 0.4 ns | met, from `signoff sim` at each corner |
+| nullify_coverage | 640 bits | all | at least 512 | met |
+| bitline_hold | 0.993 VDD | ff_1v98_100C | at least 0.70 VDD | met, extracted column |
+| leakage_ratio | 0.127 | ff_1v98_100C | 0.35 | met, extracted column |
+| wake_time | 3.787 ns | ss_1v62_0C | 6.0 ns | met, extracted column |
+| hold_snm | 409 mV, mean less 3 sigma of 30 samples | sf_1v98_100C at 1.62 V | at least 150 mV | met, schematic bit cell |
+| powerdown_current (stretch) | 0.073 uA | tt_1v80_27C | 1.0 uA | met |
+| column_area (stretch) | 488.3 um2 | drawn column | none | measured |
 | model_agreement, breakeven | no figure | | | model not built |
 | logic and flow rows | no figure | | | not built |
+| bitline_hold_sf (own row) | 0.993 VDD | sf_1v98_100C | at least 0.70 VDD | met, extracted column |
+| input_setup_addr, _wdata, _we (own rows) | 0.204 ns | ss_1v62_0C | at most 0.4 ns | met |
+| rdata_hold (own row) | 0.949 ns after the capture gate closes | ff_1v98_100C | at least 0.1 ns | met |
 
-The patterns bench also prints the stage delays of a read and the supply current window.
+brz_column on its own (`signoff/brz_column.toml`, kind analog) passes DRC in the kit's KLayout
+deck and in Magic's full rules, netgen LVS of all 194 devices, and bitline_hold at 0.993 VDD on
+its extraction at ff_1v98_100C, with SIGNOFF PASS. Its planted layout fault (a via1 left out of
+the read stacks) fails LVS, and the planted bit cell fault of `signoff/brinz.toml` (a gate label
+of the Q-side pull-down reading Q) fails hold_snm, as they must.
 
-| Corner | Access | CLK to RD_EN | RD_EN to wordline | Wordline fall to precharge | Supply |
-|---|---|---|---|---|---|
-| tt_1v80_27C | 1.007 ns | 0.412 ns | 0.159 ns | 0.261 ns | 0.390 mA |
-| ss_1v62_0C | 1.527 ns | 0.599 ns | 0.233 ns | 0.352 ns | 0.342 mA |
-| ff_1v98_100C | 0.780 ns | 0.327 ns | 0.123 ns | 0.236 ns | 0.505 mA |
-| fs_1v62_0C | 1.252 ns | 0.494 ns | 0.195 ns | 0.303 ns | 0.350 mA |
-| sf_1v98_100C | 0.898 ns | 0.370 ns | 0.147 ns | 0.245 ns | 0.452 mA |
+The patterns bench also prints the stages of a read, the supply current of its checkerboard
+window, and how long RDATA holds after CLK falls, from the CLK pin and from the capture latch's
+gate.
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. The rows that
-the specification holds on the extracted column are met here on the schematic only, and stand
-in that list until the column is drawn.
+| Corner | Access | CLK to RD_EN | RD_EN to wordline | Wordline fall to precharge | Supply | RDATA hold after CLK | after the capture gate |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 1.236 ns | 0.485 ns | 0.194 ns | 0.300 ns | 0.496 mA | 1.313 ns | 1.230 ns |
+| ss_1v62_0C | 1.869 ns | 0.712 ns | 0.281 ns | 0.400 ns | 0.432 mA | 1.938 ns | 1.810 ns |
+| ff_1v98_100C | 0.939 ns | 0.380 ns | 0.148 ns | 0.277 ns | 0.631 mA | 1.019 ns | 0.949 ns |
+| fs_1v62_0C | 1.545 ns | 0.585 ns | 0.235 ns | 0.351 ns | 0.441 mA | 1.578 ns | 1.489 ns |
+| sf_1v98_100C | 1.088 ns | 0.431 ns | 0.171 ns | 0.287 ns | 0.576 mA | 1.126 ns | 1.049 ns |
+
+| Corner | Input setup (addresses, WDATA, WE) | Nullify time | Nullify bits, errors |
+|---|---|---|---|
+| tt_1v80_27C | 0.134 ns (WE 0.082 ns) | 0.355 ns | 640, 0 |
+| ss_1v62_0C | 0.204 ns | 0.539 ns | 640, 0 |
+| ff_1v98_100C | 0.077 ns | 0.304 ns | 640, 0 |
+| fs_1v62_0C | 0.089 ns | 0.508 ns | 640, 0 |
+| sf_1v98_100C | 0.131 ns (WE 0.080 ns) | 0.333 ns | 640, 0 |
+
+Against the schematic column with estimated wire loads, the extracted column reads 0.34 ns
+slower at ss (1.53 ns before) and the supply rises from 0.39 to 0.50 mA at tt, because each read
+bitline carries 21 fF of wire rather than the 10 fF estimated (`doc/notes/column_layout.rst`).
+
+Outside CI, `make setup-patterns` at ss_1v62_0C read 1632 bits with 0 errors with every input
+arriving 0.4 ns before the edge, `make falling-edge` read 1632 bits with 0 errors at tt and ss
+(both on the schematic column, before it was drawn), and `make crossings` ran each block's
+shortest bench at six crossings of process, supply, temperature and passives, with every block
+working (`doc/notes/crossings.rst`).
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Run time
 
-CPU time of one run of each bench, one ngspice thread, measured with `signoff sim` and
-`/usr/bin/time` while four runs shared the machine. A whole-macro run peaks at 3.9 GB.
+CPU time of one run of each bench on one ngspice thread, with the extracted column, measured
+with `signoff sim` and `/usr/bin/time` while other runs shared the machine. A whole-macro run
+peaks at 3.9 GB. Each bench's `minutes` is about 1.5 times its time.
 
-| Bench | tt_1v80_27C | fs_1v62_0C | `minutes` |
+| Bench | tt_1v80_27C | ss_1v62_0C | `minutes` |
 |---|---|---|---|
-| patterns | 14.9 min | 13.9 min | 25 |
-| nullify | 11.2 min | 10.9 min | 18 |
-| wake | 1.7 min | 1.8 min | 4 |
-| powerdown | 0.9 min | 0.9 min | 3 |
-| bitline_hold | 10 s | 9 s | 1 |
-| leakage | 6 s | 6 s | 1 |
-| hold_snm, 30 samples | 24 s | 24 s | 1 |
-| setup, nine arrivals | 2.7 min | 2.2 min | 4 |
+| patterns | 16.8 min | 15.7 min | 25 |
+| nullify | 12.3 min | 11.8 min | 18 |
+| setup | 3.3 min | | 5 |
+| wake | | 2.3 min | 4 |
+| powerdown | 7.6 min | | 11 |
+| bitline_hold, leakage | under 15 s | under 15 s | 1 |
+| hold_snm, 30 samples | under 30 s | under 30 s | 1 |
 
-The whole sign-off, `signoff run -j 4`, took 35 minutes of wall time and 128 core-minutes (user
-plus system time), with 3.9 GB in its largest process. The setup bench came later and adds
-12.3 core-minutes over the five corners, at 1.1 GB a run. CI runs it with `-j` set to the smaller of
-the cores and the free memory over 4.5 GB. On this 8-core machine with 23 GB free that gave
-`-j 5`, and `.ci/run` on a clean clone took 28 minutes for the sign-off, 135 core-minutes, with
-the same figures to the last printed digit.
+`.ci/run` on a clean clone of commit 572359a ran the whole sign-off of both configurations,
+planted faults included, with `-j 5` on this 8-core machine with 23 GB free. It took 36.8 minutes
+of wall time and 167.5 core-minutes (user plus system time), with 3.9 GB in its largest process.
+That is inside the 170 core-minutes that CI's 120 minutes on 2 cores allow, with little to spare:
+patterns takes 81 and nullify 60 of them. `-j` is the smaller of the cores and the free memory
+over 4.5 GB.
 
 ## Use
 
