@@ -37,7 +37,7 @@ RDATA is captured on the falling edge.
 | Hold after the rising edge | shorter than a sky130_fd_sc_hd flip-flop's clock-to-output by at least 0.1 ns |
 | RDATA valid after the rising edge (read access) | 1.87 ns at most |
 | RDATA held after CLK falls | 1.0 ns at least |
-| A live word's DEAD bit low before NULLIFY rises, and until NULLIFY has fallen | 0.5 ns |
+| A live word's DEAD bit low before NULLIFY rises, and until NULLIFY has fallen | 0.5 ns at least |
 | A word is not written while its nullify line (DEAD and NULLIFY) is high | |
 | PD changes only while CLK is low, and CLK stops low | |
 | After every rise of PD, rising CLK edges before the clock stops | at least one |
@@ -139,8 +139,9 @@ peaks at 3.9 GB. Each bench's `minutes` is about 1.5 times its time.
 planted faults included, with `-j 5` on this 8-core machine with 23 GB free. It took 36.8 minutes
 of wall time and 167.5 core-minutes (user plus system time), with 3.9 GB in its largest process.
 That is inside the 170 core-minutes that CI's 120 minutes on 2 cores allow, with little to spare:
-patterns takes 81 and nullify 60 of them. `-j` is the smaller of the cores and the free memory
-over 4.5 GB.
+patterns takes 81 and nullify 60 of them. A second `.ci/run`, on a clean clone of commit 3519a39,
+printed the same figures to the last digit in 36.0 minutes and 163.0 core-minutes. `-j` is the
+smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
 
