@@ -75,41 +75,6 @@ CORNER ?= tt_1v80_27C
 sim: all
 	signoff sim signoff/brinz.toml $(BENCH) --corner $(CORNER)
 
-# Outside CI: patterns with the synchronous inputs changing exactly at the
-# falling edge, which the input latches must hold off until the wordlines close.
-FALLING_DECK := $(BUILD)/benches/patterns_falling.sp
-FALLING_STIM := $(BUILD)/benches/patterns_falling_stim.spice
-
-$(FALLING_STIM): benches/stimulus.py benches/sequence.py
-	@mkdir -p $(dir $@)
-	$(PYTHON) benches/stimulus.py patterns --launch falling -o $@
-
-$(FALLING_DECK): benches/patterns.sp
-	@mkdir -p $(dir $@)
-	sed -e 's#\.\./#../../#g' -e 's#patterns_stim#patterns_falling_stim#' $< > $@
-
-falling-edge: all $(FALLING_DECK) $(FALLING_STIM)
-	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
-	  -D pattern_deck=$(FALLING_DECK) --out $(BUILD)/falling-edge
-
-# Outside CI: the clock stopped low before PD rises, with no rising edge after
-# it, which the interface forbids. The clamp never engages, so the keepers feed
-# the read stacks' leakage for the whole power-down.
-STOPPED_DECK := $(BUILD)/benches/powerdown_stopped.sp
-STOPPED_STIM := $(BUILD)/benches/powerdown_stopped_stim.spice
-
-$(STOPPED_STIM): benches/stimulus.py benches/sequence.py
-	@mkdir -p $(dir $@)
-	$(PYTHON) benches/stimulus.py powerdown_stopped -o $@
-
-$(STOPPED_DECK): benches/powerdown.sp
-	@mkdir -p $(dir $@)
-	sed -e 's#\.\./#../../#g' -e 's#powerdown_stim#powerdown_stopped_stim#' $< > $@
-
-powerdown-stopped: all $(STOPPED_DECK) $(STOPPED_STIM)
-	signoff sim signoff/brinz.toml powerdown --corner $(CORNER) \
-	  -D powerdown_deck=$(STOPPED_DECK) --out $(BUILD)/powerdown-stopped
-
 # Drawn read column. Magic stops a script at its first error and then reads
 # stdin, so stdin is closed and the GDS, which the script deletes first, is
 # tested for.
@@ -150,23 +115,35 @@ crossings: all
 	@echo "crossings: $(CROSSINGS_OUT)/summary.log and $(CROSSINGS_OUT)/runs/spec/values.csv"
 	@exit $$(cat $(CROSSINGS_OUT)/status)
 
-# Outside CI: patterns with every synchronous input arriving the published setup
-# before the rising edge, at the slow corner unless CORNER is given.
-SETUP_DECK := $(BUILD)/benches/patterns_setup.sp
-SETUP_STIM := $(BUILD)/benches/patterns_setup_stim.spice
+# Outside CI: one bench on a variant of its stimulus, through a copy of its deck
+# $(1) target, $(2) bench, $(3) deck variable, $(4) variant, $(5) stimulus.py arguments
+define variant
+$(BUILD)/benches/$(4)_stim.spice: benches/stimulus.py benches/sequence.py
+	@mkdir -p $$(dir $$@)
+	$$(PYTHON) benches/stimulus.py $(5) -o $$@
 
-$(SETUP_STIM): benches/stimulus.py benches/sequence.py
-	@mkdir -p $(dir $@)
-	$(PYTHON) benches/stimulus.py patterns --launch setup -o $@
+$(BUILD)/benches/$(4).sp: benches/$(2).sp
+	@mkdir -p $$(dir $$@)
+	sed -e 's#\.\./#../../#g' -e 's#$(2)_stim#$(4)_stim#' $$< > $$@
 
-$(SETUP_DECK): benches/patterns.sp
-	@mkdir -p $(dir $@)
-	sed -e 's#\.\./#../../#g' -e 's#patterns_stim#patterns_setup_stim#' $< > $@
+$(1): all $(BUILD)/benches/$(4).sp $(BUILD)/benches/$(4)_stim.spice
+	signoff sim signoff/brinz.toml $(2) --corner $$(CORNER) \
+	  -D $(3)=$(BUILD)/benches/$(4).sp --out $(BUILD)/$(1)
+endef
 
+# The synchronous inputs change exactly at the falling edge, which the input
+# latches must hold off until the wordlines close.
+$(eval $(call variant,falling-edge,patterns,pattern_deck,patterns_falling,patterns --launch falling))
+
+# Every synchronous input arrives the published setup before the rising edge,
+# at the slow corner unless CORNER is given.
 setup-patterns: CORNER = ss_1v62_0C
-setup-patterns: all $(SETUP_DECK) $(SETUP_STIM)
-	signoff sim signoff/brinz.toml patterns --corner $(CORNER) \
-	  -D pattern_deck=$(SETUP_DECK) --out $(BUILD)/setup-patterns
+$(eval $(call variant,setup-patterns,patterns,pattern_deck,patterns_setup,patterns --launch setup))
+
+# The clock stops low before PD rises, with no rising edge after it, which the
+# interface forbids. The clamp never engages, so the keepers feed the read
+# stacks' leakage for the whole power-down.
+$(eval $(call variant,powerdown-stopped,powerdown,powerdown_deck,powerdown_stopped,powerdown_stopped))
 
 clean:
 	rm -rf $(BUILD)
