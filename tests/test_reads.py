@@ -2,6 +2,7 @@ import pytest
 
 import reads
 import sequence as seq
+import synthetic
 from synthetic import ideal_waves
 
 
@@ -47,12 +48,14 @@ def test_wrong_number_of_edges_fails():
         reads.check(waves, shorter, 1.8)
 
 
-def test_missing_vector_fails():
+@pytest.mark.parametrize("measure, vector", [(reads.check, "v(cap0_3)"),
+                                              (reads.rdata_hold, "v(clk_n)")])
+def test_missing_vector_fails(measure, vector):
     sequence = seq.patterns()
     waves = ideal_waves(sequence)
-    del waves["v(cap0_3)"]
+    del waves[vector]
     with pytest.raises(ValueError):
-        reads.check(waves, sequence, 1.8)
+        measure(waves, sequence, 1.8)
 
 
 def test_rdata_hold_from_the_clock_and_from_the_capture_gate():
@@ -75,15 +78,7 @@ def test_rdata_that_never_falls_fails():
     index, port, _, word = next(read for read in seq.expected_reads(sequence) if read[3])
     bit = (word & -word).bit_length() - 1
     pin = waves[f"v(rdata{port}_{bit})"]
-    start = int(sequence.cycles[index].edge_ns / 0.01) + 300
+    start = int((sequence.cycles[index].edge_ns + 3.0) / synthetic.STEP_NS)
     pin[start:] = 1.8
     with pytest.raises(reads.SequenceMismatch):
-        reads.rdata_hold(waves, sequence, 1.8)
-
-
-def test_rdata_hold_without_the_capture_gate_fails():
-    sequence = seq.patterns()
-    waves = ideal_waves(sequence)
-    del waves["v(clk_n)"]
-    with pytest.raises(ValueError):
         reads.rdata_hold(waves, sequence, 1.8)
