@@ -75,6 +75,11 @@ CORNER ?= tt_1v80_27C
 sim: all
 	signoff sim signoff/brinz.toml $(BENCH) --corner $(CORNER)
 
+# the sequencer's testbench and reset test in Icarus, logs in build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) tb/run.py --out $(BUILD)/logic
+
 # Drawn read column. Magic stops a script at its first error and then reads
 # stdin, so stdin is closed and the GDS, which the script deletes first, is
 # tested for.

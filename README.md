@@ -76,10 +76,20 @@ figure is its worst over the corners that the row names.
 | powerdown_current (stretch) | 0.073 uA | tt_1v80_27C | 1.0 uA | met |
 | column_area (stretch) | 488.3 um2 | drawn column | none | measured |
 | model_agreement, breakeven | no figure | | | model not built |
-| logic and flow rows | no figure | | | not built |
+| logic_bench | 0 failed checks | RTL in Icarus, no corners | 0 | met |
+| logic_checks | 33625 checks | RTL in Icarus, no corners | at least 1000 | met |
+| logic_reset | 0 unknown outputs | RTL in Icarus, no corners | 0 | met |
+| flow rows | no figure | | | not built |
 | bitline_hold_sf (own row) | 0.993 VDD | sf_1v98_100C | at least 0.70 VDD | met, extracted column |
 | input_setup_addr, _wdata, _we (own rows) | 0.204 ns | ss_1v62_0C | at most 0.4 ns | met |
 | rdata_hold (own row) | 0.949 ns after the capture gate closes | ff_1v98_100C | at least 0.1 ns | met |
+
+The logic rows come from `signoff sim signoff/brinz.toml logic` on the sequencer RTL, not from
+the clean-clone run. The bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking
+testbench against a reference of the sequencer table and a reset test in Icarus Verilog, in
+1.5 s of CPU time (`doc/notes/sequencer_bench.rst`). Its planted fault, PRE_EN taken from PD
+alone so that the precharge no longer waits for the clamp to release, fails logic_bench with
+401 failed checks.
 
 brz_column on its own (`signoff/brz_column.toml`, kind analog) passes DRC in the kit's KLayout
 deck and in Magic's full rules, netgen LVS of all 194 devices, and bitline_hold at 0.993 VDD on
@@ -146,7 +156,7 @@ smaller of the cores and the free memory over 4.5 GB.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, with xschem,
-ngspice, Yosys, OpenROAD and the sky130A kit under `PDK_ROOT`. On a fresh machine:
+ngspice, Icarus Verilog, Yosys, OpenROAD and the sky130A kit under `PDK_ROOT`. On a fresh machine:
 
 ```
 make signoff            # build from source, then signoff run on every configuration in signoff/
