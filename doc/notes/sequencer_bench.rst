@@ -139,15 +139,16 @@ The whole ``signoff sim`` run took 1.5 s of CPU time (1.3 s user, 0.2 s system),
 Planted fault
 -------------
 
-The planted fault takes PRE_EN from PD alone (``tests/faults/precharge_before_clamp_release.patch``).
-On release the precharge then turns on in the same time step as PD falls, before the clamp
-register has cleared. Once the time step has settled the outputs are the same as those of the
-correct RTL, because CLAMP_IN is cleared by the same PD edge. Only the watch on PRE_EN and
-CLAMP_IN sees the overlap, which in the synthesised cells is a real one, since the clear goes
-through the flip-flop's reset path. In a patched copy the bench printed 401 failures out of 33625
-checks, one at each release that follows a clamping edge, and logic_bench went from met to missed.
+The planted fault clocks the clamp register on the falling edge of CLK
+(``tests/faults/clamp_on_falling_edge.patch``). After PD rises the clamp then engages half a
+cycle late, and the check at every rising edge with PD high finds CLAMP_IN at 0. In a patched
+copy, with the sequencer netlist remade from the patched RTL as the fault's build does, the bench
+printed 402 failures out of 33625 checks and one unknown output in the reset test, and
+logic_bench went from met to missed.
 
-Other slips were tried by hand in copies of the RTL, and each is caught by the sampled checks:
+Other slips were tried by hand in copies of the RTL. The first is caught only by the watch on
+PRE_EN and CLAMP_IN, which sees an overlap of zero width at each release, and the others by the
+sampled checks:
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +156,8 @@ Other slips were tried by hand in copies of the RTL, and each is caught by the s
 
    * - Slip
      - Failures
-   * - clamp register clocked on the falling edge
-     - 402
+   * - PRE_EN taken from PD alone, so the precharge no longer waits for the clamp to release
+     - 401
    * - clamp cleared at the next rising edge rather than at once
      - 993
    * - READY cleared at the next rising edge rather than at once

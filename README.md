@@ -87,9 +87,8 @@ figure is its worst over the corners that the row names.
 The logic rows come from `signoff sim signoff/brinz.toml logic` on the sequencer RTL, not from
 the clean-clone run. The bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking
 testbench against a reference of the sequencer table and a reset test in Icarus Verilog, in
-1.5 s of CPU time (`doc/notes/sequencer_bench.rst`). Its planted fault, PRE_EN taken from PD
-alone so that the precharge no longer waits for the clamp to release, fails logic_bench with
-401 failed checks.
+1.5 s of CPU time (`doc/notes/sequencer_bench.rst`). Its planted fault, the clamp register
+clocked on the falling edge of CLK, fails logic_bench with 402 failed checks.
 
 brz_column on its own (`signoff/brz_column.toml`, kind analog) passes DRC in the kit's KLayout
 deck and in Magic's full rules, netgen LVS of all 194 devices, and bitline_hold at 0.993 VDD on
