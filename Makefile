@@ -44,6 +44,11 @@ $(BUILD)/seq/brz_sequencer.spice: $(BUILD)/seq/brz_sequencer.v flow/write_spice.
 	@grep -q '^\.SUBCKT brz_sequencer CLK PD PRE_EN WL_EN CLAMP_IN READY VPWR VGND$$' $@ \
 	  || { echo "no brz_sequencer subcircuit with the expected ports in $@"; rm -f $@; exit 1; }
 
+# brz_sequencer placed and routed by the stock OpenROAD flow, under build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/sequencer_flow.py
+
 stimuli: $(STIMULI)
 
 $(BUILD)/benches/%_stim.spice: benches/stimulus.py benches/sequence.py

@@ -76,10 +76,18 @@ figure is its worst over the corners that the row names.
 | powerdown_current (stretch) | 0.073 uA | tt_1v80_27C | 1.0 uA | met |
 | column_area (stretch) | 488.3 um2 | drawn column | none | measured |
 | model_agreement, breakeven | no figure | | | model not built |
-| logic and flow rows | no figure | | | not built |
+| logic rows | no figure | | | not built |
+| flow_setup_slack | 0.283 ns | ss_n40C_1v60 Liberty, 5 % derate | at least 0 | met, routed |
+| flow_hold_slack | 0.462 ns | ff_n40C_1v95 Liberty, 5 % derate | at least 0 | met, routed |
+| flow_violations | 0 | detailed route | 0 | met |
 | bitline_hold_sf (own row) | 0.993 VDD | sf_1v98_100C | at least 0.70 VDD | met, extracted column |
 | input_setup_addr, _wdata, _we (own rows) | 0.204 ns | ss_1v62_0C | at most 0.4 ns | met |
 | rdata_hold (own row) | 0.949 ns after the capture gate closes | ff_1v98_100C | at least 0.1 ns | met |
+
+The flow rows come from `make flow`, which takes brz_sequencer from its RTL through the stock
+OpenROAD-flow-scripts on sky130hd in 66 s of CPU time, with the slow and fast corners timed on
+the routed layout. The kit has no Liberty at 1.98 V, so setup is timed at ss_n40C_1v60, which
+is slower than the slow corner, and hold at ff_n40C_1v95 (`doc/notes/sequencer_flow.rst`).
 
 brz_column on its own (`signoff/brz_column.toml`, kind analog) passes DRC in the kit's KLayout
 deck and in Magic's full rules, netgen LVS of all 194 devices, and bitline_hold at 0.993 VDD on
