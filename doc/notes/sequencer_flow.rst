@@ -160,8 +160,8 @@ the core 50 um by 50 um, set by hand because a utilisation target would give so 
 core narrower than the 27.2 um pitch of the met5 straps, where the power grid generator stops.
 
 The run took 66 s of CPU time (54 s user and 12 s system) and 65 s of wall time on one core,
-with 0.6 GB in its largest process. Under ``signoff sim`` it took 74 s of CPU time. The
-bench's ``minutes`` is 2.
+with 0.6 GB in its largest process. Two runs under ``signoff sim`` took 74 s and 64 s of CPU
+time, and the bench's ``minutes`` is 2.
 
 Special cases
 -------------
