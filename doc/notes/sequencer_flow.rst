@@ -70,9 +70,11 @@ removal against the previous one, and the path from PD through the gates to WL_E
 must settle before the rising edge. Both registers take a constant D from a conb_1, so they
 have no data setup or hold. The only hold checks on data are at the outputs.
 
-The window is set by the release. The interface lets PD rise at any time while CLK is low,
-and a rise in the last 2 ns of the low phase is not covered by this check. WL_EN must fall
-before the rising edge there too, and the PD to WL_EN path takes about 1.1 ns at the slow corner.
+The window is set by the release, and the datasheet applies it to both edges of PD: PD
+changes only while CLK is low and at least 2.0 ns before the next rising edge. A rise later in
+the low phase would leave too little time, because WL_EN must fall before the rising edge and
+the PD to WL_EN path takes about 1.1 ns at the slow corner. Every transistor bench moves PD
+2.0 ns or more before an edge.
 
 Corners
 -------
