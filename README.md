@@ -79,7 +79,9 @@ figure is its worst over the corners that the row names.
 | logic_bench | 0 failed checks | RTL in Icarus, no corners | 0 | met |
 | logic_checks | 33625 checks | RTL in Icarus, no corners | at least 1000 | met |
 | logic_reset | 0 unknown outputs | RTL in Icarus, no corners | 0 | met |
-| flow rows | no figure | | | not built |
+| flow_setup_slack | 0.283 ns | ss_n40C_1v60 Liberty, 5 % derate | at least 0 | met, routed |
+| flow_hold_slack | 0.462 ns | ff_n40C_1v95 Liberty, 5 % derate | at least 0 | met, routed |
+| flow_violations | 0 | detailed route | 0 | met |
 | bitline_hold_sf (own row) | 0.993 VDD | sf_1v98_100C | at least 0.70 VDD | met, extracted column |
 | input_setup_addr, _wdata, _we (own rows) | 0.204 ns | ss_1v62_0C | at most 0.4 ns | met |
 | rdata_hold (own row) | 0.949 ns after the capture gate closes | ff_1v98_100C | at least 0.1 ns | met |
@@ -89,6 +91,11 @@ the clean-clone run. The bench (`tb/run.py`, `make logic` outside signoff) runs 
 testbench against a reference of the sequencer table and a reset test in Icarus Verilog, in
 1.5 s of CPU time (`doc/notes/sequencer_bench.rst`). Its planted fault, the clamp register
 clocked on the falling edge of CLK, fails logic_bench with 402 failed checks.
+
+The flow rows come from `make flow`, which takes brz_sequencer from its RTL through the stock
+OpenROAD-flow-scripts on sky130hd in 66 s of CPU time, with the slow and fast corners timed on
+the routed layout. The kit has no Liberty at 1.98 V, so setup is timed at ss_n40C_1v60, which
+is slower than the slow corner, and hold at ff_n40C_1v95 (`doc/notes/sequencer_flow.rst`).
 
 brz_column on its own (`signoff/brz_column.toml`, kind analog) passes DRC in the kit's KLayout
 deck and in Magic's full rules, netgen LVS of all 194 devices, and bitline_hold at 0.993 VDD on
