@@ -106,9 +106,11 @@ Review of the plan
      - PRE_EN is not PD and not CLAMP_IN. Wake is budgeted at 0.7 ns to precharge on and
        1.3 ns of precharge.
      - wake prints the clamp and precharge overlap and the bitline when the first wordline
-       fires.
+       fires. logic_bench checks the sequencer RTL at every event and at every change of
+       PRE_EN or CLAMP_IN.
      - At ss_1v62_0C the clamp is off 0.16 ns before the precharge turns on (no overlap), and
-       the bitline is at VDD when the wordline fires. wake_time 3.79 ns.
+       the bitline is at VDD when the wordline fires. wake_time 3.79 ns. logic_bench found
+       PRE_EN and CLAMP_IN never both 1 (0 failures in 33625 checks).
 
 Review of the first landing
 ---------------------------
@@ -308,3 +310,5 @@ it, and the fix is exercised by a bench that runs at every corner that its rows 
      - Interface rule: after every rise of PD, at least one rising CLK edge comes before the
        clock stops. The powerdown bench uses exactly that sequence (R3).
      - powerdown at tt_1v80_27C: CLAMP at VDD once the clock has stopped. 0.073 uA.
+       logic_bench stops the clock low before PD rises and finds CLAMP_IN at 0, then gives the
+       one rising edge and finds it at 1, with 0 failures.
