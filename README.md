@@ -40,6 +40,7 @@ RDATA is captured on the falling edge.
 | A live word's DEAD bit low before NULLIFY rises, and until NULLIFY has fallen | 0.5 ns at least |
 | A word is not written while its nullify line (DEAD and NULLIFY) is high | |
 | PD changes only while CLK is low, and CLK stops low | |
+| PD, rising or falling, before the next rising edge of CLK | 2.0 ns at least |
 | After every rise of PD, rising CLK edges before the clock stops | at least one |
 | After power-up, PD held high for rising CLK edges | at least one |
 | PD release to the first rising edge (t_wake) | 2.0 ns at least |
