@@ -75,7 +75,8 @@ figure is its worst over the corners that the row names.
 | hold_snm | 409 mV, mean less 3 sigma of 30 samples | sf_1v98_100C at 1.62 V | at least 150 mV | met, schematic bit cell |
 | powerdown_current (stretch) | 0.073 uA | tt_1v80_27C | 1.0 uA | met |
 | column_area (stretch) | 488.3 um2 | drawn column | none | measured |
-| model_agreement, breakeven | no figure | | | model not built |
+| model_agreement | 3.38 %, worst pattern and supply (dead_ones, VPRE) | tt_1v80_27C | at most 20 % | met in `signoff sim` runs, not yet in a `.ci/run`; model against the array with the extracted column |
+| breakeven (stretch) | 4201 dead cycles | ff_1v98_100C | at most 1000 cycles | missed in `signoff sim` runs, model |
 | logic and flow rows | no figure | | | not built |
 | bitline_hold_sf (own row) | 0.993 VDD | sf_1v98_100C | at least 0.70 VDD | met, extracted column |
 | input_setup_addr, _wdata, _we (own rows) | 0.204 ns | ss_1v62_0C | at most 0.4 ns | met |
