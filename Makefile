@@ -147,3 +147,27 @@ $(eval $(call variant,powerdown-stopped,powerdown,powerdown_deck,powerdown_stopp
 
 clean:
 	rm -rf $(BUILD)
+
+# Outside CI: the leakage model beside brz_array over the number of dead words (every word
+# holding ones, at ff_1v98_100C unless CORNER is given) and over temperature from 0 to 100 C at
+# typical process and 1.8 V. Each writes a CSV under build/model_sweeps, failed runs included.
+MODEL_SWEEPS := $(BUILD)/model_sweeps
+MODEL_TEMPERATURES := 0,25,50,75,100
+gather_csv = find $(MODEL_SWEEPS)/$(1) -name model.csv | sort \
+  | xargs -r awk 'FNR == 1 && NR != 1 {next} {print}' > $(MODEL_SWEEPS)/$(1).csv
+
+.PHONY: model-sweeps model-sweep-dead model-sweep-temperature
+model-sweeps: model-sweep-dead model-sweep-temperature
+
+model-sweep-dead: CORNER = ff_1v98_100C
+model-sweep-dead: all
+	@mkdir -p $(MODEL_SWEEPS)
+	@signoff sim benches/model_sweeps.toml model_dead --corner $(CORNER) \
+	  --out $(MODEL_SWEEPS)/dead > $(MODEL_SWEEPS)/dead.log 2>&1; status=$$?; \
+	  $(call gather_csv,dead); cat $(MODEL_SWEEPS)/dead.log; exit $$status
+
+model-sweep-temperature: all
+	@mkdir -p $(MODEL_SWEEPS)
+	@signoff sim signoff/brinz.toml model --corner tt_1v80_27C --at temp=$(MODEL_TEMPERATURES) -j 2 \
+	  --out $(MODEL_SWEEPS)/temperature > $(MODEL_SWEEPS)/temperature.log 2>&1; status=$$?; \
+	  $(call gather_csv,temperature); cat $(MODEL_SWEEPS)/temperature.log; exit $$status

@@ -124,9 +124,22 @@ def averages(source):
     return lines, names
 
 
-def control(stop_ns, step_ns, measures, names):
-    return [".control", f"tran {step_ns:g}n {stop_ns:g}n 0 {step_ns:g}n", *measures,
-            "print " + " ".join(names) + " > figures.txt", ".endc", ".end"]
+def analysis(stop_ns, step_ns, measures, names, output):
+    """One transient, its measures, and the figures printed to a file of their own."""
+    return [f"tran {step_ns:g}n {stop_ns:g}n 0 {step_ns:g}n", *measures,
+            "print " + " ".join(names) + f" > {output}"]
+
+
+def control(saved, *analyses):
+    """Saving only the measured vectors keeps each transient small."""
+    lines = [".control", "save " + " ".join(saved)]
+    for block in analyses:
+        lines += block
+    return lines + [".endc", ".end"]
+
+
+def branches(names):
+    return [f"{name}#branch" for name in names]
 
 
 def write_slot(slot):
@@ -184,7 +197,9 @@ def leaf_deck():
         more, printed = averages(f"v{supply}_sense")
         measures += more
         names += printed
-    return lines + control(STOP_NS, LEAKAGE_STEP_NS, measures, names)
+    sources = [f"v{supply}_{leaf}" for supply in leakage.SUPPLIES for leaf in (*cells, "sense")]
+    return lines + control(branches(sources),
+                           analysis(STOP_NS, LEAKAGE_STEP_NS, measures, names, "leaves.figures"))
 
 
 def nullify_deck(line_capacitance):
@@ -214,7 +229,8 @@ def nullify_deck(line_capacitance):
         f"meas tran q_before find v(xcell0.q) at={start:g}n",
         f"meas tran q_after find v(xcell0.q) at={NULLIFY_FALL_NS:g}n",
     ]
-    return lines + control(stop, ENERGY_STEP_NS, measures, names)
+    saved = branches(["vvpwr_driver", "vvpwr_word", "vvpre_word"]) + ["xcell0.q"]
+    return lines + control(saved, analysis(stop, ENERGY_STEP_NS, measures, names, "nullify.figures"))
 
 
 def write_slots(words, dead):
@@ -236,37 +252,53 @@ def array_ports():
     return match.group(1).replace("+", " ").split()
 
 
-def array_deck(words, dead):
-    """brz_array with the pattern written, its VPWR and VPRE on supplies of their own.
+def array_stimulus(words, dead):
+    """Steps of every nullify line, write wordline and write bitline for one pattern.
 
     Dead words are held at zero by their nullify lines from the operating point on and are
     never written, since a write against the discharge gate kicks the read stacks as a fall
     from 1 does.
     """
-    lines = header("Brinz model: brz_array idle current")
-    lines.append(f".include {ROOT / 'spice' / 'brz_array.spice'}")
-
-    # nullify lines
+    stimulus = {}
     for word in range(leakage.WORDS):
         held = dead >> word & 1
-        lines += buffered(f"nl_{word}", [(0, VDD)] if held else [(0, VDD), (RELEASE_NS, 0)])
-
-    # write slots
-    wordlines = {word: [(0, 0)] for word in range(leakage.WORDS)}
+        stimulus[f"nl_{word}"] = [(0, VDD)] if held else [(0, VDD), (RELEASE_NS, 0)]
+        stimulus[f"wwl_{word}"] = [(0, 0)]
     bitlines = {bit: [(0, 0)] for bit in range(leakage.BITS)}
     for slot, (value, targets) in enumerate(write_slots(words, dead)):
         wordline, _, _ = write_slot(slot)
         for word in targets:
-            wordlines[word] = wordline
+            stimulus[f"wwl_{word}"] = wordline
         for bit in range(leakage.BITS):
             bitlines[bit].append((SLOTS_NS[slot], VDD if value >> bit & 1 else 0))
-    for bit in range(leakage.BITS):
-        bitlines[bit].append((IDLE_NS, 0))
-    for word, changes in wordlines.items():
-        lines += buffered(f"wwl_{word}", changes)
     for bit, changes in bitlines.items():
-        lines += buffered(f"wbl_{bit}", changes)
-        lines += buffered(f"wblb_{bit}", [(at, 0 if level == VDD else VDD) for at, level in changes])
+        changes.append((IDLE_NS, 0))
+        stimulus[f"wbl_{bit}"] = changes
+        stimulus[f"wblb_{bit}"] = [(at, 0 if level == VDD else VDD) for at, level in changes]
+    return stimulus
+
+
+def pwl_vector(changes, vdd):
+    """The points of a PWL source as an ngspice vector, for alter."""
+    text = pwl(changes)[4:-1].replace(VDD, f"{vdd:g}")
+    points = [f"{float(point[:-1]) * 1e-9:.6g}" if point.endswith("n") else point for point in text.split()]
+    return "[ " + " ".join(points) + " ]"
+
+
+def array_deck(patterns, vdd):
+    """brz_array with its VPWR and VPRE on supplies of their own, one transient for each pattern.
+
+    The sources are altered between patterns, so the array is read in once, and every
+    transient starts from an operating point of its own.
+    """
+    lines = header("Brinz model: brz_array idle current")
+    lines.append(f".include {ROOT / 'spice' / 'brz_array.spice'}")
+    stimuli = {name: array_stimulus(words, dead) for name, (words, dead) in patterns.items()}
+
+    # drivers, set for the first pattern
+    previous = next(iter(stimuli.values()))
+    for net, changes in previous.items():
+        lines += buffered(net, changes)
     lines += buffered("idle", [(0, 0)])
 
     # array: read wordlines, precharge enable and clamp idle low
@@ -285,27 +317,35 @@ def array_deck(words, dead):
     lines.append("xarray " + " ".join(nets) + " brz_array")
     lines += [f"c{net} {net} 0 {DOUT_LOAD}" for net in nets if net.startswith("dout")]
 
+    # one transient for each pattern
     measures, names = [], []
     for supply in leakage.SUPPLIES:
         more, printed = averages(f"v{supply}_array")
         measures += more
         names += printed
-    return lines + control(STOP_NS, LEAKAGE_STEP_NS, measures, names)
+    analyses = []
+    for name, stimulus in stimuli.items():
+        block = [f"alter @v{net}[pwl] = {pwl_vector(changes, vdd)}"
+                 for net, changes in stimulus.items() if changes != previous[net]]
+        analyses.append(block + analysis(STOP_NS, LEAKAGE_STEP_NS, measures, names, f"{name}.figures"))
+        previous = stimulus
+    sources = [f"v{supply}_array" for supply in leakage.SUPPLIES]
+    return lines + control(branches(sources), *analyses)
 
 
-def run(folder, name, lines):
-    """Runs one deck in ngspice and returns the figures that it printed."""
+def run(folder, name, lines, outputs):
+    """Runs one deck in ngspice and returns the figures of each file that it prints to."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    figures = folder / "figures.txt"
     deck.write_text("\n".join(lines) + "\n")
-    figures.unlink(missing_ok=True)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(log, "w") as text:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=text,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0 or re.search(r"^\s*error", log.read_text(), re.M | re.I):
         raise BenchError(f"{name}: ngspice failed, see {log}")
-    return leakage.read_figures(figures.rename(folder / f"{name}.figures"))
+    return {output: leakage.read_figures(folder / output) for output in outputs}
 
 
 def figure(figures, name):
@@ -356,8 +396,8 @@ def main(argv=None):
     # Leaves, one characterisation for each averaging window. Single terms of a few fA come out
     # of the simulator with either sign, so settling is judged on the sums that they make.
     line = nullify_line_capacitance(os.environ["SIGNOFF_NETLIST"])
-    leaf = run(folder, "leaves", leaf_deck())
-    energy = run(folder, "nullify", nullify_deck(line))
+    leaf = run(folder, "leaves", leaf_deck(), ["leaves.figures"])["leaves.figures"]
+    energy = run(folder, "nullify", nullify_deck(line), ["nullify.figures"])["nullify.figures"]
     if figure(energy, "q_before") < 0.9 * vdd or abs(figure(energy, "q_after")) > 0.1 * vdd:
         raise BenchError("the word of ones was not written and then cleared, see nullify.log")
     leaves = {}
@@ -369,8 +409,9 @@ def main(argv=None):
 
     # array against model
     pairs, rows = {}, []
+    arrays = run(folder, "array", array_deck(patterns, vdd), [f"{name}.figures" for name in patterns])
     for name, (words, dead) in patterns.items():
-        array = run(folder, f"array_{name}", array_deck(words, dead))
+        array = arrays[f"{name}.figures"]
         model, transistors = {}, {}
         for supply in leakage.SUPPLIES:
             first, second = (window(array, f"v{supply}_array", label) for label in ("first", "second"))

@@ -220,15 +220,19 @@ Review of the revised plan
        tt_1v80_27C it gave 5.3 mV against the 150 mV limit. The layout fault leaves out the
        via1 of the read stacks in the drawn bit cell and LVS of brz_column reports sixteen
        stacks missing on each read bitline. In the whole run both were planted and caught.
-       The model-moving fault waits for the model.
+       The model-moving fault rotates the nullify lines of every column by one word in
+       brz_array.spice (``tests/faults/rotated_nullify_lines.patch``). Run by hand in a copy,
+       model_agreement read 64.5, 43.6 and 52.5 % at tt, ff and sf against the 20 % limit.
    * - RV4
      - Leakage taken after a nullify measures the recharge of the stack nodes, not the leakage.
      - major
      - Every state starts from the operating point. Zeros are held by the nullify lines from
        time zero and ones are written from 0 to 1.
-     - leakage bench now, the model bench later.
-     - The leakage bench already starts that way: ratio 0.127 at ff_1v98_100C on the extracted
-       column. The model bench is not built yet.
+     - The leakage bench and the model bench.
+     - The leakage bench starts that way: ratio 0.127 at ff_1v98_100C on the extracted column.
+       So do the model bench's leaves and array, which never write a dead word, since a write
+       against the discharge gate kicks the stacks too. It stops when two averaging windows
+       differ by more than 3 %, and met model_agreement at every corner, worst 3.4 %.
    * - RV5
      - A late-falling DEAD bit on a live word is never simulated.
      - minor

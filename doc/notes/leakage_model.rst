@@ -1,0 +1,412 @@
+Leakage model
+=============
+
+The model gives the idle current of brz_array for any data pattern and dead mask from a handful
+of leaf figures taken at the same corner. Each of the 256 bit cells is in one of three states:
+storing 1 in a live word, storing 0 in a live word, or held at 0 by the nullify line of a dead
+word, whatever was written to it. The array adds the 32 read senses. The current is kept apart
+for the two supplies of the array, because VPRE feeds only the precharge and keeper devices and
+so carries the read bitline leakage, which is what the discharge gate is there to cut.
+
+.. code-block:: text
+
+   I(s) = N_one I_one(s) + N_zero I_zero(s) + N_dead I_dead(s) + 32 I_sense(s)     s = VPWR, VPRE
+
+   E    = E_driver + E_cells                   E_driver holds the line's wire C_line VDD^2
+   P    = 16 (I_one - I_dead) VDD               I = I(VPWR) + I(VPRE) of one cell
+   N    = E / (P t_cycle)                       t_cycle = 10 ns
+
+N is the number of dead cycles after which the leakage saved by nullifying a word of ones repays
+the energy drawn to nullify it. The equations are ``model/leakage.py``, and
+``benches/array_leakage.py`` makes the decks, runs them and prints the figures. It is the
+``model`` bench of ``signoff/brinz.toml``, a command bench run once at each corner.
+
+Leaf characterisation
+---------------------
+
+One deck holds a bit cell in each state and one read sense, each on supplies of its own. A cell's
+read bitlines are held at VDD by a source, as the precharge holds them in the array, and that
+source's current is the cell's share of VPRE. The sense has its bitline to itself and its own
+VPRE. Every input comes through a sky130_fd_sc_hd__buf_2 from a PWL source with 100 ps edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Leaf
+     - State
+   * - one
+     - nullify line high at the operating point, released at 1 ns, a 1 written at 2.5 ns
+   * - zero
+     - nullify line high at the operating point, released at 1 ns, never written
+   * - dead
+     - nullify line high throughout, never written
+   * - sense
+     - precharge on, clamp off, bitline high, DOUT loaded with 10 fF
+
+In every leakage deck the read wordlines, PRE_N and CLAMP are low, and the write bitlines idle
+with WBL low and WBLB high, as after a write of 0. The write bitline state changes the cell's
+current through the access devices, so the model holds only for this idle state.
+
+The second deck drives one brz_nullify_driver with DEAD high into sixteen cells of ones and a
+capacitor for the line's wire. The wire is read from the extraction of brz_column as the sum of the
+capacitors on one word's NL net in one column, for the largest of the sixteen words, times sixteen
+columns (20.9 fF). Coupling to other nets is counted as capacitance to ground. The cells supply the
+gates of the sixteen discharge devices. NULLIFY rises at 10 ns and falls at 16 ns, and the charge
+drawn from the driver's supply and from the cells' supplies between 9.5 and 22 ns gives E_driver
+and E_cells. The deck checks that the word held ones before and zeros after.
+
+Starting states and settling
+----------------------------
+
+Every leakage deck, leaves and array alike, follows one timeline. Every nullify line is high at
+the operating point, so every cell starts at 0 with its stack nodes at their leakage balance.
+Live lines are released at 1 ns, and ones are written from 0 to 1 in up to two write slots at 2
+and 5 ns, one value to every live word that holds it. The write bitlines return to idle at 8 ns.
+The currents are averaged over 40 to 60 ns and 60 to 80 ns with a largest step of 2 ns, and the
+bench stops when the two windows of an array figure, of the model figure made from each window's
+leaves, or of the saved power differ by more than 3 %. Single leaf terms of a few fA come out of
+the simulator with either sign and are judged through the sums they make.
+
+Dead words are never written. A write of 1 into a word whose nullify line is high makes Q rise to
+about 0.5 V against the discharge gate, and when the wordline closes Q falls back and kicks the
+stack nodes to -0.12 V. At ff_1v98_100C such a cell then drew 1.6 nA and 1.0 nA from its read
+bitlines in the windows 20 to 40 ns and 40 to 60 ns, against 42 pA settled, and still 0.2 nA
+after 300 ns. This is the recharge of the architecture's review finding RV4, and the interface
+forbids the write anyway. A dead word's data therefore reaches only the model, which must ignore
+it.
+
+ngspice adds its gmin of 1 pS beside every junction. At 0 C and 27 C that floor outweighs the
+device leakage of the array (the crossings note measured it on the column), and the model would
+sum it as faithfully as the transistors show it, so the comparison would test the simulator's
+floor and not the cells. Every deck of the bench, leaves and array alike, sets ``gmin=1e-15``, so
+both figures are device leakage. The decks integrate with Gear's method, because the trapezoidal
+rule left errors of up to 16 pA in supply currents of a few fA at ss_1v62_0C.
+
+Array bench
+-----------
+
+brz_array, with the drawn column's extraction, is driven by the same buffers, its VPWR and VPRE on
+sources of their own. The array is read in once and its sources are altered between the three
+patterns, each of which is a transient from its own operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Pattern
+     - Words
+     - Cells one, zero, dead
+   * - checkerboard
+     - 0xAAAA and 0x5555 alternating, no word dead
+     - 128, 128, 0
+   * - all_ones
+     - 0xFFFF in every word, no word dead
+     - 256, 0, 0
+   * - dead_ones
+     - even words dead after holding 0xFFFF, odd words live with 0x0101
+     - 16, 112, 128
+
+leakage_error_pct is the largest of the errors of VPWR, VPRE and their sum over the three
+patterns. The sense's own leakage is most of VPWR at every corner, so the sum alone would hide
+the bitline leakage that the dead mask moves.
+
+Results
+-------
+
+From one run of the bench at each corner with ``signoff sim signoff/brinz.toml model --corner C``,
+the leaves from their schematics and the array with the extracted column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst error (pattern, supply)
+     - Worst error of the sum
+     - VPRE all_ones (nA)
+     - VPRE dead_ones (nA)
+     - VPWR checkerboard (nA)
+     - Breakeven (cycles)
+   * - tt_1v80_27C
+     - 3.38 % (dead_ones, VPRE)
+     - 0.03 %
+     - 0.486
+     - 0.0671
+     - 21.3
+     - 749000
+   * - ss_1v62_0C
+     - 2.25 % (dead_ones, VPRE)
+     - 1.82 %
+     - 0.00589
+     - 0.00176
+     - 0.156
+     - 6.3e7
+   * - ff_1v98_100C
+     - 0.70 % (checkerboard, VPRE)
+     - 0.06 %
+     - 93.8
+     - 16.7
+     - 6391
+     - 4201
+   * - fs_1v62_0C
+     - 1.37 % (dead_ones, VPRE)
+     - 0.02 %
+     - 0.00388
+     - 0.00139
+     - 15.1
+     - 1.0e8
+   * - sf_1v98_100C
+     - 1.50 % (dead_ones, VPRE)
+     - 0.21 %
+     - 196.1
+     - 30.7
+     - 307
+     - 1941
+
+model_agreement is met at every corner, worst 3.4 % at tt_1v80_27C against the limit of 20 %.
+Where the model and the array part, the array is below the model in the dead and zero cells. The
+leaves have the schematic's junction areas while the drawn column shares the diffusion of each read
+stack, and the difference shows most where the double-off stacks leak least against their
+junctions (see the temperature sweep).
+
+The leaf figures, in pA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - one VPWR / VPRE
+     - zero VPWR / VPRE
+     - dead VPWR / VPRE
+     - sense VPWR / VPRE
+   * - tt_1v80_27C
+     - 0.523 / 1.89
+     - 0.450 / 0.139
+     - 0.450 / 0.139
+     - 662 / 0.038
+   * - ss_1v62_0C
+     - 0.153 / 0.0228
+     - 0.151 / 0.0054
+     - 0.151 / 0.0054
+     - 3.58 / 0.0017
+   * - ff_1v98_100C
+     - 83.9 / 363
+     - 30.4 / 41.6
+     - 30.4 / 41.6
+     - 199000 / 27.3
+   * - fs_1v62_0C
+     - 0.117 / 0.0149
+     - 0.116 / 0.0045
+     - 0.116 / 0.0045
+     - 469 / 0.0017
+   * - sf_1v98_100C
+     - 127 / 761
+     - 44.9 / 69.9
+     - 44.9 / 69.9
+     - 8910 / 41.7
+
+A dead cell leaks from its bitlines 0.07 to 0.30 of what a cell of ones leaks, and as much as a live zero.
+The read senses dominate the idle current of the array. At ff_1v98_100C each draws 199 nA from
+VPWR in its idle state (bitline high, SN low, DOUT low), 6.4 uA for the 32 of them against 94 nA of
+bitline leakage with every cell at 1. The figure follows the pfets: 8.9 nA at sf_1v98_100C, where
+the pfets are slow, and 0.47 nA at fs_1v62_0C against 3.6 pA at ss_1v62_0C. The off pfets of the
+sense inverter and the output driver are of minimum length (W 1.0 and 1.26 um, L 0.15 um), which
+is the likely cause. The sense was not changed here.
+
+Breakeven
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line wire (fJ)
+     - Driver and gates (fJ)
+     - Cells (fJ)
+     - Total (fJ)
+     - Saved (nW)
+     - Breakeven (cycles)
+   * - ff_1v98_100C
+     - 81.9
+     - 80.9
+     - 336.5
+     - 499.2
+     - 11.88
+     - 4201
+   * - sf_1v98_100C
+     - 81.9
+     - 77.3
+     - 316.2
+     - 475.4
+     - 24.49
+     - 1941
+   * - tt_1v80_27C
+     - 67.7
+     - 60.9
+     - 265.3
+     - 393.9
+     - 0.053
+     - 749000
+
+The stretch row (1000 dead cycles at ff_1v98_100C) is missed at 4201 cycles, 42 us of dead time.
+The architecture's estimate took only the line, about 90 fJ against 10 nW. The line's wire is
+81.9 fJ and the driver with the sixteen discharge gates another 80.9 fJ, but two thirds of the
+energy is drawn by the cells as they flip: 21 fJ a cell, about 10.6 fC at 1.98 V. While the
+discharge gate pulls Q down, the pull-up of Q stays on until QB has risen through the weak pull-up
+of QB (W 0.42 um, L 0.5 um), so the two fight for the whole flip. The saved power, 11.9 nW for a
+word of ones at ff, is close to the review's estimate. Even with the line alone the breakeven
+would be 690 cycles.
+
+Planted fault
+-------------
+
+``tests/faults/rotated_nullify_lines.patch`` rotates the nullify lines of every column by one word
+in brz_array.spice, so word k of each column is cleared by the line of word k+1 and word 15 by the
+line of word 0. The bench still starts every word at 0, but the line of each dead even word now
+holds the live odd word one address below it, whose ones are then held off, and the dead word it should hold
+is released and, never written, stays at 0. The dead_ones pattern loses its live ones, and the
+model, which follows the dead mask, is left above the transistors. The patch was applied with
+``patch -p1`` to a copy of the project and the bench run there at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dead_ones VPRE, array / model (nA)
+     - leakage_error_pct
+     - model_agreement
+   * - tt_1v80_27C
+     - 0.0394 / 0.0649
+     - 64.5 %
+     - missed
+   * - ss_1v62_0C
+     - 0.00148 / 0.00172
+     - 15.7 %
+     - met
+   * - ff_1v98_100C
+     - 11.6 / 16.7
+     - 43.6 %
+     - missed
+   * - fs_1v62_0C
+     - 0.00122 / 0.00137
+     - 12.0 %
+     - met
+   * - sf_1v98_100C
+     - 19.9 / 30.3
+     - 52.5 %
+     - missed
+
+The row fails at three of five corners. At 0 C a cell of ones leaks only three to four times a zero
+from its bitlines, so the sixteen lost ones move VPRE by less than 20 %. The held live cells are written
+against their discharge gate, the case described above, but with eight of them on one write
+bitline the buffer droops and Q rises only to about 0.15 V, so their stacks are not kicked and the
+figures settle.
+
+Sweeps
+------
+
+Two sweeps run outside CI and write CSV files under ``build/model_sweeps``, each row a pattern and
+a supply with the array's figure beside the model's. ``make model-sweep-dead`` runs the array with
+every word written 0xFFFF and the lowest k words dead, k from 0 to 16 in steps of 2, at
+ff_1v98_100C (``benches/model_sweeps.toml``). ``make model-sweep-temperature`` runs the model bench
+at typical process and 1.8 V from 0 to 100 C. ``make model-sweeps`` runs both.
+
+Dead words at ff_1v98_100C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dead words
+     - VPRE array (nA)
+     - VPRE model (nA)
+     - Error
+     - Total array (nA)
+   * - 0
+     - 93.84
+     - 93.85
+     - 0.01 %
+     - 6491
+   * - 4
+     - 73.11
+     - 73.27
+     - 0.22 %
+     - 6467
+   * - 8
+     - 52.38
+     - 52.69
+     - 0.60 %
+     - 6443
+   * - 12
+     - 31.64
+     - 32.11
+     - 1.47 %
+     - 6419
+   * - 16
+     - 10.91
+     - 11.53
+     - 5.68 %
+     - 6395
+
+Each dead word takes 5.18 nA off the bitline leakage, linear in the count, while the total falls by
+only 1.5 % from none dead to all dead because of the senses. The model's error grows with the dead
+count to 5.7 % with every word dead, where the array's dead cells leak 39.2 pA from their bitlines
+against the leaf's 41.6 pA.
+
+Temperature at tt, 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - VPRE checkerboard, array (nA)
+     - VPRE dead_ones, array / model (nA)
+     - Worst error
+     - Total checkerboard (nA)
+   * - 0 C
+     - 0.0399
+     - 0.0101 / 0.0097
+     - 3.72 %
+     - 3.30
+   * - 25 C
+     - 0.232
+     - 0.0587 / 0.0567
+     - 3.45 %
+     - 19.0
+   * - 50 C
+     - 1.04
+     - 0.284 / 0.278
+     - 1.93 %
+     - 82.1
+   * - 75 C
+     - 3.82
+     - 1.15 / 1.17
+     - 2.04 %
+     - 280
+   * - 100 C
+     - 12.0
+     - 4.21 / 4.63
+     - 9.84 %
+     - 802
+
+Every point meets 20 %. The worst is dead_ones at 100 C, where the array's zero and dead cells leak
+about 10 % less from their bitlines than the schematic leaf. At ff, 100 C the same cells agree
+within 6 %, as the stacks' subthreshold leakage is larger there against the junctions.
+
+Run time
+--------
+
+CPU time (user plus system) of ``signoff sim`` for the bench, two runs side by side, was 47 to
+57 s a corner (55 s at tt_1v80_27C). The array's one ngspice run takes about 46 s of it, 12 s of
+which go to reading the kit's models and expanding the array, and peaks at 2.4 GB. ``minutes`` is
+1.5. The five corners and the fault's rerun at five corners add about 9 core-minutes to the
+sign-off.
+
+Not run
+-------
+
+- The model bench has not run inside a whole ``signoff run`` or ``.ci/run``, and the fault has not
+  been planted by signoff itself, only by hand in a copy.
+- The model was not run at the crossings of the crossings note.
+- The write bitlines were held in one idle state. Other states were not characterised.
+- The leakage of the drivers outside brz_array (write, wordline and nullify drivers) is not in the
+  model or the array figure.
