@@ -34,7 +34,6 @@ WINDOWS_NS = ((40.0, 60.0), (60.0, 80.0))
 STOP_NS = 82.0
 LEAKAGE_STEP_NS = 2.0
 
-
 # nullify energy deck: ones written in the first slot, then one pulse on NULLIFY
 NULLIFY_NS = 10.0
 NULLIFY_FALL_NS = 16.0
@@ -52,7 +51,6 @@ PATTERNS = {
     "all_ones": ([0xFFFF] * 16, 0x0000),
     "dead_ones": ([0x0101 if word % 2 else 0xFFFF for word in range(16)], 0x5555),
 }
-
 
 # outside CI: all words hold ones and the lowest k words are dead
 DEAD_SWEEP = {f"dead_{count}": ([0xFFFF] * 16, (1 << count) - 1) for count in range(0, 17, 2)}

@@ -309,7 +309,8 @@ Two sweeps run outside CI and write CSV files under ``build/model_sweeps``, each
 a supply with the array's figure beside the model's. ``make model-sweep-dead`` runs the array with
 every word written 0xFFFF and the lowest k words dead, k from 0 to 16 in steps of 2, at
 ff_1v98_100C (``benches/model_sweeps.toml``). ``make model-sweep-temperature`` runs the model bench
-at typical process and 1.8 V from 0 to 100 C. ``make model-sweeps`` runs both.
+at typical process and 1.8 V from 0 to 100 C. ``make model-sweeps`` runs both. The dead-word
+sweep took 1.8 core-minutes and the temperature sweep 4.5.
 
 Dead words at ff_1v98_100C:
 
@@ -390,7 +391,8 @@ Temperature at tt, 1.8 V:
 
 Every point meets 20 %. The worst is dead_ones at 100 C, where the array's zero and dead cells leak
 about 10 % less from their bitlines than the schematic leaf. At ff, 100 C the same cells agree
-within 6 %, as the stacks' subthreshold leakage is larger there against the junctions.
+within 6 %, as the stacks' subthreshold leakage is larger there against the junctions. The
+breakeven at tt falls from 4.9 million cycles at 0 C to 19,000 at 100 C.
 
 Run time
 --------
