@@ -155,6 +155,14 @@ $(eval $(call variant,setup-patterns,patterns,pattern_deck,patterns_setup,patter
 # stacks' leakage for the whole power-down.
 $(eval $(call variant,powerdown-stopped,powerdown,powerdown_deck,powerdown_stopped,powerdown_stopped))
 
+# The datasheet's plots, remade by hand from the last sign-off run (make signoff)
+# and the dead-word sweep (make model-sweep-dead).
+.PHONY: plots
+plots:
+	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	$(PYTHON) benches/plots.py --signoff $(BUILD)/signoff/brinz --sweep $(MODEL_SWEEPS)/dead.csv --out doc
+
 clean:
 	rm -rf $(BUILD)
 

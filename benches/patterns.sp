@@ -19,6 +19,7 @@ save v(clk) i(vmacro)
 + v(rdata1_6) v(rdata1_7) v(rdata1_8) v(rdata1_9) v(rdata1_10) v(rdata1_11) v(rdata1_12)
 + v(rdata1_13) v(rdata1_14) v(rdata1_15)
 + v(xmacro.rd_en) v(xmacro.pre_n) v(xmacro.rwl0_9) v(xmacro.rwl0_10) v(clk_n)
++ v(xmacro.xarray.rbl0_0) v(xmacro.xarray.rbl0_1)
 run
 set filetype=binary
 write patterns.raw
