@@ -400,14 +400,16 @@ Run time
 CPU time (user plus system) of ``signoff sim`` for the bench, two runs side by side, was 47 to
 57 s a corner (55 s at tt_1v80_27C). The array's one ngspice run takes about 46 s of it, 12 s of
 which go to reading the kit's models and expanding the array, and peaks at 2.4 GB. ``minutes`` is
-1.5. The five corners and the fault's rerun at five corners add about 9 core-minutes to the
-sign-off.
+2, since a whole sign-off runs the bench beside the macro benches. The five corners and the
+fault's rerun at five corners add about 9 core-minutes to the sign-off.
 
 Not run
 -------
 
-- The model bench has not run inside a whole ``signoff run`` or ``.ci/run``, and the fault has not
-  been planted by signoff itself, only by hand in a copy.
+The bench and its planted fault ran inside the whole sign-off of ``.ci/run`` on a clean clone of
+commit c1f36fc and printed the figures above, and the fault failed model_agreement at
+tt, ff and sf as it did by hand.
+
 - The model was not run at the crossings of the crossings note.
 - The write bitlines were held in one idle state. Other states were not characterised.
 - The leakage of the drivers outside brz_array (write, wordline and nullify drivers) is not in the
