@@ -17,6 +17,11 @@ HD = "sky130_fd_sc_hd__"
 INPUT_SETUP_NS = 0.4
 CLOCK_BUFFER_LAG_NS = 0.05
 
+# Sequences whose devices are not evaluated again while their terminals stay put. In
+# patterns and nullify this took 16 to 19 % off the CPU time and moved no figure by
+# more than 1 ps (doc/notes/signoff_time.rst). Wake and powerdown were not compared.
+BYPASS = {"patterns", "nullify"}
+
 
 def bus(name, width):
     return [f"{name}_{bit}" for bit in range(width)]
@@ -165,7 +170,8 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=200):
                   f".csparam idle_to={start + 2 * length:g}e-9"]
     # KLU factors this matrix about eight times faster than the default solver. The
     # step cap keeps the idle half-cycles from running at the print step.
-    lines += ["", ".options klu", f".tran {step_ps}p {sequence.stop_ns:g}n 0 {max_step_ps}p", ""]
+    options = ".options klu bypass=1" if sequence.name in BYPASS else ".options klu"
+    lines += ["", options, f".tran {step_ps}p {sequence.stop_ns:g}n 0 {max_step_ps}p", ""]
     return "\n".join(lines) + "\n"
 
 

@@ -69,3 +69,13 @@ def test_powerdown_gives_one_edge_with_pd_high_and_the_stopped_variant_none():
         edges = [cycle.edge_ns for cycle in sequence.cycles if cycle.edge_ns > rise]
         assert len(edges) == edges_with_pd
         assert sequence.window_ns[0] > sequence.cycles[-1].edge_ns + seq.PERIOD_NS
+
+
+@pytest.mark.parametrize("name, options", [("patterns", ".options klu bypass=1"),
+                                           ("nullify", ".options klu bypass=1"),
+                                           ("wake", ".options klu"),
+                                           ("powerdown", ".options klu")])
+def test_device_bypass_only_where_it_was_compared(name, options):
+    lines = stimulus.harness(seq.SEQUENCES[name]()).splitlines()
+    assert options in lines
+    assert sum(line.startswith(".options") for line in lines) == 1
