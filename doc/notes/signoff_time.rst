@@ -1,0 +1,131 @@
+Sign-off time
+=============
+
+The whole sign-off has to fit in 170 core-minutes (user plus system time of ``make signoff``),
+faults and the column's configuration included, so that CI finishes in 120 minutes on 2 cores.
+With the model bench, the logic bench, the flow and the fourth fault in place it took 196.5 and
+then 221.4 core-minutes in ``.ci/run`` on clean clones of c1f36fc and fc38346. Patterns and
+nullify, at five corners each, take about three quarters of that, so that is where we looked.
+
+Where the time goes
+-------------------
+
+Both benches run the whole macro, about four thousand kit transistors, each a subcircuit with
+its own model card. The time step is set by the circuit, not by the 200 ps cap (a larger cap gave
+no shorter run), and most of the CPU time goes into evaluating the devices at each Newton
+iteration. At tt_1v80_27C the nullify bench takes about 4600 time points, 110 to 135 in each
+10 ns cycle. The operating point is found by dynamic gmin stepping, and a run stopped after
+0.5 ns takes about 33 s at ss_1v62_0C, loading included.
+
+Device bypass
+-------------
+
+``.options bypass=1`` makes ngspice skip a device whose terminal voltages have not moved since
+its last evaluation. Most of the array is quiet in any cycle, so this pays. The harness
+(``benches/stimulus.py``) sets it for the patterns and nullify sequences alone. Wake and powerdown
+keep the plain options, because powerdown measures a current of tens of nanoamperes from a quiet
+circuit and neither was compared.
+
+We compared every printed figure with a run without the option, on the extracted column, each a
+``signoff sim`` with five runs side by side on the 8-core machine.
+
+.. list-table:: patterns, without and with bypass
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+     - access_ns
+     - idd_ma
+     - clk_to_rd_en_ns
+     - rd_en_to_wordline_ns
+     - wordline_to_precharge_ns
+     - rdata_hold_ns
+     - capture_hold_ns
+   * - tt_1v80_27C
+     - 916 s, 758 s
+     - 1.2364, 1.2355
+     - 0.49575, 0.4957
+     - 0.4851, 0.4851
+     - 0.1941, 0.1941
+     - 0.2998, 0.2997
+     - 1.3131, 1.3131
+     - 1.2299, 1.2298
+   * - ss_1v62_0C
+     - 882 s, 719 s
+     - 1.8693, 1.8688
+     - 0.43235, 0.43234
+     - 0.7115, 0.7115
+     - 0.2805, 0.2804
+     - 0.3999, 0.3999
+     - 1.9381, 1.9376
+     - 1.8096, 1.8091
+   * - ff_1v98_100C
+     - 846 s, 708 s
+     - 0.9387, 0.9388
+     - 0.63052, 0.63056
+     - 0.3802, 0.3802
+     - 0.1476, 0.1475
+     - 0.2771, 0.2771
+     - 1.0185, 1.0184
+     - 0.9494, 0.9494
+
+Both variants read 1632 bits with no error at each of the three corners. At fs_1v62_0C and
+sf_1v98_100C only the bypass run was made (731 s and 763 s), and its figures agree with those of
+the datasheet's run of c1f36fc to the three digits printed there (fs: access 1.545 ns, supply
+0.441 mA, capture hold 1.488 against 1.489 ns; sf: access 1.088 ns, supply 0.577 against
+0.576 mA), with no bit wrong.
+
+.. list-table:: nullify, without and with bypass
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+     - time_ns
+     - errors, bits_checked
+   * - tt_1v80_27C
+     - 670 s, 587 s
+     - 0.3550, 0.3550
+     - 0 of 640, 0 of 640
+   * - ss_1v62_0C
+     - 649 s, 568 s
+     - 0.5389, 0.5393
+     - 0 of 640, 0 of 640
+   * - ff_1v98_100C
+     - bypass only, 585 s
+     - 0.3044 (0.304 in the datasheet)
+     - 0 of 640
+   * - fs_1v62_0C
+     - bypass only, 577 s
+     - 0.5084 (0.508)
+     - 0 of 640
+   * - sf_1v98_100C
+     - bypass only, 597 s
+     - 0.3330 (0.333)
+     - 0 of 640
+
+So bypass takes 16 to 19 % off patterns and 12.5 % off nullify, and no printed figure moved by
+more than 1 ps or 0.01 %. The operating point converged at all five corners in both benches.
+``make falling-edge`` and ``make setup-patterns`` run the patterns sequence and so get the option
+too; they were not rerun with it.
+
+Stored ones by initial conditions, tried and not taken
+------------------------------------------------------
+
+The nullify bench spends 16 of its 37 cycles writing ones into every word. We tried setting every
+cell's true and complement nodes with ``.ic`` instead (by their names in the column's flat
+extraction), starting from PD high with the nullify lines low. The bench then has 21 cycles and
+39 % fewer time points, and it read 640 bits with no error at tt_1v80_27C and ss_1v62_0C (nullify
+time 0.360 and 0.5378 ns). But the CPU time fell only from 670 to 495 s at tt and from 649 to
+564 s at ss, because the operating point with 512 nodes held took 69 s at tt and 299 s at ss,
+against about 33 s without them (each measured from a run stopped after 0.5 ns). Two further
+variants failed outright:
+
+- With ``.nodeset`` in place of ``.ic`` the operating point at ss_1v62_0C came out with every
+  true and complement node at 0.686 V, the metastable point of the cell, so the bench would have
+  started from undefined data. At tt it found the ones.
+- With ``.ic`` and bypass together the operating point at tt_1v80_27C went into gmin stepping and
+  had not finished when signoff stopped it after 18 minutes, while at ss it converged and the
+  bench took 443 s.
+
+A saving that depends on how one corner's operating point happens to converge is not one we can
+rely on in CI, so the nullify bench keeps its write cycles and takes bypass alone.
