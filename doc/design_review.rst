@@ -201,10 +201,12 @@ Review of the revised plan
      - blocker
      - The whole sign-off stays within 170 core-minutes, measured.
      - The whole run's user plus system time, in the README.
-     - 196.5 core-minutes on commit c1f36fc, with every bench and all four faults, over the
-       170. The same benches without model, logic and flow took 151.6 to 167.5 in four runs of
-       commit 572359a to 99fed0f. The model bench, its fault and the flow add about 11, and
-       the machine ran slower that day. Open in ``signoff/pending``.
+     - 149.8 core-minutes and 35.3 minutes of wall time on a clean clone of commit 0c4e272,
+       with every bench and all four faults, at ``-j 5`` on 8 cores, largest process 3.9 GB.
+       Before it, 196.5 on c1f36fc and 221.4 on fc38346. The patterns and nullify decks set
+       ``.options bypass=1``, which took 16 to 19 % off patterns and 12.5 % off nullify and
+       moved no printed figure by more than 1 ps (``doc/notes/signoff_time.rst``). patterns
+       now takes 12.6 minutes at tt_1v80_27C, under the 15-minute aim.
    * - RV2
      - ``-j`` from free memory alone gives 4 runs on a 2-core machine.
      - major

@@ -33,6 +33,9 @@ clone of commit c1f36fc, `signoff/brinz.toml` ended SIGNOFF PASS, with every row
 corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. brz_column is simulated
 from the extraction of its layout in every bench that holds it. The stretch row breakeven is
 unmet at 4201 cycles against 1000 at ff_1v98_100C and stands in `signoff/pending` with its cause.
+The same verdicts and the same four catches came from `.ci/run` on a clean clone of commit
+0c4e272, where the patterns and nullify decks set device bypass. Every row figure of that run is
+within 1 ps or 0.01 % of the run of c1f36fc, so the datasheet's figures stand for both.
 
 Four planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
@@ -57,12 +60,13 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 CPU time of one run of each bench on one ngspice thread, with the extracted column, measured
 with `signoff sim` and `/usr/bin/time` while other runs shared the machine. A whole-macro run
-peaks at 3.9 GB. Each bench's `minutes` is about 1.5 times its time.
+peaks at 3.9 GB. Each bench's `minutes` is about 1.5 times its time, and patterns and nullify
+keep the `minutes` that they had before device bypass shortened them.
 
 | Bench | tt_1v80_27C | ss_1v62_0C | `minutes` |
 |---|---|---|---|
-| patterns | 16.8 min | 15.7 min | 25 |
-| nullify | 12.3 min | 11.8 min | 18 |
+| patterns | 12.6 min | 12.0 min | 25 |
+| nullify | 9.8 min | 9.5 min | 18 |
 | setup | 3.3 min | | 5 |
 | wake | | 2.3 min | 4 |
 | powerdown | 7.6 min | | 11 |
@@ -72,18 +76,17 @@ peaks at 3.9 GB. Each bench's `minutes` is about 1.5 times its time.
 | bitline_hold, leakage | under 15 s | under 15 s | 1 |
 | hold_snm, 30 samples | under 30 s | under 30 s | 1 |
 
-`.ci/run` on a clean clone of commit c1f36fc ran the whole sign-off of both configurations,
-planted faults included, with `-j 5` on this 8-core machine with 23 GB free. It took 46.5 minutes
-of wall time and 196.5 core-minutes (user plus system time), with 3.9 GB in its largest process.
-That is over the 170 core-minutes that CI's 120 minutes on 2 cores allow, and it stands in
-`signoff/pending`. The same benches without model, logic and flow took 151.6 to 167.5
-core-minutes in four runs of the day before, so the model bench, its fault and the flow add about
-11 core-minutes, and the rest of the rise came from the machine: a lone `signoff sim` of wake at
-ss_1v62_0C took 153 s after that run, where it had taken 115 s of wall time inside the run of
-commit 99fed0f. Patterns
-and nullify take 150 of the 196 core-minutes. A step cap of 500 ps or 1 ns instead of 200 ps gave
-the same patterns figures at tt_1v80_27C and no shorter run (17.7 min both), so the step is set
-by the circuit and not by the cap. `-j` is the smaller of the cores and the free memory over
+`.ci/run` on a clean clone of commit 0c4e272, with an empty HOME, ran the whole sign-off of both
+configurations, planted faults included, with `-j 5` on this 8-core machine with 23 GB free. It
+took 35.3 minutes of wall time and 149.8 core-minutes (user plus system time), with 3.9 GB in its
+largest process, within the 170 core-minutes that CI's 120 minutes on 2 cores allow. Before that
+commit the same sign-off took 196.5 and 221.4 core-minutes on clean clones of c1f36fc and
+fc38346. The patterns and nullify decks now set `.options bypass=1`, which took 16 to 19 % off
+patterns and 12.5 % off nullify with no printed figure moved by more than 1 ps. The comparison,
+and a nullify bench with its ones stored by initial conditions that was tried and not taken, are
+in `doc/notes/signoff_time.rst`. A step cap of 500 ps or 1 ns instead of 200 ps gave the same
+patterns figures at tt_1v80_27C and no shorter run (17.7 min both, before bypass), so the step is
+set by the circuit and not by the cap. `-j` is the smaller of the cores and the free memory over
 4.5 GB.
 
 ## Use
