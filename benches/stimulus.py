@@ -18,8 +18,8 @@ INPUT_SETUP_NS = 0.4
 CLOCK_BUFFER_LAG_NS = 0.05
 
 # Sequences whose devices are not evaluated again while their terminals stay put. In
-# patterns and nullify this took 16 to 19 % off the CPU time and moved no figure by
-# more than 1 ps (doc/notes/signoff_time.rst). Wake and powerdown were not compared.
+# patterns and nullify this took 12 to 19 % off the CPU time and moved no printed figure
+# by more than 1 ps or 0.01 % (doc/notes/signoff_time.rst). Wake and powerdown were not compared.
 BYPASS = {"patterns", "nullify"}
 
 

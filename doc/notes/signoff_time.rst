@@ -10,11 +10,11 @@ nullify, at five corners each, take about three quarters of that, so that is whe
 Where the time goes
 -------------------
 
-Both benches run the whole macro, about four thousand kit transistors, each a subcircuit with
-its own model card. The time step is set by the circuit, not by the 200 ps cap (a larger cap gave
-no shorter run), and most of the CPU time goes into evaluating the devices at each Newton
-iteration. At tt_1v80_27C the nullify bench takes about 4600 time points, 110 to 135 in each
-10 ns cycle. The operating point is found by dynamic gmin stepping, and a run stopped after
+Both benches run the whole macro, with 194 kit transistors in each of the sixteen drawn columns
+and the periphery besides, each a subcircuit with its own model card. The time step is set by
+the circuit, not by the 200 ps cap (a larger cap gave no shorter run). We did not profile the
+runs, but the gain from bypass below says that device evaluation is a large share. At
+tt_1v80_27C the nullify bench takes about 4600 time points, 110 to 135 in each 10 ns cycle. The operating point is found by dynamic gmin stepping, and a run stopped after
 0.5 ns takes about 33 s at ss_1v62_0C, loading included.
 
 Device bypass

@@ -34,8 +34,10 @@ corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. brz_colu
 from the extraction of its layout in every bench that holds it. The stretch row breakeven is
 unmet at 4201 cycles against 1000 at ff_1v98_100C and stands in `signoff/pending` with its cause.
 The same verdicts and the same four catches came from `.ci/run` on a clean clone of commit
-0c4e272, where the patterns and nullify decks set device bypass. Every row figure of that run is
-within 1 ps or 0.01 % of the run of c1f36fc, so the datasheet's figures stand for both.
+0c4e272, where the patterns and nullify decks set device bypass. Its row figures agree with the
+datasheet's, which come from the run of c1f36fc, to the last digit printed, except RDATA hold
+after the capture gate, which is 1 in the last digit lower at ss, fs and sf (1.809, 1.488 and
+1.048 ns against 1.810, 1.489 and 1.049 ns).
 
 Four planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
