@@ -223,12 +223,12 @@ Review of the revised plan
        fault goes into brz_array.spice.
      - The fault entries and their catches.
      - The circuit fault is a gate label in brz_bitcell that reads Q where it should read QB
-       (``tests/faults/bitcell_pulldown_gate.patch``), aimed at hold_snm. Run by hand at
+       (``tests/cases/bitcell_pulldown_gate.patch``), aimed at hold_snm. Run by hand at
        tt_1v80_27C it gave 5.3 mV against the 150 mV limit. The layout fault leaves out the
        via1 of the read stacks in the drawn bit cell and LVS of brz_column reports sixteen
        stacks missing on each read bitline. In the whole run both were planted and caught.
        The model-moving fault rotates the nullify lines of every column by one word in
-       brz_array.spice (``tests/faults/rotated_nullify_lines.patch``). Run by hand in a copy,
+       brz_array.spice (``tests/cases/rotated_nullify_lines.patch``). Run by hand in a copy,
        model_agreement read 64.5, 43.6 and 52.5 % at tt, ff and sf against the 20 % limit.
    * - RV4
      - Leakage taken after a nullify measures the recharge of the stack nodes, not the leakage.

@@ -260,7 +260,7 @@ would be 690 cycles.
 Planted fault
 -------------
 
-``tests/faults/rotated_nullify_lines.patch`` rotates the nullify lines of every column by one word
+``tests/cases/rotated_nullify_lines.patch`` rotates the nullify lines of every column by one word
 in brz_array.spice, so word k of each column is cleared by the line of word k+1 and word 15 by the
 line of word 0. The bench still starts every word at 0, but the line of each dead even word now
 holds the live odd word one address below it, whose ones are then held off, and the dead word it should hold

@@ -140,7 +140,7 @@ Planted fault
 -------------
 
 The planted fault clocks the clamp register on the falling edge of CLK
-(``tests/faults/clamp_on_falling_edge.patch``). After PD rises the clamp then engages half a
+(``tests/cases/clamp_on_falling_edge.patch``). After PD rises the clamp then engages half a
 cycle late, and the check at every rising edge with PD high finds CLAMP_IN at 0. In a patched
 copy, with the sequencer netlist remade from the patched RTL as the fault's build does, the bench
 printed 402 failures out of 33625 checks and one unknown output in the reset test, and

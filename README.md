@@ -44,10 +44,10 @@ that run:
 
 | Fault | Patch | Row | Caught |
 |---|---|---|---|
-| Q-side pull-down of the bit cell with its gate on Q | `tests/faults/bitcell_pulldown_gate.patch` | hold_snm | -48 mV at ff_1v98_100C against at least 150 mV |
-| nullify lines of every column rotated by one word in brz_array | `tests/faults/rotated_nullify_lines.patch` | model_agreement | 64.5 % at tt_1v80_27C against at most 20 %, and over 20 % at ff and sf |
-| sequencer's clamp register clocked on the falling edge | `tests/faults/clamp_on_falling_edge.patch` | logic_bench | 402 failed checks |
-| via1 of the read stacks left out of the drawn column | `tests/faults/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
+| Q-side pull-down of the bit cell with its gate on Q | `tests/cases/bitcell_pulldown_gate.patch` | hold_snm | -48 mV at ff_1v98_100C against at least 150 mV |
+| nullify lines of every column rotated by one word in brz_array | `tests/cases/rotated_nullify_lines.patch` | model_agreement | 64.5 % at tt_1v80_27C against at most 20 %, and over 20 % at ff and sf |
+| sequencer's clamp register clocked on the falling edge | `tests/cases/clamp_on_falling_edge.patch` | logic_bench | 402 failed checks |
+| via1 of the read stacks left out of the drawn column | `tests/cases/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
 
 The logic bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking testbench of
 the sequencer RTL against a reference of its table, and a reset test, in Icarus Verilog
