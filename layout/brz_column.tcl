@@ -341,6 +341,13 @@ foreach x [list $xMid $xSupply] {
 }
 cut via1 $xPWR $yPwr 0.26
 
+# Every pfet of the sense is hvt, so that the one HVTP area that Magic grows round
+# them keeps the 0.36 between an hvt gate and a plain one.
+foreach {xl xh w} [list $xKeepL $xKeepR 0.42 $xPreL $xPreR 1.0 $xSenseL [expr {$xSenseL + 0.15}] 1.0 \
+        $xDrive1L [expr {$xDrive1L + 0.15}] 0.84 $xDrive2L [expr {$xDrive2L + 0.15}] 1.26] {
+    rect pfethvt $xl $yP $xh [expr {$yP + $w}]
+}
+
 rect nwell 0 1.90 $W $HS
 
 # tracks: supplies through, RBL only between its own vias

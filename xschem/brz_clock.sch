@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l13 sig_type=std_logic lab=repl_done}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=REPL}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l16 sig_type=std_logic lab=VGND}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MPNP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 640 0 0 {name=MPNP1
 W=1.0
 L=0.15
 nf=1
@@ -104,15 +104,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 610 0 1 {name=l17 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=PRE_EN}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l19 sig_type=std_logic lab=PRE_N}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l20 sig_type=std_logic lab=VPWR}
-T {power-down entry, no hurry} 70 595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPNP2
+T {power-down entry, hvt: off in idle} 70 595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPNP2
 W=6.0
 L=0.15
 nf=1
@@ -123,15 +123,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 770 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l23 sig_type=std_logic lab=PRE_N}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=VPWR}
-T {32 precharge gates and 60 fF, on the read path} 70 755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPNP3
+T {32 precharge gates and 60 fF, on the read path, hvt: off in idle} 70 755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 960 0 0 {name=MPNP3
 W=1.0
 L=0.15
 nf=1
@@ -142,14 +142,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 930 0 1 {name=l25 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 sig_type=std_logic lab=repl_done}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l27 sig_type=std_logic lab=PRE_N}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l28 sig_type=std_logic lab=VPWR}
-T {never the first to rise} 70 915 0 0 0.2 0.2 {}
+T {hvt, off in idle} 70 915 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MPNN1
 W=5.0
 L=0.15
@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} 430 0 0 0 {name=l42 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 470 30 0 1 {name=l43 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 470 0 0 1 {name=l44 sig_type=std_logic lab=VPWR}
 T {closes the wordlines at the falling edge} 520 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 160 0 0 {name=MENP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 160 0 0 {name=MENP2
 W=1.5
 L=0.15
 nf=1
@@ -237,15 +237,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 130 0 1 {name=l45 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 430 160 0 0 {name=l46 sig_type=std_logic lab=WL_EN}
 C {devices/lab_pin.sym} 470 190 0 1 {name=l47 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 470 160 0 1 {name=l48 sig_type=std_logic lab=VPWR}
-T {power-down entry} 520 115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 320 0 0 {name=MENP3
+T {power-down entry, hvt: off in idle} 520 115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 320 0 0 {name=MENP3
 W=1.5
 L=0.15
 nf=1
@@ -256,7 +256,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 470 290 0 1 {name=l49 sig_type=std_logic lab=VPWR}
@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} 430 800 0 0 {name=l62 sig_type=std_logic lab=WL_EN}
 C {devices/lab_pin.sym} 470 830 0 1 {name=l63 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 470 800 0 1 {name=l64 sig_type=std_logic lab=VGND}
 T {read enable driver} 860 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MRDP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=MRDP
 W=10.0
 L=0.15
 nf=1
@@ -331,14 +331,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l65 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l66 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l67 sig_type=std_logic lab=RD_EN}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l68 sig_type=std_logic lab=VPWR}
-T {32 driver EN inputs, the replica and 60 fF} 970 -45 0 0 0.2 0.2 {}
+T {32 driver EN inputs, the replica and 60 fF, hvt: off in idle} 970 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=MRDN
 W=4.0
 L=0.15
@@ -415,7 +415,7 @@ C {devices/lab_pin.sym} 1330 320 0 0 {name=l82 sig_type=std_logic lab=we_n}
 C {devices/lab_pin.sym} 1370 350 0 1 {name=l83 sig_type=std_logic lab=wr_s}
 C {devices/lab_pin.sym} 1370 320 0 1 {name=l84 sig_type=std_logic lab=VPWR}
 T {16 driver EN inputs and 40 fF, series pair} 1420 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 480 0 0 {name=MWRP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 480 0 0 {name=MWRP2
 W=6.0
 L=0.15
 nf=1
@@ -426,14 +426,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1370 450 0 1 {name=l85 sig_type=std_logic lab=wr_s}
 C {devices/lab_pin.sym} 1330 480 0 0 {name=l86 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1370 510 0 1 {name=l87 sig_type=std_logic lab=WR_EN}
 C {devices/lab_pin.sym} 1370 480 0 1 {name=l88 sig_type=std_logic lab=VPWR}
-T {write has the whole high phase} 1420 435 0 0 0.2 0.2 {}
+T {write has the whole high phase, hvt: off in idle} 1420 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 640 0 0 {name=MWRN1
 W=4.0
 L=0.15
@@ -473,7 +473,7 @@ C {devices/lab_pin.sym} 1370 830 0 1 {name=l95 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1370 800 0 1 {name=l96 sig_type=std_logic lab=VGND}
 T {WE is stable while RD_EN is high} 1420 755 0 0 0.2 0.2 {}
 T {replica wordline driver} 1760 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MRPP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 0 0 0 {name=MRPP1
 W=0.65
 L=0.15
 nf=1
@@ -484,15 +484,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l97 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l98 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l99 sig_type=std_logic lab=repl_n}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l100 sig_type=std_logic lab=VPWR}
-T {copy of brz_wordline_driver, select inputs tied high} 1870 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=MRPP2
+T {copy of brz_wordline_driver, select inputs tied high, their pfets hvt as always off} 1870 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 160 0 0 {name=MRPP2
 W=0.65
 L=0.15
 nf=1
@@ -503,7 +503,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l101 sig_type=std_logic lab=VPWR}
@@ -583,7 +583,7 @@ C {devices/lab_pin.sym} 1820 770 0 1 {name=l117 sig_type=std_logic lab=repl_s2}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l118 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l119 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l120 sig_type=std_logic lab=VGND}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 960 0 0 {name=MRPDP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 960 0 0 {name=MRPDP
 W=3.5
 L=0.15
 nf=1
@@ -594,14 +594,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l121 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1780 960 0 0 {name=l122 sig_type=std_logic lab=repl_n}
 C {devices/lab_pin.sym} 1820 990 0 1 {name=l123 sig_type=std_logic lab=REPL}
 C {devices/lab_pin.sym} 1820 960 0 1 {name=l124 sig_type=std_logic lab=VPWR}
-T {same driver as a wordline} 1870 915 0 0 0.2 0.2 {}
+T {hvt as the wordline driver's} 1870 915 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MRPDN
 W=2.0
 L=0.15
@@ -698,7 +698,7 @@ C {devices/lab_pin.sym} 2270 510 0 1 {name=l143 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2270 480 0 1 {name=l144 sig_type=std_logic lab=VGND}
 T {REPL rises after CLK, only holds OPEN low} 2320 435 0 0 0.2 0.2 {}
 T {clamp buffer} 2660 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MCLP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2700 0 0 0 {name=MCLP1
 W=1.0
 L=0.15
 nf=1
@@ -709,14 +709,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l145 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l146 sig_type=std_logic lab=CLAMP_IN}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l147 sig_type=std_logic lab=clamp_n}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l148 sig_type=std_logic lab=VPWR}
-T {one kit flop output, small input} 2770 -45 0 0 0.2 0.2 {}
+T {one kit flop output, small input, hvt: off in power-down} 2770 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 160 0 0 {name=MCLN1
 W=0.5
 L=0.15
@@ -735,7 +735,7 @@ C {devices/lab_pin.sym} 2720 130 0 1 {name=l149 sig_type=std_logic lab=clamp_n}
 C {devices/lab_pin.sym} 2680 160 0 0 {name=l150 sig_type=std_logic lab=CLAMP_IN}
 C {devices/lab_pin.sym} 2720 190 0 1 {name=l151 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2720 160 0 1 {name=l152 sig_type=std_logic lab=VGND}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 320 0 0 {name=MCLP2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2700 320 0 0 {name=MCLP2
 W=4.0
 L=0.15
 nf=1
@@ -746,14 +746,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 290 0 1 {name=l153 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 2680 320 0 0 {name=l154 sig_type=std_logic lab=clamp_n}
 C {devices/lab_pin.sym} 2720 350 0 1 {name=l155 sig_type=std_logic lab=CLAMP}
 C {devices/lab_pin.sym} 2720 320 0 1 {name=l156 sig_type=std_logic lab=VPWR}
-T {32 clamp gates and 60 fF} 2770 275 0 0 0.2 0.2 {}
+T {32 clamp gates and 60 fF, hvt: off in idle} 2770 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 480 0 0 {name=MCLN2
 W=2.0
 L=0.15

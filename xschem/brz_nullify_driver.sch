@@ -10,7 +10,7 @@ C {devices/opin.sym} -300 80 0 1 {name=p3 lab=NL}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VPWR}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VGND}
 T {Nullify line driver} -320 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1
 W=0.65
 L=0.15
 nf=1
@@ -21,14 +21,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=DEAD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VPWR}
-T {0.65: NULLIFY fans out to 16} -60 50 0 0 0.2 0.2 {}
+T {0.65 hvt, off while DEAD is high} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2
 W=0.65
 L=0.15
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 380 500 0 0 {name=l14 sig_type=std_logic lab=DEAD}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l15 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l16 sig_type=std_logic lab=VGND}
 T {0.84 stacked, NULLIFY on top} 340 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=M5
 W=2.0
 L=0.15
 nf=1
@@ -97,14 +97,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l18 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l19 sig_type=std_logic lab=NL}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 sig_type=std_logic lab=VPWR}
-T {2.0: 16 discharge gates and 12 fF, 0.17 ns at ss} 840 50 0 0 0.2 0.2 {}
+T {2.0 hvt, off in idle: 16 discharge gates and 12 fF} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M6
 W=1.0
 L=0.15

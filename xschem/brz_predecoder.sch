@@ -13,7 +13,7 @@ C {devices/opin.sym} -300 200 0 1 {name=p6 lab=P3}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=VPWR}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=VGND}
 T {2-to-4 predecoder} -320 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1
 W=0.84
 L=0.15
 nf=1
@@ -24,14 +24,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=A0_N}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VPWR}
-T {0.84: light load on the latch} -60 50 0 0 0.2 0.2 {}
+T {0.84 hvt, off in idle when A0 is high} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2
 W=0.42
 L=0.15
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l8 sig_type=std_logic lab=VGND}
 T {0.42: light load on the latch} -60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=M3
 W=0.84
 L=0.15
 nf=1
@@ -62,14 +62,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 770 0 1 {name=l9 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l10 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l11 sig_type=std_logic lab=A1_N}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l12 sig_type=std_logic lab=VPWR}
-T {0.84: light load on the latch} -60 850 0 0 0.2 0.2 {}
+T {0.84 hvt, off in idle when A1 is high} -60 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M4
 W=0.42
 L=0.15
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l14 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l15 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l16 sig_type=std_logic lab=VGND}
 T {0.42: light load on the latch} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 0 0 0 {name=M5
 W=0.65
 L=0.15
 nf=1
@@ -100,15 +100,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 sig_type=std_logic lab=A1_N}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l19 sig_type=std_logic lab=P0_N}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l20 sig_type=std_logic lab=VPWR}
-T {0.65: settles in the low phase} 440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M6
+T {0.65 hvt, off in idle on the selected output} 440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=M6
 W=0.65
 L=0.15
 nf=1
@@ -119,14 +119,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 sig_type=std_logic lab=A0_N}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l23 sig_type=std_logic lab=P0_N}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l24 sig_type=std_logic lab=VPWR}
-T {0.65: settles in the low phase} 840 50 0 0 0.2 0.2 {}
+T {0.65 hvt, as M5} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M7
 W=0.84
 L=0.15
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 880 500 0 0 {name=l30 sig_type=std_logic lab=A1_N}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l31 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l32 sig_type=std_logic lab=VGND}
 T {0.84 stacked: settles in the low phase} 840 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M9
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 0 0 0 {name=M9
 W=1.68
 L=0.15
 nf=1
@@ -176,14 +176,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l33 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l34 sig_type=std_logic lab=P0_N}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l35 sig_type=std_logic lab=P0}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l36 sig_type=std_logic lab=VPWR}
-T {1.68: four NAND3 inputs and 15 fF} 1340 50 0 0 0.2 0.2 {}
+T {1.68 hvt, off in idle on three outputs: four NAND3 inputs and 15 fF} 1340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M10
 W=0.84
 L=0.15
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1380 300 0 0 {name=l38 sig_type=std_logic lab=P0_N}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l39 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l40 sig_type=std_logic lab=VGND}
 T {0.84: four NAND3 inputs and 15 fF} 1340 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M11
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 0 0 0 {name=M11
 W=0.65
 L=0.15
 nf=1
@@ -214,7 +214,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l41 sig_type=std_logic lab=VPWR}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 1880 0 0 0 {name=l42 sig_type=std_logic lab=A1_N}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l43 sig_type=std_logic lab=P1_N}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l44 sig_type=std_logic lab=VPWR}
 T {as for P0} 1840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 0 0 0 {name=M12
 W=0.65
 L=0.15
 nf=1
@@ -233,7 +233,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 -30 0 1 {name=l45 sig_type=std_logic lab=VPWR}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 2280 500 0 0 {name=l54 sig_type=std_logic lab=A1_N}
 C {devices/lab_pin.sym} 2320 530 0 1 {name=l55 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2320 500 0 1 {name=l56 sig_type=std_logic lab=VGND}
 T {as for P0} 2240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 0 0 0 {name=M15
 W=1.68
 L=0.15
 nf=1
@@ -290,7 +290,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l57 sig_type=std_logic lab=VPWR}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l62 sig_type=std_logic lab=P1_N}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l63 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l64 sig_type=std_logic lab=VGND}
 T {as for P0} 2740 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=M17
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 800 0 0 {name=M17
 W=0.65
 L=0.15
 nf=1
@@ -328,7 +328,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 770 0 1 {name=l65 sig_type=std_logic lab=VPWR}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 480 800 0 0 {name=l66 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l67 sig_type=std_logic lab=P2_N}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l68 sig_type=std_logic lab=VPWR}
 T {as for P0} 440 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M18
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 800 0 0 {name=M18
 W=0.65
 L=0.15
 nf=1
@@ -347,7 +347,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 770 0 1 {name=l69 sig_type=std_logic lab=VPWR}
@@ -393,7 +393,7 @@ C {devices/lab_pin.sym} 880 1300 0 0 {name=l78 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l79 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l80 sig_type=std_logic lab=VGND}
 T {as for P0} 840 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=M21
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 800 0 0 {name=M21
 W=1.68
 L=0.15
 nf=1
@@ -404,7 +404,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l81 sig_type=std_logic lab=VPWR}
@@ -431,7 +431,7 @@ C {devices/lab_pin.sym} 1380 1100 0 0 {name=l86 sig_type=std_logic lab=P2_N}
 C {devices/lab_pin.sym} 1420 1130 0 1 {name=l87 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1420 1100 0 1 {name=l88 sig_type=std_logic lab=VGND}
 T {as for P0} 1340 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 800 0 0 {name=M23
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 800 0 0 {name=M23
 W=0.65
 L=0.15
 nf=1
@@ -442,7 +442,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 770 0 1 {name=l89 sig_type=std_logic lab=VPWR}
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 1880 800 0 0 {name=l90 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1920 830 0 1 {name=l91 sig_type=std_logic lab=P3_N}
 C {devices/lab_pin.sym} 1920 800 0 1 {name=l92 sig_type=std_logic lab=VPWR}
 T {as for P0} 1840 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 800 0 0 {name=M24
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 800 0 0 {name=M24
 W=0.65
 L=0.15
 nf=1
@@ -461,7 +461,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 770 0 1 {name=l93 sig_type=std_logic lab=VPWR}
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 2280 1300 0 0 {name=l102 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 2320 1330 0 1 {name=l103 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2320 1300 0 1 {name=l104 sig_type=std_logic lab=VGND}
 T {as for P0} 2240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 800 0 0 {name=M27
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 800 0 0 {name=M27
 W=1.68
 L=0.15
 nf=1
@@ -518,7 +518,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 770 0 1 {name=l105 sig_type=std_logic lab=VPWR}

@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 780 700 0 0 {name=l22 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l24 sig_type=std_logic lab=VGND}
 T {1.0: same as the EN device} 740 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 0 0 0 {name=M7
 W=3.5
 L=0.15
 nf=1
@@ -136,14 +136,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l25 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l26 sig_type=std_logic lab=sel_n}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l27 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l28 sig_type=std_logic lab=VPWR}
-T {3.5: about 40 fF of write row, 0.12 ns edge at ss} 1240 50 0 0 0.2 0.2 {}
+T {3.5 hvt, off in idle: about 40 fF of row} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M8
 W=2.0
 L=0.15

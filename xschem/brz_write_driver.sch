@@ -10,7 +10,7 @@ C {devices/opin.sym} -300 80 0 1 {name=p3 lab=WBLB}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VPWR}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VGND}
 T {Write bitline driver} -320 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1
 W=0.84
 L=0.15
 nf=1
@@ -21,14 +21,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VPWR}
-T {0.84: light load on the latch} -60 50 0 0 0.2 0.2 {}
+T {0.84 hvt, off in idle when D is high} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2
 W=0.42
 L=0.15
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l14 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l15 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l16 sig_type=std_logic lab=VPWR}
 T {0.5: as the nfet} -60 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M5
 W=2.0
 L=0.15
 nf=1
@@ -97,14 +97,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l19 sig_type=std_logic lab=WBL}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=VPWR}
-T {2.0: bitline rise 0.21 ns at ss} 540 50 0 0 0.2 0.2 {}
+T {2.0 hvt, one of the pair is off in idle} 540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6
 W=1.5
 L=0.15
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l22 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=VGND}
 T {1.5: 3.5 times the cell access device} 540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 800 0 0 {name=M7
 W=2.0
 L=0.15
 nf=1
@@ -135,7 +135,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 770 0 1 {name=l25 sig_type=std_logic lab=VPWR}
