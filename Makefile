@@ -98,11 +98,11 @@ $(BUILD)/layout/brz_column.gds: layout/brz_column.tcl
 	  < /dev/null > $(dir $@)magic.log 2>&1 || { cat $(dir $@)magic.log; exit 1; }
 	@test -s $@ || { cat $(dir $@)magic.log; echo "magic wrote no $@"; exit 1; }
 
-# the committed picture of the column, remade by hand after a layout change
+# the committed pictures of the column and of its cells, remade by hand after a layout change
 PYTHON_EXE ?= python3
 .PHONY: picture
 picture: $(BUILD)/layout/brz_column.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< doc/brz_column.png
+	$(PYTHON_EXE) layout/picture.py $< doc/brz_column.png doc/brz_column_cells.png
 
 # Outside CI: each block's shortest bench at the locked corners and at the
 # crossings of benches/crossings.toml, two runs side by side. summary.log holds
