@@ -49,7 +49,12 @@ $(BUILD)/seq/brz_sequencer.spice: $(BUILD)/seq/brz_sequencer.v flow/write_spice.
 flow:
 	$(PYTHON) flow/sequencer_flow.py
 
-stimuli: $(STIMULI)
+stimuli: $(STIMULI) $(BUILD)/benches/brz_macro_supplies.spice
+
+# the macro with an ammeter in each block's supply, for the idle and power-down bench
+$(BUILD)/benches/brz_macro_supplies.spice: benches/supply_split.py spice/brz_macro.spice spice/brz_decoder.spice
+	@mkdir -p $(dir $@)
+	$(PYTHON) benches/supply_split.py -o $@
 
 $(BUILD)/benches/%_stim.spice: benches/stimulus.py benches/sequence.py
 	@mkdir -p $(dir $@)

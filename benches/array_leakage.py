@@ -50,7 +50,11 @@ PATTERNS = {
     "checkerboard": ([0x5555 if word % 2 else 0xAAAA for word in range(16)], 0x0000),
     "all_ones": ([0xFFFF] * 16, 0x0000),
     "dead_ones": ([0x0101 if word % 2 else 0xFFFF for word in range(16)], 0x5555),
+    "all_dead": ([0xFFFF] * 16, 0xFFFF),
 }
+
+# the array's idle current with every word dead over that with every word holding ones
+DEAD_RATIO = ("all_dead", "all_ones")
 
 # outside CI: all words hold ones and the lowest k words are dead
 DEAD_SWEEP = {f"dead_{count}": ([0xFFFF] * 16, (1 << count) - 1) for count in range(0, 17, 2)}
@@ -445,6 +449,11 @@ def main(argv=None):
     print(f"energy_fj = {sum(parts.values()) * 1e15:.4g}")
     print(f"line_ff = {line * 1e15:.4g}")
     print(f"saved_nw = {leakage.saved_power(final) * 1e9:.4g}")
+
+    if all(name in pairs for name in DEAD_RATIO):
+        (model_dead, transistors_dead), (model_ones, transistors_ones) = (pairs[name] for name in DEAD_RATIO)
+        print(f"dead_ratio = {sum(transistors_dead.values()) / sum(transistors_ones.values()):.4f}")
+        print(f"dead_ratio_model = {sum(model_dead.values()) / sum(model_ones.values()):.4f}")
 
     pattern, part, error = leakage.worst_error(pairs)
     print(f"worst agreement: {pattern}, {part}")

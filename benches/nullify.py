@@ -35,6 +35,26 @@ def nullify_time(waves, sequence, vdd):
     return latest
 
 
+def short_pulse_width(waves, sequence, vdd):
+    """Width at half supply, at the NULLIFY pin, of the one pulse that the sequence makes short."""
+    short = [index for index, cycle in enumerate(sequence.cycles) if cycle.nullify_width_ns is not None]
+    if len(short) != 1:
+        raise ValueError(f"{len(short)} short NULLIFY pulses in the sequence, one expected")
+    index = short[0]
+    time = signal(waves, "time") * 1e9
+    nullify = signal(waves, "v(nullify)")
+    start, edge = sequence.cycles[index - 1].edge_ns, sequence.cycles[index].edge_ns
+    rises = crossings(time, nullify, vdd / 2, rising=True)
+    falls = crossings(time, nullify, vdd / 2, rising=False)
+    rises = rises[(rises > start) & (rises < edge)]
+    if len(rises) != 1:
+        raise ValueError(f"NULLIFY rose {len(rises)} times before edge {index}, once expected")
+    falls = falls[(falls > rises[0]) & (falls < edge)]
+    if len(falls) == 0:
+        raise ValueError(f"the short NULLIFY pulse before edge {index} never fell")
+    return falls[0] - rises[0]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -46,6 +66,7 @@ def main():
     print(f"errors = {errors}")
     print(f"bits_checked = {bits}")
     print(f"time_ns = {nullify_time(waves, sequence, vdd):.4f}")
+    print(f"short_pulse_ns = {short_pulse_width(waves, sequence, vdd):.4f}")
 
 
 if __name__ == "__main__":

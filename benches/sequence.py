@@ -10,6 +10,11 @@ PERIOD_NS = 10.0
 # published setup of a live word's DEAD bit falling before NULLIFY rises
 DEAD_SETUP_NS = 0.5
 
+# Published shortest NULLIFY pulse, and a bound on how much the bench's input buffer
+# widens a pulse (under 40 ps at every corner in the nullify width bench).
+NULLIFY_WIDTH_NS = 0.6
+BUFFER_WIDENING_NS = 0.05
+
 
 @dataclass
 class Cycle:
@@ -38,6 +43,8 @@ class Cycle:
     dead_lead_ns: float = None
     # NULLIFY drops this long before the edge and rises again at async_lead_ns
     nullify_drop_ns: float = None
+    # NULLIFY falls again this long after it rises, within the low phase
+    nullify_width_ns: float = None
 
     def dead_time(self):
         lead = self.async_lead_ns if self.dead_lead_ns is None else self.dead_lead_ns
@@ -53,8 +60,8 @@ class Sequence:
     window: tuple = (0, 0)
     # asynchronous pins after the last cycle: (time in ns, pd, dead, nullify)
     after: tuple = None
-    # idle supply windows once the clock has stopped: (start in ns, length in ns)
-    window_ns: tuple = None
+    # supply windows once the clock has stopped, by name: (start in ns, length in ns)
+    windows_ns: dict = field(default_factory=dict)
 
 
 def checkerboard(word):
@@ -151,8 +158,10 @@ def nullify(period=PERIOD_NS, rewritten=6, other=9):
     just nullified on port 0 and the next, still live, word on port 1.
     NULLIFY drops between words and rises DEAD_SETUP_NS after DEAD moves, so
     the bit of the word released each cycle falls exactly the setup before it.
-    The last cycles mark a word dead with NULLIFY low, rewrite it with ones,
-    and release it exactly the setup before NULLIFY rises for another word.
+    The last word is nullified by one pulse of the published shortest width,
+    which ends before its read. The last cycles mark a word dead with NULLIFY
+    low, rewrite it with ones, and release it exactly the setup before NULLIFY
+    rises for another word.
     """
     cycles = _startup(period)
 
@@ -171,6 +180,7 @@ def nullify(period=PERIOD_NS, rewritten=6, other=9):
                             async_lead_ns=rise, dead_lead_ns=rise + DEAD_SETUP_NS,
                             nullify_drop_ns=None if word == 0 else rise + DEAD_SETUP_NS + 0.5,
                             label=f"alone{word}"))
+    cycles[-1].nullify_width_ns = NULLIFY_WIDTH_NS - BUFFER_WIDENING_NS
 
     # released word with ones, DEAD falling exactly the setup before NULLIFY rises
     cycles.append(Cycle(edge_ns=edge(), we=True, waddr=other, wdata=MASK, raddr0=15, raddr1=14,
@@ -214,23 +224,25 @@ def wake(period=PERIOD_NS, t_wake_ns=2.0, word=5):
 
 
 def powerdown(period=PERIOD_NS, clamp_edge=True, settle_ns=100.0, window_ns=50.0):
-    """Checkerboard written, PD high, one rising edge, then the clock stopped low.
+    """Checkerboard written, the clock stopped low in idle, then PD high, one rising edge, stopped again.
 
-    With clamp_edge False the clock stops before PD rises, which the interface
-    forbids: the clamp never engages.
+    The idle windows follow the last write, with PD low. With clamp_edge False PD rises
+    with the clock already stopped, which the interface forbids: the clamp never engages.
     """
     cycles = _startup(period)
     for word in range(WORDS):
         cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=word,
                             wdata=checkerboard(word), label=f"write{word}"))
+    idle_ns = cycles[-1].edge_ns + settle_ns
+    down_edge_ns = idle_ns + 2 * window_ns + period
+    sequence = Sequence("powerdown", cycles)
     if clamp_edge:
-        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), pd=True, label="clamp"))
-        sequence = Sequence("powerdown", cycles)
+        cycles.append(Cycle(edge_ns=down_edge_ns, pd=True, label="clamp"))
     else:
-        sequence = Sequence("powerdown", cycles)
-        sequence.after = (cycles[-1].edge_ns + period - 4.0, True, 0, False)
-    sequence.window_ns = (cycles[-1].edge_ns + settle_ns, window_ns)
-    sequence.stop_ns = sequence.window_ns[0] + 2 * window_ns
+        sequence.after = (down_edge_ns - 4.0, True, 0, False)
+    sequence.windows_ns = {"idle": (idle_ns, window_ns),
+                           "down": (down_edge_ns + settle_ns, window_ns)}
+    sequence.stop_ns = down_edge_ns + settle_ns + 2 * window_ns
     return sequence
 
 

@@ -119,6 +119,8 @@ def async_changes(sequence, pin):
         if pin == "nullify" and cycle.nullify_drop_ns is not None:
             changes.append((cycle.edge_ns - cycle.nullify_drop_ns, 0))
         changes.append((cycle.edge_ns - cycle.async_lead_ns, value))
+        if pin == "nullify" and cycle.nullify_width_ns is not None:
+            changes.append((cycle.edge_ns - cycle.async_lead_ns + cycle.nullify_width_ns, 0))
     if sequence.after:
         time, pd, dead, nullify = sequence.after
         changes.append((time, async_values(pd, dead, nullify)[pin]))
@@ -162,12 +164,12 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=200):
         lines.append(f"xlat_{pin} {pin} clk_n 0 0 vddb vddb {capture} {HD}dlxtn_1")
         lines.append(f"cw_{pin} {pin} 0 10f")
     lines.append(f"xready_load ready 0 0 vddb vddb ready_buf {HD}buf_1")
-    if sequence.window_ns:
-        start, length = sequence.window_ns
-        lines += ["", "* idle supply windows, as vectors for the deck's control block",
-                  f".csparam idle_from={start:g}e-9",
-                  f".csparam idle_mid={start + length:g}e-9",
-                  f".csparam idle_to={start + 2 * length:g}e-9"]
+    if sequence.windows_ns:
+        lines += ["", "* supply windows with the clock stopped, as vectors for the deck's control block"]
+        for name, (start, length) in sequence.windows_ns.items():
+            lines += [f".csparam {name}_from={start:g}e-9",
+                      f".csparam {name}_mid={start + length:g}e-9",
+                      f".csparam {name}_to={start + 2 * length:g}e-9"]
     # KLU factors this matrix about eight times faster than the default solver. The
     # step cap keeps the idle half-cycles from running at the print step.
     options = ".options klu bypass=1" if sequence.name in BYPASS else ".options klu"

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import sequence as seq
+import stimulus
 from synthetic import ideal_waves, square
 from test_waves import write_raw
 
@@ -88,7 +89,10 @@ def nullify_waves(delays):
     index = seq.first_nullify_cycle(sequence)
     word = sequence.cycles[index].dead.bit_length() - 1
     asserted = sequence.cycles[index].edge_ns - sequence.cycles[index].async_lead_ns
-    waves["v(nullify)"] = 1.8 * square(time, [asserted], [sequence.stop_ns + 1])
+    level = np.zeros_like(time)
+    for at, value in stimulus.async_changes(sequence, "nullify"):
+        level[time >= at] = value
+    waves["v(nullify)"] = 1.8 * level
     for column in range(seq.BITS):
         fall = asserted + delays.get(column, 0.5)
         # linear fall over 0.4 ns, so 10 % of VDD is passed 0.36 ns after the start
@@ -105,6 +109,20 @@ def test_nullify_time_is_the_slowest_column(tmp_path, delays):
     found = figures(result.stdout)
     assert found["time_ns"] == pytest.approx(1.5 + 0.36, abs=0.02)
     assert found["errors"] == 0 and found["bits_checked"] >= 512
+    assert found["short_pulse_ns"] == pytest.approx(seq.NULLIFY_WIDTH_NS - seq.BUFFER_WIDENING_NS, abs=0.01)
+
+
+def test_nullify_short_pulse_that_never_falls_fails(tmp_path):
+    waves = nullify_waves({})
+    sequence = seq.nullify()
+    short = next(cycle for cycle in sequence.cycles if cycle.nullify_width_ns is not None)
+    time = waves["time"] * 1e9
+    hold = (time > short.edge_ns - short.async_lead_ns) & (time < short.edge_ns + 1)
+    waves["v(nullify)"] = np.where(hold, 1.8, waves["v(nullify)"])
+    save(waves, tmp_path / "nullify.raw")
+    result = run_post("nullify.py", tmp_path)
+    assert result.returncode != 0
+    assert "never fell" in result.stderr
 
 
 def test_nullify_column_that_never_clears_fails(tmp_path):

@@ -68,7 +68,11 @@ def test_powerdown_gives_one_edge_with_pd_high_and_the_stopped_variant_none():
         rise = rise_after(pd, 20.0)
         edges = [cycle.edge_ns for cycle in sequence.cycles if cycle.edge_ns > rise]
         assert len(edges) == edges_with_pd
-        assert sequence.window_ns[0] > sequence.cycles[-1].edge_ns + seq.PERIOD_NS
+        idle_start, idle_length = sequence.windows_ns["idle"]
+        writes = [cycle.edge_ns for cycle in sequence.cycles if cycle.we]
+        assert max(writes) + seq.PERIOD_NS < idle_start < idle_start + 2 * idle_length < rise
+        assert sequence.windows_ns["down"][0] > sequence.cycles[-1].edge_ns + seq.PERIOD_NS
+        assert sequence.windows_ns["down"][0] > rise + seq.PERIOD_NS
 
 
 @pytest.mark.parametrize("name, options", [("patterns", ".options klu bypass=1"),
