@@ -83,3 +83,11 @@ def test_device_bypass_only_where_it_was_compared(name, options):
     lines = stimulus.harness(seq.SEQUENCES[name]()).splitlines()
     assert options in lines
     assert sum(line.startswith(".options") for line in lines) == 1
+
+
+@pytest.mark.parametrize("name, cap", [("patterns", "200p"), ("nullify", "200p"), ("wake", "200p"),
+                                       ("powerdown", "1000p")])
+def test_step_cap_of_each_sequence(name, cap):
+    lines = stimulus.harness(seq.SEQUENCES[name]()).splitlines()
+    transient = [line for line in lines if line.startswith(".tran")]
+    assert len(transient) == 1 and transient[0].split()[-1] == cap

@@ -22,9 +22,9 @@ Device bypass
 
 ``.options bypass=1`` makes ngspice skip a device whose terminal voltages have not moved since
 its last evaluation. Most of the array is quiet in any cycle, so this pays. The harness
-(``benches/stimulus.py``) sets it for the patterns and nullify sequences alone. Wake and powerdown
-keep the plain options, because powerdown measures a current of tens of nanoamperes from a quiet
-circuit and neither was compared.
+(``benches/stimulus.py``) sets it for the patterns and nullify sequences alone. Wake keeps the
+plain options because it was not compared. Powerdown was compared later and keeps them too,
+because bypass moved its nanoampere currents at tt (design note on idle and power-down leakage).
 
 We compared every printed figure with a run without the option, on the extracted column, each a
 ``signoff sim`` with five runs side by side on the 8-core machine.
