@@ -7,14 +7,14 @@ vsupply VPWR 0 {vdd}
 
 * write a 1, then DEAD falls while NULLIFY rises skew later (negative: DEAD is late)
 vwwl wordline 0 pwl(0 0 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0)
-vdead dead 0 pwl(0 {vdd} 6n {vdd} {6n+tr} 0)
-vnullify nullify 0 pwl(0 0 {6n+skew} 0 {6n+skew+tr} {vdd} 13n {vdd} {13n+tr} 0)
+vdead dead_source 0 pwl(0 {vdd} 6n {vdd} {6n+tr} 0)
+vnullify nullify_source 0 pwl(0 0 {6n+skew} 0 {6n+skew+tr} {vdd} 13n {vdd} {13n+tr} 0)
 
 xbuf_wwl wordline 0 0 VPWR VPWR WWL sky130_fd_sc_hd__buf_2
 xbuf_wbl VPWR 0 0 VPWR VPWR WBL sky130_fd_sc_hd__buf_1
 xbuf_wblb 0 0 0 VPWR VPWR WBLB sky130_fd_sc_hd__buf_1
-xbuf_dead dead 0 0 VPWR VPWR DEAD sky130_fd_sc_hd__buf_2
-xbuf_nullify nullify 0 0 VPWR VPWR NULLIFY sky130_fd_sc_hd__buf_2
+xbuf_dead dead_source 0 0 VPWR VPWR DEAD sky130_fd_sc_hd__buf_2
+xbuf_nullify nullify_source 0 0 VPWR VPWR NULLIFY sky130_fd_sc_hd__buf_2
 
 xdut DEAD NULLIFY NL VPWR 0 brz_nullify_driver
 

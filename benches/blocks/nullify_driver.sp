@@ -6,15 +6,15 @@ vsupply VPWR 0 {vdd}
 
 * write a 1 into the far cell, then nullify with DEAD high and again with DEAD low
 vwwl wordline 0 pwl 0 0 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0
-vdead dead 0 pwl 0 0 4n 0 {4n+tr} {vdd} 14n {vdd} {14n+tr} 0
-vnullify nullify 0 pwl 0 0 6n 0 {6n+tr} {vdd} 12n {vdd} {12n+tr} 0
+vdead dead_source 0 pwl 0 0 4n 0 {4n+tr} {vdd} 14n {vdd} {14n+tr} 0
+vnullify nullify_source 0 pwl 0 0 6n 0 {6n+tr} {vdd} 12n {vdd} {12n+tr} 0
 + 16n 0 {16n+tr} {vdd} 20n {vdd} {20n+tr} 0
 
 xbuf_wwl wordline 0 0 VPWR VPWR WWL sky130_fd_sc_hd__buf_2
 xbuf_wbl VPWR 0 0 VPWR VPWR WBL sky130_fd_sc_hd__buf_1
 xbuf_wblb 0 0 0 VPWR VPWR WBLB sky130_fd_sc_hd__buf_1
-xbuf_dead dead 0 0 VPWR VPWR DEAD sky130_fd_sc_hd__buf_1
-xbuf_nullify nullify 0 0 VPWR VPWR NULLIFY sky130_fd_sc_hd__buf_4
+xbuf_dead dead_source 0 0 VPWR VPWR DEAD sky130_fd_sc_hd__buf_1
+xbuf_nullify nullify_source 0 0 VPWR VPWR NULLIFY sky130_fd_sc_hd__buf_4
 
 xdut DEAD NULLIFY NL VPWR 0 brz_nullify_driver
 
