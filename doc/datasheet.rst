@@ -93,17 +93,21 @@ write wordline are open. RDATA rises within the access time for a bit that reads
      - met by a sky130_fd_sc_hd flip-flop on the same clock, whose clock-to-output is at least
        0.1 ns longer than the hold the macro needs
    * - Read access, rising edge of CLK to RDATA valid
-     - 1.87 ns at most
+     - 2.49 ns at most
    * - RDATA held after CLK falls
      - 1.0 ns at least
    * - DEAD of a live word low before NULLIFY rises, and until NULLIFY has fallen
      - 0.5 ns at least
    * - PD release to the first rising edge of CLK (t_wake)
      - 2.0 ns at least
+   * - NULLIFY pulse width, high
+     - 0.6 ns at least
 
 The setup is the worst measured at any corner (0.204 ns at ss_1v62_0C) with 0.1 ns of margin,
 rounded up. The measurement is described in the design note on input setup. The access and hold
-are the worst of the five corners in the results below.
+are the worst of the five corners in the results below. The shortest NULLIFY pulse that cleared
+a word of ones was 0.415 ns at ss_1v62_0C (design note on the shortest NULLIFY pulse), and 0.6 ns
+is published.
 
 Rules of use:
 
@@ -113,6 +117,7 @@ Rules of use:
 - After every rise of PD, at least one rising edge of CLK comes before the clock stops. Without
   it the bitline clamp never engages.
 - A word is not written while its nullify line (its DEAD bit and NULLIFY) is high.
+- A NULLIFY pulse is high for at least 0.6 ns. A shorter one can leave a word partly at 1.
 - A read of the word that is written in the same cycle returns undefined data. The core bypasses
   it.
 
@@ -134,7 +139,7 @@ Nullify
     The nullify line of word w is DEAD[w] and NULLIFY. While it is high the discharge gates pull
     every true node of the word to 0, so the word reads as zero and leaks little. The word keeps
     its zeros after NULLIFY falls, and it is used again by writing it. Reads and writes of other
-    words go on as usual. Nullify reaches every bit within 0.54 ns of NULLIFY rising at ss.
+    words go on as usual. Nullify reaches every bit within 0.62 ns of NULLIFY rising at ss.
 
 Power-down
     PD high turns off the precharge and the wordlines at once. At the next rising edge of CLK the
@@ -148,11 +153,13 @@ Wake
 Results
 -------
 
-The figures are from ``.ci/run`` on a clean clone of commit c1f36fc, that is ``signoff run`` on
-each configuration in ``signoff/``, unless a line names another run. brz_column is simulated from
-the extraction of its layout (parasitics "c") in every bench that holds it, marked "extracted".
-The other blocks, the input latches and the bench's kit cells are schematics with estimated wire
-loads, marked "schematic". A row's figure is its worst over the corners that the row names.
+The figures are from ``signoff sim`` of each bench at each corner that its rows name, on the
+sources of commit 607f0dc, unless a line names another run. brz_column is simulated from the
+extraction of its layout (parasitics "c") in every bench that holds it, marked "extracted". The
+other blocks, the input latches and the bench's kit cells are schematics with estimated wire
+loads, marked "schematic". A row's figure is its worst over the corners that the row names. The
+bit cell, the sequencer and the column's read stacks did not change in the leakage pass, so
+hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of commit c1f36fc.
 
 .. list-table::
    :header-rows: 1
@@ -179,17 +186,17 @@ loads, marked "schematic". A row's figure is its worst over the corners that the
      - at least 1536
      - patterns, extracted
    * - read_access
-     - 1.869 ns
+     - 2.484 ns
      - ss_1v62_0C
      - 4.0 ns
      - patterns, extracted
    * - supply_current
-     - 0.496 mA
+     - 0.489 mA
      - tt_1v80_27C
      - 1.5 mA
      - patterns, extracted
    * - nullify_time
-     - 0.539 ns
+     - 0.613 ns
      - ss_1v62_0C
      - 5.0 ns
      - nullify, extracted
@@ -204,7 +211,7 @@ loads, marked "schematic". A row's figure is its worst over the corners that the
      - at least 512
      - nullify, extracted
    * - bitline_hold
-     - 0.993 VDD
+     - 0.992 VDD
      - ff_1v98_100C
      - at least 0.70 VDD
      - bitline_hold, extracted
@@ -214,7 +221,7 @@ loads, marked "schematic". A row's figure is its worst over the corners that the
      - 0.35
      - leakage, extracted
    * - wake_time
-     - 3.787 ns
+     - 4.383 ns
      - ss_1v62_0C
      - 6.0 ns
      - wake, extracted
@@ -222,49 +229,49 @@ loads, marked "schematic". A row's figure is its worst over the corners that the
      - 409 mV, mean less 3 sigma of 30 samples at 1.62 V
      - sf_1v98_100C
      - at least 150 mV
-     - hold_snm, schematic bit cell
+     - hold_snm, schematic bit cell, commit c1f36fc
    * - model_agreement
-     - 3.38 %, worst pattern and supply (dead_ones, VPRE)
-     - tt_1v80_27C
+     - 5.68 %, worst pattern and supply (all_dead, VPRE)
+     - ff_1v98_100C
      - 20 %
      - model bench, model against brz_array with the extracted column
    * - logic_bench
      - 0 failed checks
      - no corners
      - 0
-     - logic bench, sequencer RTL in Icarus
+     - logic bench, sequencer RTL in Icarus, commit c1f36fc
    * - logic_checks
      - 33625 checks
      - no corners
      - at least 1000
-     - logic bench
+     - logic bench, commit c1f36fc
    * - logic_reset
      - 0 unknown outputs
      - no corners
      - 0
-     - logic bench
+     - logic bench, commit c1f36fc
    * - flow_setup_slack
      - 0.283 ns
      - ss_n40C_1v60 Liberty, 5 % derate
      - at least 0
-     - flow bench, routed sequencer
+     - flow bench, routed sequencer, commit c1f36fc
    * - flow_hold_slack
      - 0.462 ns
      - ff_n40C_1v95 Liberty, 5 % derate
      - at least 0
-     - flow bench, routed sequencer
+     - flow bench, routed sequencer, commit c1f36fc
    * - flow_violations
      - 0
      - detailed route
      - 0
-     - flow bench
+     - flow bench, commit c1f36fc
    * - breakeven (stretch)
-     - 4201 cycles, unmet
+     - 4245 cycles, unmet
      - ff_1v98_100C
      - 1000 cycles
      - model bench, model
    * - powerdown_current (stretch)
-     - 0.073 uA
+     - 0.0053 uA
      - tt_1v80_27C
      - 1.0 uA
      - powerdown, extracted
@@ -272,9 +279,9 @@ loads, marked "schematic". A row's figure is its worst over the corners that the
      - 488.3 um2
      - drawn column
      - none
-     - brz_column layout
+     - brz_column layout, ``signoff run signoff/brz_column.toml``
    * - bitline_hold_sf (own row)
-     - 0.993 VDD
+     - 0.992 VDD
      - sf_1v98_100C
      - at least 0.70 VDD
      - bitline_hold, extracted
@@ -284,10 +291,30 @@ loads, marked "schematic". A row's figure is its worst over the corners that the
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
-     - 0.949 ns after the capture gate closes
+     - 1.045 ns after the capture gate closes
      - ff_1v98_100C
      - at least 0.1 ns
      - patterns, extracted
+   * - nullify_short_pulse (own row)
+     - 0.547 ns, and its word reads zero
+     - sf_1v98_100C
+     - at most 0.6 ns
+     - nullify, extracted
+   * - array_dead_ratio (own row)
+     - 0.234
+     - ff_1v98_100C
+     - at most 0.35
+     - model bench, brz_array with the extracted column
+   * - powerdown_current_ff (own stretch row)
+     - 0.069 uA
+     - ff_1v98_100C
+     - 1.0 uA
+     - powerdown, extracted
+   * - idle_current (own stretch row)
+     - 0.0064 uA at tt, 0.124 uA at ff
+     - tt_1v80_27C, ff_1v98_100C
+     - none
+     - powerdown, extracted
 
 Results by corner
 ~~~~~~~~~~~~~~~~~
@@ -308,45 +335,45 @@ gate.
      - RDATA hold after CLK
      - after the capture gate
    * - tt_1v80_27C
-     - 1.236 ns
-     - 0.485 ns
-     - 0.194 ns
-     - 0.300 ns
-     - 0.496 mA
-     - 1.313 ns
-     - 1.230 ns
+     - 1.430 ns
+     - 0.582 ns
+     - 0.210 ns
+     - 0.292 ns
+     - 0.489 mA
+     - 1.404 ns
+     - 1.321 ns
    * - ss_1v62_0C
-     - 1.869 ns
-     - 0.712 ns
-     - 0.281 ns
-     - 0.400 ns
-     - 0.432 mA
-     - 1.938 ns
-     - 1.810 ns
+     - 2.484 ns
+     - 0.901 ns
+     - 0.333 ns
+     - 0.390 ns
+     - 0.454 mA
+     - 2.140 ns
+     - 2.012 ns
    * - ff_1v98_100C
-     - 0.939 ns
-     - 0.380 ns
-     - 0.148 ns
-     - 0.277 ns
-     - 0.631 mA
-     - 1.019 ns
-     - 0.949 ns
+     - 1.164 ns
+     - 0.494 ns
+     - 0.180 ns
+     - 0.268 ns
+     - 0.585 mA
+     - 1.114 ns
+     - 1.045 ns
    * - fs_1v62_0C
-     - 1.545 ns
-     - 0.585 ns
-     - 0.235 ns
-     - 0.351 ns
-     - 0.441 mA
-     - 1.578 ns
-     - 1.489 ns
+     - 1.840 ns
+     - 0.706 ns
+     - 0.282 ns
+     - 0.345 ns
+     - 0.440 mA
+     - 1.702 ns
+     - 1.613 ns
    * - sf_1v98_100C
-     - 1.088 ns
-     - 0.431 ns
-     - 0.171 ns
-     - 0.287 ns
-     - 0.576 mA
-     - 1.126 ns
-     - 1.049 ns
+     - 1.260 ns
+     - 0.513 ns
+     - 0.191 ns
+     - 0.281 ns
+     - 0.564 mA
+     - 1.244 ns
+     - 1.166 ns
 
 .. list-table::
    :header-rows: 1
@@ -354,88 +381,197 @@ gate.
    * - Corner
      - Input setup (addresses, WDATA, WE)
      - Nullify time
+     - Shortest NULLIFY pulse at the pin
      - Nullify bits, errors
    * - tt_1v80_27C
-     - 0.134 ns (WE 0.082 ns)
-     - 0.355 ns
+     - 0.082 ns
+     - 0.415 ns
+     - 0.540 ns
      - 640, 0
    * - ss_1v62_0C
      - 0.204 ns
-     - 0.539 ns
+     - 0.613 ns
+     - 0.523 ns
      - 640, 0
    * - ff_1v98_100C
      - 0.077 ns
-     - 0.304 ns
+     - 0.359 ns
+     - 0.534 ns
      - 640, 0
    * - fs_1v62_0C
      - 0.089 ns
-     - 0.508 ns
+     - 0.550 ns
+     - 0.532 ns
      - 640, 0
    * - sf_1v98_100C
-     - 0.131 ns (WE 0.080 ns)
-     - 0.333 ns
+     - 0.080 ns
+     - 0.379 ns
+     - 0.547 ns
      - 640, 0
 
-Leakage and nullify energy
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Leakage
+~~~~~~~
 
-The model bench compares the leakage model with brz_array (extracted column) for three data
-patterns at each corner (see the design note on the leakage model). The array's idle current is
-mostly the leakage of the 32 read senses from VPWR. The read bitline leakage from VPRE is what the
-dead words cut: with even words dead and odd words holding 0x0101, it falls to 18 % of that of an
-array of ones at ff_1v98_100C.
+In idle (CLK stopped low, PD low) and in power-down, every pfet that is off is pfet_01v8_hvt, so
+the macro's standby current is set by the read stacks of the array and by the kit cells. The
+powerdown bench measures both states with the current of each block, at tt_1v80_27C and
+ff_1v98_100C (see the design note on idle and power-down leakage). Before: the design of commit
+ada542c, with the bench of commit df4c570 at a 200 ps step cap. After: the sources of commit
+607f0dc. Each figure is from one ``signoff sim`` of the powerdown bench, in nA. At tt the
+figures after the pass are at the floor that ngspice's default gmin sets, and are an upper bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ff idle, before
+     - ff idle, after
+     - ff power-down, before
+     - ff power-down, after
+     - tt idle, before
+     - tt idle, after
+     - tt power-down, after
+   * - 48 wordline drivers
+     - 11736
+     - 4.26
+     - 11736
+     - 3.98
+     - 23.6
+     - 0.37
+     - 0.33
+   * - 32 senses and 256 cells (array VPWR)
+     - 6393
+     - 28.1
+     - 2041
+     - 25.3
+     - 23.0
+     - 1.71
+     - 2.17
+   * - 6 predecoders
+     - 2907
+     - 4.98
+     - 2907
+     - 5.05
+     - 9.34
+     - 0.77
+     - 0.32
+   * - 16 write drivers
+     - 2620
+     - 7.11
+     - 2620
+     - 8.15
+     - 7.40
+     - 0.85
+     - 0.63
+   * - 16 nullify drivers
+     - 2613
+     - 1.11
+     - 2613
+     - 1.11
+     - 6.82
+     - 0.08
+     - 0.08
+   * - clock
+     - 1873
+     - 1.69
+     - 1111
+     - 3.05
+     - 5.37
+     - 0.0
+     - 0.33
+   * - read bitlines (array VPRE)
+     - 54.4
+     - 59.9
+     - 2871
+     - 6.16
+     - 1.27
+     - 1.27
+     - 0.01
+   * - 29 input latches
+     - 13.8
+     - 15.8
+     - 13.7
+     - 15.3
+     - 1.67
+     - 1.28
+     - 0.99
+   * - sequencer
+     - 1.30
+     - 1.35
+     - 1.61
+     - 1.33
+     - 0.10
+     - 0.12
+     - 0.44
+   * - macro
+     - 28212
+     - 124
+     - 25914
+     - 69.4
+     - 78.6
+     - 6.4
+     - 5.3
+
+The model bench also runs brz_array with every word dead beside every word holding ones. The
+ratio of the two is the row array_dead_ratio at ff_1v98_100C. At the cold corners the array's
+currents are picoamperes, mostly the simulator's gmin, and the ratio there says little.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Worst model error
-     - Array VPWR, all ones
-     - Array VPRE, all ones
+     - Array, all ones (VPWR + VPRE)
+     - Array, all dead
+     - Dead over ones (model)
      - Array VPRE, dead_ones
      - Nullify energy of a word of ones
      - Breakeven
    * - tt_1v80_27C
      - 3.38 %
-     - 21.3 nA
-     - 0.486 nA
+     - 0.718 nA
+     - 0.250 nA
+     - 0.349 (0.346)
      - 0.067 nA
-     - 394 fJ
-     - 749,000 cycles
+     - 398 fJ
+     - 757,000 cycles
    * - ss_1v62_0C
-     - 2.25 %
-     - 0.157 nA
-     - 0.0059 nA
+     - 5.09 %
+     - 0.067 nA
+     - 0.062 nA
+     - 0.925 (0.924)
      - 0.0018 nA
-     - 312 fJ
-     - 6.3e7 cycles
+     - 316 fJ
+     - 6.4e7 cycles
    * - ff_1v98_100C
-     - 0.70 %
-     - 6398 nA
-     - 93.8 nA
+     - 5.68 %
+     - 126.0 nA
+     - 29.4 nA
+     - 0.234 (0.238)
      - 16.7 nA
-     - 499 fJ
-     - 4201 cycles
+     - 504 fJ
+     - 4245 cycles
    * - fs_1v62_0C
-     - 1.37 %
-     - 15.1 nA
-     - 0.0039 nA
+     - 5.04 %
+     - 0.063 nA
+     - 0.060 nA
+     - 0.950 (0.947)
      - 0.0014 nA
-     - 333 fJ
-     - 1.0e8 cycles
+     - 336 fJ
+     - 1.1e8 cycles
    * - sf_1v98_100C
-     - 1.50 %
-     - 318 nA
-     - 196 nA
+     - 3.45 %
+     - 230.4 nA
+     - 31.9 nA
+     - 0.139 (0.141)
      - 30.7 nA
-     - 475 fJ
-     - 1941 cycles
+     - 480 fJ
+     - 1961 cycles
 
-At ff_1v98_100C a nullify of a word of ones draws 499 fJ: 82 fJ for the wire of the nullify line
-(20.9 fF), 81 fJ for the driver and the gates of the sixteen discharge devices, and 337 fJ in the
+At ff_1v98_100C a nullify of a word of ones draws 504 fJ: 82 fJ for the wire of the nullify line
+(20.9 fF), 78 fJ for the driver and the gates of the sixteen discharge devices, and 345 fJ in the
 cells, where each pull-up fights its discharge gate until QB has risen. A dead word saves 11.9 nW,
-so the nullify pays for itself after 4201 cycles of 10 ns, against the stretch limit of 1000.
-The wire and the gates alone would take 1370 cycles.
+so the nullify pays for itself after 4245 cycles of 10 ns, against the stretch limit of 1000.
 
 Other runs
 ~~~~~~~~~~
@@ -444,11 +580,13 @@ Outside CI, ``make setup-patterns`` at ss_1v62_0C read 1632 bits with 0 errors w
 arriving 0.4 ns before the edge, and ``make falling-edge`` read 1632 bits with 0 errors at tt and
 ss, both on the schematic column before it was drawn. ``make crossings`` ran each block's shortest
 bench at six crossings of process, supply, temperature and passives, with every block working
-(design note on the crossings). ``make model-sweep-dead`` and ``make model-sweep-temperature`` ran
-the model beside brz_array over the number of dead words at ff_1v98_100C and from 0 to 100 C at
-tt, within 5.7 % and 9.8 % (design note on the leakage model). brz_column on its own
+(design note on the crossings), before the leakage pass. None of these was run again after it.
+``make model-sweep-dead`` ran the model beside brz_array over the number of dead words at
+ff_1v98_100C after the leakage pass, within 5.7 %, and ``make model-sweep-temperature`` from 0 to
+100 C at tt before it, within 9.8 % (design note on the leakage model). brz_column on its own
 (``signoff/brz_column.toml``) passes DRC in the kit's KLayout deck and in Magic's full rules,
-netgen LVS of its 194 devices and bitline_hold on its extraction, with SIGNOFF PASS.
+netgen LVS of its 194 devices, ten of them pfet_01v8_hvt, and bitline_hold on its extraction,
+with SIGNOFF PASS (``signoff run`` on the sources of commit 7ec6674).
 
 Plots
 -----
@@ -473,3 +611,8 @@ below come from the clean-clone run of commit c1f36fc and from ``make model-swee
 .. figure:: brz_column.png
 
    The drawn read column, brz_column, lying on its side with the sense blocks on the right.
+
+.. figure:: brz_column_cells.png
+
+   Two mirrored bit cells and the port 1 sense of brz_column, turned as above. The sense's five
+   pfets lie under the HVTP area.

@@ -321,3 +321,98 @@ it, and the fix is exercised by a bench that runs at every corner that its rows 
      - powerdown at tt_1v80_27C: CLAMP at VDD once the clock has stopped. 0.073 uA.
        logic_bench stops the clock low before PD rises and finds CLAMP_IN at 0, then gives the
        one rising edge and finds it at 1, with 0 failures.
+
+Review of the landed circuit and of the leakage pass
+----------------------------------------------------
+
+These findings came from running the landed macro (commit fc38346) and from reading the plan of
+the leakage pass and of zero-write suppression. Each run named below is a ``signoff sim`` on the
+extracted column unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T0
+     - At ff_1v98_100C the 32 read senses drew 6.4 uA of the array's 6.5 uA in idle, so
+       nullifying every word cut the array's idle current by 1.5 %. The macro drew 28.2 uA in
+       idle and 25.9 uA powered down there, through off pfet_01v8 devices of 0.15 um.
+     - major
+     - Every pfet that is off in idle or in power-down became pfet_01v8_hvt, the sense's five
+       pfets under one HVTP area in the drawn column (design note on idle and power-down
+       leakage).
+     - The model bench's all_dead beside all_ones at every corner, with the row
+       array_dead_ratio at ff. The powerdown bench, now with an idle window and the current of
+       each block, at tt and ff, with the stretch row powerdown_current_ff.
+     - array_dead_ratio 0.234 at ff (the model 0.238), against 0.985 before. At ff the macro
+       draws 0.124 uA in idle and 0.069 uA powered down. read_access 2.484 ns at ss, setup
+       0.204 ns, wake_time 4.383 ns and rdata_hold 1.045 ns at ff, all met.
+   * - T1
+     - No shortest NULLIFY pulse was published, and a short pulse can leave a word half
+       flipped.
+     - minor
+     - The nullify width block bench measures it at five corners, 0.415 ns at worst (ss), and
+       0.6 ns is published.
+     - ``benches/blocks/nullify_width.sp`` at the five corners. The nullify bench clears word
+       15 with one pulse of the published width less 50 ps, held by the row
+       nullify_short_pulse.
+     - 0.523 ns at the pin at ss and 0.534 ns at ff, with 0 of 640 bits wrong at both (design
+       note on the shortest NULLIFY pulse).
+   * - T2
+     - The README sent a new user to the datasheet for every result.
+     - minor
+     - The README opens with what the macro is, its block diagram and a table of the headline
+       results, each with its run.
+     - The README.
+     - In place.
+   * - T3
+     - The planted fault patches sat in tests/faults, where the project keeps its own test
+       inputs in tests/cases.
+     - minor
+     - Moved to tests/cases, and both configurations point there.
+     - ``.ci/run``.
+     - Every fault is applied from tests/cases in the run that closes this pass.
+   * - T4
+     - The picture of the column was a 2400 by 166 strip in which no device could be seen.
+     - minor
+     - ``make picture`` also draws two mirrored bit cells and one sense with a legend and a
+       scale bar (``doc/brz_column_cells.png``).
+     - The datasheet's figure.
+     - Gates, contacts, the three metals and the HVTP area of the sense can be told apart.
+   * - Z1
+     - A separate idle or power-down run at every corner would break the sign-off's ceiling.
+     - blocker
+     - Idle and power-down share one bench, run at tt and ff only, with a 1 ns step cap once
+       the clock stops (compared with 200 ps in the design note).
+     - One run of the old and of the new bench at tt under the same load, then ``.ci/run``.
+     - 477 s of CPU time for the new bench against 499 s for the old one. The whole sign-off
+       is given in the README.
+   * - Z2
+     - A zero write suppressed into a word that was never nullified leaves its data, and a
+       NULLIFY pulse that is too short leaves a word half flipped.
+     - major
+     - The shortest NULLIFY pulse is published (T1). The rules of zero-write suppression wait
+       for the mode.
+     - T1's benches.
+     - Zero-write suppression is not built yet, so its rules and cases are not in place.
+   * - Z3
+     - A zero detect in series with WE would eat the setup that WE has to spare.
+     - major
+     - The flag is to enter the gate that drives WR_EN beside WE.
+     - The setup bench with the zero detect.
+     - Not built yet, with zero-write suppression.
+   * - Z4
+     - The sense sits in the drawn column, so a schematic change alone fails LVS, and the hvtp
+       rules need 0.36 um between an hvt gate and a plain pfet gate.
+     - major
+     - Schematic and ``layout/brz_column.tcl`` changed together, with all five sense pfets hvt
+       under one HVTP area.
+     - ``signoff run signoff/brz_column.toml``, and the model bench at every corner.
+     - SIGNOFF PASS, DRC clean, LVS of every device with ten hvt pfets. model_agreement 5.7 %
+       at worst (ff), within 20 % at every corner.

@@ -5,6 +5,10 @@ The five locked corners pair slow transistors with low supply and cold, and fast
 high supply and hot. The crossings combine the ends that the lock does not. Each block's shortest
 bench was run at the crossings below and at the locked corner beside it.
 
+Every figure of this note comes from the schematic leaves before the leakage pass made the
+idle-off pfets hvt, and the nullify driver and DEAD setup benches drove ideal edges then (design
+note on the shortest NULLIFY pulse). The crossings were not run again after that.
+
 .. list-table::
    :header-rows: 1
 

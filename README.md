@@ -17,10 +17,33 @@ power-down state with clamped bitlines and a defined wake-up.
               |RDATA0[15:0]          |RDATA1[15:0]
 ```
 
+## Headline results
+
+Each figure is the worst over the corners that its row names, from `signoff sim` of its bench on
+the sources of commit 607f0dc with the drawn column extracted, unless the line says otherwise.
+The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
+the rules of use.
+
+| Figure | Result | Corner | Limit |
+|---|---|---|---|
+| Pattern and nullify read-back errors, both ports | 0 of 1632 and 0 of 640 bits | all five | 0 |
+| Read access, CLK to RDATA | 2.484 ns | ss_1v62_0C | 4.0 ns |
+| Supply current at 100 MHz, two reads and a write | 0.489 mA | tt_1v80_27C | 1.5 mA |
+| Nullify time, word of ones to zero | 0.613 ns | ss_1v62_0C | 5.0 ns |
+| Wake time, power-down release to first read | 4.383 ns | ss_1v62_0C | 6.0 ns |
+| Read bitline leakage, column of zeros over ones | 0.127 | ff_1v98_100C | 0.35 |
+| Array idle current, every word dead over every word at ones | 0.234 | ff_1v98_100C | 0.35 (own row) |
+| Power-down current | 0.0053 uA at tt, 0.069 uA at ff | tt, ff | 1.0 uA (stretch) |
+| Hold noise margin, mean less 3 sigma at 1.62 V (`.ci/run` of c1f36fc) | 409 mV | sf_1v98_100C | at least 150 mV |
+| Area of the drawn column (`signoff run signoff/brz_column.toml`) | 488.3 um2 | | none |
+| Nullify breakeven of a word of ones, model | 4245 cycles, unmet | ff_1v98_100C | 1000 cycles (stretch) |
+
+## Sources
+
 Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd cells and written
 as SPICE by OpenROAD. One read column, brz_column, is drawn by a Magic script in `layout/`
-(picture in `doc/brz_column.png`), and every bench that holds the column simulates its
+(pictures in `doc/brz_column.png` and, closer, `doc/brz_column_cells.png`), and every bench that holds the column simulates its
 extraction. Supply nets are VPWR and VGND at every level. Benches are ngspice decks in
 `benches/`, design notes are in `doc/notes/`, and the review of the plan with the run that
 covers each finding is in `doc/design_review.rst`.
