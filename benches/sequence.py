@@ -10,8 +10,9 @@ PERIOD_NS = 10.0
 # published setup of a live word's DEAD bit falling before NULLIFY rises
 DEAD_SETUP_NS = 0.5
 
-# Published shortest NULLIFY pulse, and a bound on how much the bench's input buffer
-# widens a pulse (under 40 ps at every corner in the nullify width bench).
+# Published shortest NULLIFY pulse. The nullify bench's short pulse starts this much
+# narrower at its source, because an input buffer can widen a pulse (by up to 35 ps in the
+# nullify width bench), and the bench prints the width that reaches the pin.
 NULLIFY_WIDTH_NS = 0.6
 BUFFER_WIDENING_NS = 0.05
 

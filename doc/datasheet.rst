@@ -154,7 +154,8 @@ Results
 -------
 
 The figures are from ``signoff sim`` of each bench at each corner that its rows name, on the
-sources of commit 607f0dc, unless a line names another run. brz_column is simulated from the
+sources of commit 607f0dc, unless a line names another run. ``.ci/run`` on a clean clone of
+commit 5a9c177 gave the same figures to the last digit printed, with every row met. brz_column is simulated from the
 extraction of its layout (parasitics "c") in every bench that holds it, marked "extracted". The
 other blocks, the input latches and the bench's kit cells are schematics with estimated wire
 loads, marked "schematic". A row's figure is its worst over the corners that the row names. The
@@ -592,7 +593,8 @@ Plots
 -----
 
 ``make plots`` makes the first three from the last sign-off run and the dead-word sweep. Those
-below come from the clean-clone run of commit c1f36fc and from ``make model-sweep-dead``.
+below come from the clean-clone run of commit 5a9c177 and from ``make model-sweep-dead`` on the
+sources of commit 607f0dc, both after the leakage pass.
 
 .. figure:: read_ss.png
 

@@ -377,7 +377,8 @@ extracted column unless the line says otherwise.
      - minor
      - Moved to tests/cases, and both configurations point there.
      - ``.ci/run``.
-     - Every fault is applied from tests/cases in the run that closes this pass.
+     - All four faults applied from tests/cases and caught in ``.ci/run`` on a clean clone of
+       commit 5a9c177.
    * - T4
      - The picture of the column was a 2400 by 166 strip in which no device could be seen.
      - minor
@@ -391,8 +392,9 @@ extracted column unless the line says otherwise.
      - Idle and power-down share one bench, run at tt and ff only, with a 1 ns step cap once
        the clock stops (compared with 200 ps in the design note).
      - One run of the old and of the new bench at tt under the same load, then ``.ci/run``.
-     - 477 s of CPU time for the new bench against 499 s for the old one. The whole sign-off
-       is given in the README.
+     - 477 s of CPU time for the new bench against 499 s for the old one. ``.ci/run`` on a
+       clean clone of commit 5a9c177 took 193.8 core-minutes, within the ceiling of 200 but
+       over the aim of 170, which stands in ``signoff/pending``.
    * - Z2
      - A zero write suppressed into a word that was never nullified leaves its data, and a
        NULLIFY pulse that is too short leaves a word half flipped.

@@ -21,6 +21,7 @@ power-down state with clamped bitlines and a defined wake-up.
 
 Each figure is the worst over the corners that its row names, from `signoff sim` of its bench on
 the sources of commit 607f0dc with the drawn column extracted, unless the line says otherwise.
+`.ci/run` on a clean clone of commit 5a9c177 gave the same figures.
 The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
 the rules of use.
 
@@ -52,15 +53,11 @@ covers each finding is in `doc/design_review.rst`.
 
 Pins, timing, the rules of use, the operating modes and the results of every row, each figure
 with the run that made it, are in the datasheet, `doc/datasheet.rst`. In `.ci/run` on a clean
-clone of commit c1f36fc, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
-corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. brz_column is simulated
-from the extraction of its layout in every bench that holds it. The stretch row breakeven is
-unmet at 4201 cycles against 1000 at ff_1v98_100C and stands in `signoff/pending` with its cause.
-The same verdicts and the same four catches came from `.ci/run` on a clean clone of commit
-0c4e272, where the patterns and nullify decks set device bypass. Its row figures agree with the
-datasheet's, which come from the run of c1f36fc, to the last digit printed, except RDATA hold
-after the capture gate, which is 1 in the last digit lower at ss, fs and sf (1.809, 1.488 and
-1.048 ns against 1.810, 1.489 and 1.049 ns).
+clone of commit 5a9c177, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
+corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. Its row figures are the
+datasheet's to the last digit printed. brz_column is simulated from the extraction of its layout
+in every bench that holds it. The stretch row breakeven is unmet at 4245 cycles against 1000 at
+ff_1v98_100C and stands in `signoff/pending` with its cause.
 
 Four planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
@@ -68,7 +65,7 @@ that run:
 | Fault | Patch | Row | Caught |
 |---|---|---|---|
 | Q-side pull-down of the bit cell with its gate on Q | `tests/cases/bitcell_pulldown_gate.patch` | hold_snm | -48 mV at ff_1v98_100C against at least 150 mV |
-| nullify lines of every column rotated by one word in brz_array | `tests/cases/rotated_nullify_lines.patch` | model_agreement | 64.5 % at tt_1v80_27C against at most 20 %, and over 20 % at ff and sf |
+| nullify lines of every column rotated by one word in brz_array | `tests/cases/rotated_nullify_lines.patch` | model_agreement | 64.5 % at tt_1v80_27C against at most 20 %, and over 20 % at two more corners |
 | sequencer's clamp register clocked on the falling edge | `tests/cases/clamp_on_falling_edge.patch` | logic_bench | 402 failed checks |
 | via1 of the read stacks left out of the drawn column | `tests/cases/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
 
@@ -77,42 +74,42 @@ the sequencer RTL against a reference of its table, and a reset test, in Icarus 
 (`doc/notes/sequencer_bench.rst`). The flow bench (`make flow` outside signoff) takes
 brz_sequencer through the stock OpenROAD-flow-scripts on sky130hd (`doc/notes/sequencer_flow.rst`).
 The model bench compares the leakage model of `model/` with brz_array at every corner
-(`doc/notes/leakage_model.rst`).
+(`doc/notes/leakage_model.rst`). The powerdown bench measures the idle and powered-down current
+of every block at tt and ff (`doc/notes/idle_leakage.rst`).
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Run time
 
 CPU time of one run of each bench on one ngspice thread, with the extracted column, measured
-with `signoff sim` and `/usr/bin/time` while other runs shared the machine. A whole-macro run
-peaks at 3.9 GB. Each bench's `minutes` is about 1.5 times its time, and patterns and nullify
-keep the `minutes` that they had before device bypass shortened them.
+with `signoff sim` and `/usr/bin/time` on the sources of commit 607f0dc, while four to seven
+other runs shared the machine. A whole-macro run peaks at 3.9 GB. Each bench's `minutes` is its
+time-out.
 
-| Bench | tt_1v80_27C | ss_1v62_0C | `minutes` |
-|---|---|---|---|
-| patterns | 12.6 min | 12.0 min | 25 |
-| nullify | 9.8 min | 9.5 min | 18 |
-| setup | 3.3 min | | 5 |
-| wake | | 2.3 min | 4 |
-| powerdown | 7.6 min | | 11 |
-| model | 55 s | 57 s | 2 |
-| flow | 1.1 min | | 2 |
-| logic | 1.5 s | | 1 |
-| bitline_hold, leakage | under 15 s | under 15 s | 1 |
-| hold_snm, 30 samples | under 30 s | under 30 s | 1 |
+| Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | `minutes` |
+|---|---|---|---|---|
+| patterns | 13.4 min | 15.1 min | 12.6 min | 25 |
+| nullify | 12.2 min | 9.5 min | 9.8 min | 18 |
+| setup | 2.3 min | | 2.4 min | 5 |
+| powerdown | 8.0 min | | 8.0 min | 12 |
+| model | 50 s | 52 s | | 2 |
+| wake (before the leakage pass) | | 2.3 min | | 4 |
+| flow (before the leakage pass) | 1.1 min | | | 2 |
+| logic | 1.5 s | | | 1 |
+| bitline_hold, leakage | under 15 s | under 15 s | | 1 |
+| hold_snm, 30 samples | under 30 s | under 30 s | | 1 |
 
-`.ci/run` on a clean clone of commit 0c4e272, with an empty HOME, ran the whole sign-off of both
+`.ci/run` on a clean clone of commit 5a9c177, with an empty HOME, ran the whole sign-off of both
 configurations, planted faults included, with `-j 5` on this 8-core machine with 23 GB free. It
-took 35.3 minutes of wall time and 149.8 core-minutes (user plus system time), with 3.9 GB in its
-largest process, within the 170 core-minutes that CI's 120 minutes on 2 cores allow. Before that
-commit the same sign-off took 196.5 and 221.4 core-minutes on clean clones of c1f36fc and
-fc38346. The patterns and nullify decks now set `.options bypass=1`, which took 16 to 19 % off
-patterns and 12.5 % off nullify with no printed figure moved by more than 1 ps. The comparison,
-and a nullify bench with its ones stored by initial conditions that was tried and not taken, are
-in `doc/notes/signoff_time.rst`. A step cap of 500 ps or 1 ns instead of 200 ps gave the same
-patterns figures at tt_1v80_27C and no shorter run (17.7 min both, before bypass), so the step is
-set by the circuit and not by the cap. `-j` is the smaller of the cores and the free memory over
-4.5 GB.
+took 45.8 minutes of wall time and 193.8 core-minutes (user plus system time), with 3.8 GB in its
+largest process. That is within the ceiling of 200 core-minutes that CI's 120 minutes on 2
+cores leave, but over the aim of 170, and stands in `signoff/pending`. The same sign-off took
+149.8 core-minutes on a clean clone of commit 0c4e272, before the leakage pass. The pass added
+the powerdown bench at ff_1v98_100C and its idle windows, and the hvt periphery made patterns
+and nullify longer (`signoff sim` at comparable load gave 6 to 26 % more CPU time for patterns).
+The patterns and nullify decks set `.options bypass=1` (`doc/notes/signoff_time.rst`), and the
+powerdown deck a step cap of 1 ns once the clock stops (`doc/notes/idle_leakage.rst`). `-j` is
+the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
 
