@@ -9,8 +9,7 @@ of the periphery was alike, and the macro drew 28 uA in idle and 26 uA powered d
 
 The cause was the same everywhere. A pfet_01v8 of 0.15 um length that is off leaks about 98 nA
 per um of width at ff, 1.98 V and 100 C, against 0.26 nA for a pfet_01v8_hvt of the same length
-and under 0.01 nA at 0.25 um. Every leaf drove its outputs with such devices, and in idle about
-one pfet in two is off.
+and under 0.01 nA at 0.25 um. Every leaf drove its outputs with such devices.
 
 How it is measured
 ------------------
@@ -168,14 +167,16 @@ What it cost
 ------------
 
 Every figure below is from ``signoff sim`` on commit 7ec6674 or later with the extracted column.
-Read access at ss_1v62_0C grew from 1.869 ns to 2.484 ns, mostly in the clock (CLK to RD_EN
-0.712 to 0.901 ns) and the sense, against 4.0 ns. The input setup at ss stayed at 0.204 ns,
-since it is set by the closing of the input latches. The wake time at ss grew from 3.787 ns to
-4.383 ns against 6.0 ns, because the hvt precharge pfets recharge the clamped bitlines more
-slowly. The nullify time at ss grew from 0.539 to 0.613 ns against 5.0 ns. RDATA holds longer
-after the capture gate closes, 1.045 ns at ff against 0.949 ns, because the precharge returns
-later. The supply current at tt fell from 0.496 to 0.489 mA. The lowest read bitline of bitline_hold moved from 0.993 to 0.992 VDD, and the column's
-leakage_ratio stayed at 0.127.
+Read access at ss_1v62_0C grew from 1.869 ns to 2.484 ns against 4.0 ns. Of the 0.615 ns, 0.189
+ns is in the clock (CLK to RD_EN 0.712 to 0.901 ns) and 0.052 ns from RD_EN to the wordline,
+and the rest comes after the wordline, in the read stack, the sense and its driver, which the
+bench does not time apart. The input setup at ss stayed at 0.204 ns, the same for every input
+as before. The wake time at ss grew from 3.787 ns to
+4.383 ns against 6.0 ns. We take this to be the hvt precharge pfets recharging the clamped
+bitlines more slowly, which was not measured apart. The nullify time at ss grew from 0.539 to 0.613 ns against 5.0 ns. RDATA holds longer
+after the capture gate closes, 1.045 ns at ff against 0.949 ns. The supply current at tt fell
+from 0.496 to 0.489 mA. The lowest read bitline of bitline_hold moved from 0.993 to 0.992 VDD,
+and the column's leakage_ratio stayed at 0.127.
 
 Array idle current with every word dead against every word holding ones
 -----------------------------------------------------------------------

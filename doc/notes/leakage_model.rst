@@ -356,8 +356,8 @@ against the leaf's 41.6 pA.
 The sweep above is from before the leakage pass. Run again after it (``make model-sweep-dead`` on
 the sources of commit 607f0dc), the VPRE figures are the same to the digits shown and the worst
 error is again 5.68 %, but the total falls from 126.0 nA with no word dead to 29.4 nA with every
-word dead, since the hvt senses draw 0.4 nA each in idle instead of 199 nA (design note on idle
-and power-down leakage).
+word dead, since the hvt senses draw 0.36 nA each in idle instead of 199 nA in the model
+bench's leaves (design note on idle and power-down leakage).
 
 Temperature at tt, 1.8 V:
 
