@@ -344,7 +344,8 @@ extracted column unless the line says otherwise.
        nullifying every word cut the array's idle current by 1.5 %. The macro drew 28.2 uA in
        idle and 25.9 uA powered down there, through off pfet_01v8 devices of 0.15 um.
      - major
-     - Every pfet that is off in idle or in power-down became pfet_01v8_hvt, the sense's five
+     - Every pfet that is off in idle or in power-down became pfet_01v8_hvt, except the two of
+       the WE path in brz_clock, the sense's five
        pfets under one HVTP area in the drawn column (design note on idle and power-down
        leakage).
      - The model bench's all_dead beside all_ones at every corner, with the row

@@ -142,7 +142,7 @@ What changed
 ------------
 
 Every pfet that is off in idle or in power-down on a path from VPWR became pfet_01v8_hvt, at
-the same width and length. Each device carries its reason beside it in its schematic.
+the same width and length, except the two of the WE path named below. Each device carries its reason beside it in its schematic.
 
 - brz_wordline_driver: the output pfet (3.5 um), off while the wordline is low.
 - brz_predecoder: every pfet, since which of them is off depends on the latched address.
