@@ -415,7 +415,9 @@ Leakage
 
 In idle (CLK stopped low, PD low) and in power-down, every pfet of the periphery that is off is
 pfet_01v8_hvt, except the two of the WE path in the clock block, so the macro's standby current
-is mostly that of the read stacks of the array and of the kit cells. The
+is mostly that of the read stacks of the array and of the kit cells. The bench holds WE low. With WE
+latched high the WE path's inverter pfet is off, which by the kit's device leakage would add
+about 80 nA at ff_1v98_100C (an estimate, not simulated). The
 powerdown bench measures both states with the current of each block, at tt_1v80_27C and
 ff_1v98_100C (see the design note on idle and power-down leakage). Before: the design of commit
 ada542c, with the bench of commit df4c570 at a 200 ps step cap. After: the sources of commit

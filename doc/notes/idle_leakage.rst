@@ -152,7 +152,9 @@ the same width and length, except the two of the WE path named below. Each devic
   input pfet, the WL_EN and PRE_N inputs of the enable gate, and the two always-off pfets of the
   replica's NAND, which were already loads only. The replica's driver follows the wordline
   driver. The WE path (we_n inverter and the WE side of WR_EN) keeps its plain pfets, because WE
-  has the least setup to spare.
+  has the least setup to spare. The bench holds WE low in idle. With WE latched high, the we_n
+  inverter's pfet (0.84 um) is off instead, which by the kit's leakage table adds about 80 nA at
+  ff. That case was not simulated.
 - brz_sense: all five pfets. The sense and output pfets are off in idle and the precharge pfet
   in power-down. The keeper and the first driver pfet went hvt with them because the hvtp rules
   need 0.36 um between an hvt gate and a plain pfet gate, and both sit closer than that. In the
