@@ -19,8 +19,8 @@ CLOCK_BUFFER_LAG_NS = 0.05
 
 # Sequences whose devices are not evaluated again while their terminals stay put. In
 # patterns and nullify this took 12 to 19 % off the CPU time and moved no printed figure
-# by more than 1 ps or 0.01 % (doc/notes/signoff_time.rst). Wake was not compared. In powerdown it
-# moved nanoampere currents at tt (doc/notes/idle_leakage.rst).
+# by more than 1 ps or 0.01 % (doc/notes/signoff_time.rst). Wake was not compared. In
+# powerdown it moved nanoampere currents at tt (doc/notes/idle_leakage.rst).
 BYPASS = {"patterns", "nullify"}
 
 # Step cap of a sequence, in ps, where it is not 200. With the clock stopped the step grows to

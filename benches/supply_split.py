@@ -50,9 +50,8 @@ def wrap(statement, width=100):
 
 
 def replace_supplies(tokens, nets, where):
+    """Each VPWR pin in turn takes the next of nets, or every pin the one net given."""
     positions = [index for index, token in enumerate(tokens) if token == "VPWR"]
-    if len(positions) == 1 and len(nets) == 2:
-        raise SplitError(f"{where}: one VPWR pin for two supplies")
     if len(nets) == 1:
         nets = nets * len(positions)
     if not positions or len(positions) != len(nets):

@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l25 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 sig_type=std_logic lab=repl_done}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l27 sig_type=std_logic lab=PRE_N}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l28 sig_type=std_logic lab=VPWR}
-T {hvt, off in idle} 70 915 0 0 0.2 0.2 {}
+T {never the first to rise, hvt: off in idle} 70 915 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MPNN1
 W=5.0
 L=0.15
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 1820 -30 0 1 {name=l97 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l98 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l99 sig_type=std_logic lab=repl_n}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l100 sig_type=std_logic lab=VPWR}
-T {copy of brz_wordline_driver, select inputs tied high, their pfets hvt as always off} 1870 -45 0 0 0.2 0.2 {}
+T {copy of brz_wordline_driver, select inputs tied high, their always-off pfets hvt} 1870 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 160 0 0 {name=MRPP2
 W=0.65
 L=0.15
@@ -601,7 +601,7 @@ C {devices/lab_pin.sym} 1820 930 0 1 {name=l121 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 1780 960 0 0 {name=l122 sig_type=std_logic lab=repl_n}
 C {devices/lab_pin.sym} 1820 990 0 1 {name=l123 sig_type=std_logic lab=REPL}
 C {devices/lab_pin.sym} 1820 960 0 1 {name=l124 sig_type=std_logic lab=VPWR}
-T {hvt as the wordline driver's} 1870 915 0 0 0.2 0.2 {}
+T {same driver as a wordline, hvt as it is} 1870 915 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MRPDN
 W=2.0
 L=0.15
