@@ -129,3 +129,17 @@ variants failed outright:
 
 A saving that depends on how one corner's operating point happens to converge is not one we can
 rely on in CI, so the nullify bench keeps its write cycles and takes bypass alone.
+
+After the leakage pass
+----------------------
+
+``.ci/run`` on a clean clone of commit 5a9c177 took 193.8 core-minutes at ``-j 5`` on the 8-core
+machine, against 149.8 before the pass. That is within the ceiling of 200 but over the aim of
+170. Two things were added on purpose: the powerdown bench now runs at ff_1v98_100C as well as
+at tt, about 8 minutes, and it measures idle before power-down, which its 1 ns step cap paid for
+(design note on idle and power-down leakage). The rest is patterns and nullify. In ``signoff
+sim`` runs at comparable load, patterns took 6 to 26 % more CPU time on the hvt periphery than
+before. We did not find out how much of that is the circuit and how much is the machine's load,
+because every run was made beside four to seven others. The aim stays open in
+``signoff/pending``. Not yet tried: storing the powerdown bench's checkerboard by initial
+conditions, shorter idle windows, and one sign-off at ``-j 2``.
