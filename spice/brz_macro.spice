@@ -2,7 +2,7 @@
 
 .subckt brz_macro CLK RADDR0_0 RADDR0_1 RADDR0_2 RADDR0_3 RADDR1_0 RADDR1_1 RADDR1_2 RADDR1_3
 + WADDR_0 WADDR_1 WADDR_2 WADDR_3 WDATA_0 WDATA_1 WDATA_2 WDATA_3 WDATA_4 WDATA_5 WDATA_6 WDATA_7
-+ WDATA_8 WDATA_9 WDATA_10 WDATA_11 WDATA_12 WDATA_13 WDATA_14 WDATA_15 WE DEAD_0 DEAD_1 DEAD_2
++ WDATA_8 WDATA_9 WDATA_10 WDATA_11 WDATA_12 WDATA_13 WDATA_14 WDATA_15 WE ZWS DEAD_0 DEAD_1 DEAD_2
 + DEAD_3 DEAD_4 DEAD_5 DEAD_6 DEAD_7 DEAD_8 DEAD_9 DEAD_10 DEAD_11 DEAD_12 DEAD_13 DEAD_14 DEAD_15
 + NULLIFY PD READY RDATA0_0 RDATA0_1 RDATA0_2 RDATA0_3 RDATA0_4 RDATA0_5 RDATA0_6 RDATA0_7
 + RDATA0_8 RDATA0_9 RDATA0_10 RDATA0_11 RDATA0_12 RDATA0_13 RDATA0_14 RDATA0_15 RDATA1_0 RDATA1_1
@@ -11,7 +11,7 @@
 
 * sequencer and clock phases
 xseq CLK PD PRE_EN WL_EN CLAMP_IN READY VPWR VGND brz_sequencer
-xclock CLK PRE_EN WL_EN WE_L CLAMP_IN PRE_N RD_EN WR_EN CLAMP OPEN VPWR VGND brz_clock
+xclock CLK PRE_EN WL_EN WE_L ZERO CLAMP_IN PRE_N RD_EN WR_EN CLAMP OPEN VPWR VGND brz_clock
 
 * input latches, open while CLK is low and the replica wordline is down
 xlat_raddr0_0 RADDR0_0 OPEN VGND VGND VPWR VPWR RA0_0 sky130_fd_sc_hd__dlxtp_1
@@ -43,6 +43,11 @@ xlat_wdata_13 WDATA_13 OPEN VGND VGND VPWR VPWR WD_13 sky130_fd_sc_hd__dlxtp_1
 xlat_wdata_14 WDATA_14 OPEN VGND VGND VPWR VPWR WD_14 sky130_fd_sc_hd__dlxtp_1
 xlat_wdata_15 WDATA_15 OPEN VGND VGND VPWR VPWR WD_15 sky130_fd_sc_hd__dlxtp_1
 xlat_we WE OPEN VGND VGND VPWR VPWR WE_L sky130_fd_sc_hd__dlxtp_1
+xlat_zws ZWS OPEN VGND VGND VPWR VPWR ZWS_L sky130_fd_sc_hd__dlxtp_1
+
+* zero-write suppression: a zero word with ZWS high holds WR_EN low
+xzero WD_0 WD_1 WD_2 WD_3 WD_4 WD_5 WD_6 WD_7 WD_8 WD_9 WD_10 WD_11 WD_12 WD_13 WD_14 WD_15
++ ZWS_L ZERO VPWR VGND brz_zero_detect
 
 * decoders
 xdec_read0 RA0_0 RA0_1 RA0_2 RA0_3 RD_EN RWL0_0 RWL0_1 RWL0_2 RWL0_3 RWL0_4 RWL0_5 RWL0_6 RWL0_7
@@ -106,5 +111,6 @@ cw_pre_n PRE_N VGND 60f
 cw_clamp CLAMP VGND 60f
 cw_rd_en RD_EN VGND 60f
 cw_wr_en WR_EN VGND 40f
+cw_zero ZERO VGND 10f
 cw_open OPEN VGND 60f
 .ends brz_macro

@@ -8,6 +8,7 @@ C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=PRE_EN}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=WL_EN}
 C {devices/ipin.sym} -300 90 0 0 {name=p4 lab=WE}
+C {devices/ipin.sym} -300 105 0 0 {name=p13 lab=ZERO}
 C {devices/ipin.sym} -300 120 0 0 {name=p5 lab=CLAMP_IN}
 C {devices/opin.sym} -300 150 0 0 {name=p6 lab=PRE_N}
 C {devices/opin.sym} -300 180 0 0 {name=p7 lab=RD_EN}
@@ -410,11 +411,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1370 290 0 1 {name=l81 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1370 290 0 1 {name=l81 sig_type=std_logic lab=wr_t}
 C {devices/lab_pin.sym} 1330 320 0 0 {name=l82 sig_type=std_logic lab=we_n}
 C {devices/lab_pin.sym} 1370 350 0 1 {name=l83 sig_type=std_logic lab=wr_s}
 C {devices/lab_pin.sym} 1370 320 0 1 {name=l84 sig_type=std_logic lab=VPWR}
-T {16 driver EN inputs and 40 fF, series pair} 1420 275 0 0 0.2 0.2 {}
+T {16 driver EN inputs and 40 fF, stack of three} 1420 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 480 0 0 {name=MWRP2
 W=6.0
 L=0.15
@@ -677,7 +678,7 @@ C {devices/lab_pin.sym} 2270 290 0 1 {name=l137 sig_type=std_logic lab=OPEN}
 C {devices/lab_pin.sym} 2230 320 0 0 {name=l138 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 2270 350 0 1 {name=l139 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 2270 320 0 1 {name=l140 sig_type=std_logic lab=VGND}
-T {closes 29 latches at the rising edge, ahead of the core flops} 2320 275 0 0 0.2 0.2 {}
+T {closes 30 latches at the rising edge, ahead of the core flops} 2320 275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 480 0 0 {name=MOPN2
 W=1.0
 L=0.15
@@ -1358,3 +1359,41 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 4050 70 0 1 {name=l289 sig_type=std_logic lab=REPL}
 C {devices/lab_pin.sym} 4050 130 0 1 {name=l290 sig_type=std_logic lab=VGND}
 T {wire along the dummy row} 4080 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 960 0 0 {name=MWRP3
+W=8.0
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1370 930 0 1 {name=l901 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1330 960 0 0 {name=l902 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 1370 990 0 1 {name=l903 sig_type=std_logic lab=wr_t}
+C {devices/lab_pin.sym} 1370 960 0 1 {name=l904 sig_type=std_logic lab=VPWR}
+T {wider than the pair, so WE's path loses little when ZERO is low} 1420 915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1120 0 0 {name=MWRN3
+W=1.0
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1370 1150 0 1 {name=l905 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1330 1120 0 0 {name=l906 sig_type=std_logic lab=ZERO}
+C {devices/lab_pin.sym} 1370 1090 0 1 {name=l907 sig_type=std_logic lab=WR_EN}
+C {devices/lab_pin.sym} 1370 1120 0 1 {name=l908 sig_type=std_logic lab=VGND}
+T {holds WR_EN low through a suppressed zero write} 1420 1075 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ Xwelatch we_core open vgnd vgnd vpwr vpwr we sky130_fd_sc_hd__dlxtp_1
 
 * blocks
 Xsequencer clk pd pre_en wl_en clamp_in ready vpwr vgnd brz_sequencer
-Xclock clk pre_en wl_en we clamp_in pre_n rd_en wr_en clamp open vpwr vgnd brz_clock
+Xclock clk pre_en wl_en we vgnd clamp_in pre_n rd_en wr_en clamp open vpwr vgnd brz_clock
 
 * PRE_N: 32 precharge pfets and wire
 Xprecharge1 pre_n vpwr precharge_gate

@@ -31,7 +31,7 @@ Xpdbuf pd_source vgnd vgnd vpwr vpwr pd sky130_fd_sc_hd__buf_2
 
 * clock block with its loads
 Xsequencer clk pd pre_en wl_en clamp_in ready vpwr vgnd brz_sequencer
-Xclock clk pre_en wl_en vgnd clamp_in pre_n rd_en wr_en clamp open vpwr vgnd brz_clock
+Xclock clk pre_en wl_en vgnd vgnd clamp_in pre_n rd_en wr_en clamp open vpwr vgnd brz_clock
 Xprecharge1 pre_n vpwr precharge_gate
 Xprecharge2 pre_n vpwr precharge_gate
 Xprecharge3 pre_n vpwr precharge_gate
