@@ -25,8 +25,10 @@ def clock_edges(time, clock, vdd, count):
     return rising, np.array([edges[0] for edges in after])
 
 
-def check(waves, sequence, vdd):
+def check(waves, sequence, vdd, cycles=None):
     """Returns (errors, bits checked, worst access in ns, list of misses).
+
+    cycles, when given, is the set of cycle indices whose reads are checked.
 
     The worst access is None when no read of a 1 was timed.
 
@@ -41,6 +43,8 @@ def check(waves, sequence, vdd):
     worst = None
     misses = []
     for index, port, address, word in seq.expected_reads(sequence):
+        if cycles is not None and index not in cycles:
+            continue
         sample = falling[index] + CAPTURE_DELAY_NS
         for bit in range(seq.BITS):
             expected = word >> bit & 1

@@ -28,6 +28,8 @@ class Cycle:
 
     edge_ns: float
     we: bool = False
+    # zero-write suppression: with zws high a zero word is not written
+    zws: bool = False
     waddr: int = 0
     wdata: int = 0
     raddr0: int = 0
@@ -38,6 +40,8 @@ class Cycle:
     dead: int = 0
     nullify: bool = False
     label: str = ""
+    # zero-write cases that this cycle's write belongs to, separated by spaces
+    case: str = ""
     # how long before the edge the asynchronous pins change
     async_lead_ns: float = 4.0
     # DEAD may move apart from the other asynchronous pins
@@ -46,6 +50,9 @@ class Cycle:
     nullify_drop_ns: float = None
     # NULLIFY falls again this long after it rises, within the low phase
     nullify_width_ns: float = None
+
+    def suppressed(self):
+        return self.we and self.zws and self.wdata & MASK == 0
 
     def dead_time(self):
         lead = self.async_lead_ns if self.dead_lead_ns is None else self.dead_lead_ns
@@ -63,6 +70,10 @@ class Sequence:
     after: tuple = None
     # supply windows once the clock has stopped, by name: (start in ns, length in ns)
     windows_ns: dict = field(default_factory=dict)
+    # words held from the operating point by initial conditions, instead of written
+    stored: list = None
+    # edges (indices into cycles) whose supply energy is printed, by name
+    energy: dict = field(default_factory=dict)
 
 
 def checkerboard(word):
@@ -83,10 +94,10 @@ PATTERNS = (checkerboard, inverse_checkerboard, walking_one)
 def expected_reads(sequence):
     """Replays writes and nullifies; returns (cycle index, port, address, word) for checked reads.
 
-    The array starts at all zeros because every bench clears it with the
-    nullify lines while PD is high.
+    The array starts at all zeros, because a bench clears it with the nullify
+    lines while PD is high, or at the words that the bench stores.
     """
-    memory = [0] * WORDS
+    memory = list(sequence.stored) if sequence.stored else [0] * WORDS
     reads = []
     for index, cycle in enumerate(sequence.cycles):
         if cycle.nullify:
@@ -104,12 +115,15 @@ def expected_reads(sequence):
             if cycle.we:
                 if cycle.nullify and cycle.dead >> cycle.waddr & 1:
                     raise ValueError(f"cycle {index} writes a word held by nullify")
-                memory[cycle.waddr] = cycle.wdata & MASK
+                if not cycle.suppressed():
+                    memory[cycle.waddr] = cycle.wdata & MASK
     return reads
 
 
-def _startup(period=PERIOD_NS):
-    """Power-up with PD high, cleared by nullify, and the first clamping edge."""
+def _startup(period=PERIOD_NS, clear=True):
+    """Power-up with PD high and the first clamping edge, the array cleared by nullify or stored."""
+    if not clear:
+        return [Cycle(edge_ns=period, pd=True, label="stored")]
     return [Cycle(edge_ns=period, pd=True, dead=MASK, nullify=True, label="clear")]
 
 
@@ -153,26 +167,28 @@ def patterns(period=PERIOD_NS):
 
 
 def nullify(period=PERIOD_NS, rewritten=6, other=9):
-    """All ones everywhere, then every word nullified alone in address order.
+    """All ones everywhere, then every word nullified alone in address order, then zero writes.
 
-    Word 0 is nullified under fifteen 1s.  Each nullify cycle reads the word
-    just nullified on port 0 and the next, still live, word on port 1.
-    NULLIFY drops between words and rises DEAD_SETUP_NS after DEAD moves, so
-    the bit of the word released each cycle falls exactly the setup before it.
-    The last word is nullified by one pulse of the published shortest width,
-    which ends before its read. The last cycles mark a word dead with NULLIFY
-    low, rewrite it with ones, and release it exactly the setup before NULLIFY
-    rises for another word.
+    The ones are stored from the operating point, and the last word is written
+    with ones once more, so word 0 is nullified under fifteen 1s as after a
+    fill.  Each nullify cycle reads the word just nullified on port 0 and the
+    next, still live, word on port 1.  NULLIFY drops between words and rises
+    DEAD_SETUP_NS after DEAD moves, so the bit of the word released each cycle
+    falls exactly the setup before it.  The last word is nullified by one pulse
+    of the published shortest width, which ends before its read.  The next
+    cycles mark a word dead with NULLIFY low, rewrite it with ones, and release
+    it exactly the setup before NULLIFY rises for another word.  The zero-write
+    cases follow (zero_writes).
     """
-    cycles = _startup(period)
+    cycles = _startup(period, clear=False)
 
     def edge():
         return period * (len(cycles) + 1)
 
-    for word in range(WORDS):
-        cycles.append(Cycle(edge_ns=edge(), we=True, waddr=word, wdata=MASK,
-                            raddr0=(word + 15) % WORDS, raddr1=(word + 14) % WORDS,
-                            label=f"fill{word}"))
+    last = WORDS - 1
+    cycles.append(Cycle(edge_ns=edge(), we=True, waddr=last, wdata=MASK,
+                        raddr0=(last + 15) % WORDS, raddr1=(last + 14) % WORDS,
+                        label=f"fill{last}"))
 
     rise = 3.0
     for word in range(WORDS):
@@ -196,8 +212,50 @@ def nullify(period=PERIOD_NS, rewritten=6, other=9):
                             dead_lead_ns=rise + DEAD_SETUP_NS, label=tag))
 
     sequence = Sequence("nullify", cycles)
+    sequence.stored = [MASK] * WORDS
+    zero_writes(sequence, live=rewritten, short=last, period=period)
     sequence.stop_ns = cycles[-1].edge_ns + period
     return sequence
+
+
+# the zero-write cases, each a write and the reads of its word on both ports after it
+ZERO_WRITE_CASES = ("nonzero_into_nullified", "zero_into_live_kept", "zero_into_nullified",
+                    "zero_after_short_pulse", "zero_into_live_cleared")
+
+
+
+def zero_writes(sequence, live, short, fresh=4, period=PERIOD_NS):
+    """Zero-write cases after the nullify cycles, where every word but live holds zero.
+
+    With ZWS high: non-zero data into nullified word fresh, a zero into the live
+    word (kept), and a zero into word short, which the shortest NULLIFY pulse
+    cleared.  With ZWS low: a zero into fresh, now live (cleared).  The
+    suppressed zero write and the same write with ZWS low are each preceded and
+    followed by that clearing write and make the same two reads, of the live
+    word's ones, so their energy windows differ only in the suppression, and in
+    the ZWS rise, which is charged to the suppressed write.
+    """
+    cycles = sequence.cycles
+    nonzero = 1 << (BITS - 1)
+
+    def add(label, case="", **pins):
+        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), label=label, case=case,
+                            check0="raddr0" in pins, check1="raddr1" in pins, **pins))
+        return len(cycles) - 1
+
+    add("zero_nonzero", "nonzero_into_nullified", we=True, zws=True, waddr=fresh, wdata=nonzero,
+        raddr0=9, raddr1=9)
+    add("zero_live_kept", "zero_into_live_kept", we=True, zws=True, waddr=live, wdata=0,
+        raddr0=fresh, raddr1=fresh)
+    cleared = dict(we=True, waddr=fresh, wdata=0, raddr0=short, raddr1=short)
+    add("zero_live_cleared", "zero_into_live_cleared", **cleared)
+    suppressed = add("zero_suppressed", "zero_into_nullified zero_after_short_pulse", we=True,
+                     zws=True, waddr=short, wdata=0, raddr0=live, raddr1=live)
+    add("zero_cleared_again", **cleared)
+    written = add("zero_written", we=True, waddr=short, wdata=0, raddr0=live, raddr1=live)
+    add("zero_cleared_last", **cleared)
+    add("zero_read", raddr0=fresh, raddr1=fresh)
+    sequence.energy = {"suppressed": suppressed, "written": written}
 
 
 def first_nullify_cycle(sequence):
@@ -225,18 +283,21 @@ def wake(period=PERIOD_NS, t_wake_ns=2.0, word=5):
 
 
 def powerdown(period=PERIOD_NS, clamp_edge=True, settle_ns=100.0, window_ns=50.0):
-    """Checkerboard written, the clock stopped low in idle, then PD high, one rising edge, stopped again.
+    """Checkerboard stored, the clock stopped low in idle, then PD high, one rising edge, stopped again.
 
-    The idle windows follow the last write, with PD low. With clamp_edge False PD rises
-    with the clock already stopped, which the interface forbids: the clamp never engages.
+    The checkerboard is held from the operating point, and its last word is written once
+    more, so the inputs and write bitlines idle as after writing it. The idle windows
+    follow that write, with PD low. With clamp_edge False PD rises with the clock already
+    stopped, which the interface forbids: the clamp never engages.
     """
-    cycles = _startup(period)
-    for word in range(WORDS):
-        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=word,
-                            wdata=checkerboard(word), label=f"write{word}"))
+    cycles = _startup(period, clear=False)
+    last = WORDS - 1
+    cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=last,
+                        wdata=checkerboard(last), label=f"write{last}"))
     idle_ns = cycles[-1].edge_ns + settle_ns
     down_edge_ns = idle_ns + 2 * window_ns + period
     sequence = Sequence("powerdown", cycles)
+    sequence.stored = [checkerboard(word) for word in range(WORDS)]
     if clamp_edge:
         cycles.append(Cycle(edge_ns=down_edge_ns, pd=True, label="clamp"))
     else:

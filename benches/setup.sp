@@ -1,4 +1,4 @@
-Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK
+Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK, with ZWS low and high
 
 .include ../spice/brz_column.spice
 .include ../spice/brz_decoder.spice
@@ -57,16 +57,21 @@ xclkbuf clk_source 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_16
 xclkinv clk 0 0 vpwr vpwr clk_n sky130_fd_sc_hd__clkinv_4
 cclk_n clk_n 0 60f
 
-* Test edges 1 to 4 at 5, 15, 25 and 35 ns. A stepped input moves lead before its edge,
-* every other move comes 1 ns after an edge, as from a flip-flop.
+* Test edges 1 to 7 at 5, 15, 25, 35, 45, 55 and 65 ns. A stepped input moves lead before its
+* edge, every other move comes 1 ns after an edge, as from a flip-flop.
 *   edge 1: WADDR 0 to 15 and WDATA 0 to 1 write a 1 over the 0 of word 15, RADDR 0 to 15
 *   edge 2: WADDR 15 to 0 and WDATA 1 to 0 write a 0 over the 1 of word 0, RADDR 15 to 0
 *   edge 3: WE falls while WADDR 15 and WDATA 0 would overwrite the 1 of word 15
 *   edge 4: WE rises and writes that 0
+*   edge 5: ZWS high, WDATA 0 to 1 writes a 1 over the 0 of word 15
+*   edge 6: ZWS high, WDATA 1 to 0 is suppressed and word 15 keeps its 1
+*   edge 7: ZWS falls and the 0 is written over that 1
 vraddr raddr_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0)
 vwaddr waddr_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0 15.95n 0 16.05n {vdd})
-vwdata wdata_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0)
+vwdata wdata_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0
++ {45n-lead-50p} 0 {45n-lead+50p} {vdd} {55n-lead-50p} {vdd} {55n-lead+50p} 0)
 vwe we_source 0 pwl(0 {vdd} {25n-lead-50p} {vdd} {25n-lead+50p} 0 {35n-lead-50p} 0 {35n-lead+50p} {vdd})
+vzws zws_source 0 pwl(0 0 35.95n 0 36.05n {vdd} {65n-lead-50p} {vdd} {65n-lead+50p} 0)
 
 * word 0 of the column starts at 1, every other cell is cleared through its nullify line
 .ic v(xcolumn.x0.q)={vdd} v(xcolumn.x0.qb)=0
@@ -83,12 +88,13 @@ xbuf_waddr_2 waddr_source 0 0 vpwr vpwr waddr_2 sky130_fd_sc_hd__buf_2
 xbuf_waddr_3 waddr_source 0 0 vpwr vpwr waddr_3 sky130_fd_sc_hd__buf_2
 xbuf_wdata_0 wdata_source 0 0 vpwr vpwr wdata_0 sky130_fd_sc_hd__buf_2
 xbuf_we we_source 0 0 vpwr vpwr we sky130_fd_sc_hd__buf_2
+xbuf_zws zws_source 0 0 vpwr vpwr zws sky130_fd_sc_hd__buf_2
 
 * sequencer in normal running: PD low from the start resets the clamp flop
 xsequencer clk 0 pre_en wl_en clamp_in ready vpwr 0 brz_sequencer
 
 * clock phases
-xclock clk pre_en wl_en we_l clamp_in pre_n rd_en wr_en clamp open vpwr 0 brz_clock
+xclock clk pre_en wl_en we_l zero clamp_in pre_n rd_en wr_en clamp open vpwr 0 brz_clock
 
 * input latches
 xlat_raddr0_0 raddr0_0 open 0 0 vpwr vpwr ra0_0 sky130_fd_sc_hd__dlxtp_1
@@ -101,27 +107,35 @@ xlat_waddr_2 waddr_2 open 0 0 vpwr vpwr wa_2 sky130_fd_sc_hd__dlxtp_1
 xlat_waddr_3 waddr_3 open 0 0 vpwr vpwr wa_3 sky130_fd_sc_hd__dlxtp_1
 xlat_wdata_0 wdata_0 open 0 0 vpwr vpwr wd_0 sky130_fd_sc_hd__dlxtp_1
 xlat_we we open 0 0 vpwr vpwr we_l sky130_fd_sc_hd__dlxtp_1
+xlat_zws zws open 0 0 vpwr vpwr zws_l sky130_fd_sc_hd__dlxtp_1
 
-* the other 19 latches on OPEN, RADDR1 and WDATA 1 to 15
+* WDATA 1 to 15 held at 0, so the zero detect sees bit 0 alone
+xlat_wdata_1 0 open 0 0 vpwr vpwr wd_1 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_2 0 open 0 0 vpwr vpwr wd_2 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_3 0 open 0 0 vpwr vpwr wd_3 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_4 0 open 0 0 vpwr vpwr wd_4 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_5 0 open 0 0 vpwr vpwr wd_5 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_6 0 open 0 0 vpwr vpwr wd_6 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_7 0 open 0 0 vpwr vpwr wd_7 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_8 0 open 0 0 vpwr vpwr wd_8 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_9 0 open 0 0 vpwr vpwr wd_9 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_10 0 open 0 0 vpwr vpwr wd_10 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_11 0 open 0 0 vpwr vpwr wd_11 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_12 0 open 0 0 vpwr vpwr wd_12 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_13 0 open 0 0 vpwr vpwr wd_13 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_14 0 open 0 0 vpwr vpwr wd_14 sky130_fd_sc_hd__dlxtp_1
+xlat_wdata_15 0 open 0 0 vpwr vpwr wd_15 sky130_fd_sc_hd__dlxtp_1
+
+* zero detect, and the wire of its flag
+xzero wd_0 wd_1 wd_2 wd_3 wd_4 wd_5 wd_6 wd_7 wd_8 wd_9 wd_10 wd_11 wd_12 wd_13 wd_14 wd_15
++ zws_l zero vpwr 0 brz_zero_detect
+cw_zero zero 0 10f
+
+* the other 4 latches on OPEN, RADDR1
 xlatch_gate1 open vpwr 0 latch_gate
 xlatch_gate2 open vpwr 0 latch_gate
 xlatch_gate3 open vpwr 0 latch_gate
 xlatch_gate4 open vpwr 0 latch_gate
-xlatch_gate5 open vpwr 0 latch_gate
-xlatch_gate6 open vpwr 0 latch_gate
-xlatch_gate7 open vpwr 0 latch_gate
-xlatch_gate8 open vpwr 0 latch_gate
-xlatch_gate9 open vpwr 0 latch_gate
-xlatch_gate10 open vpwr 0 latch_gate
-xlatch_gate11 open vpwr 0 latch_gate
-xlatch_gate12 open vpwr 0 latch_gate
-xlatch_gate13 open vpwr 0 latch_gate
-xlatch_gate14 open vpwr 0 latch_gate
-xlatch_gate15 open vpwr 0 latch_gate
-xlatch_gate16 open vpwr 0 latch_gate
-xlatch_gate17 open vpwr 0 latch_gate
-xlatch_gate18 open vpwr 0 latch_gate
-xlatch_gate19 open vpwr 0 latch_gate
 
 * read port 0 and write decoders
 xdec_read0 ra0_0 ra0_1 ra0_2 ra0_3 rd_en rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7
@@ -297,38 +311,40 @@ cw_open open 0 60f
 .control
 set num_threads=1
 option seed=1
-save v(vpwr) v(clk) v(raddr0_0) v(waddr_0) v(wdata_0) v(we) v(xcolumn.x0.q) v(xcolumn.x15.q)
+save v(vpwr) v(clk) v(raddr0_0) v(waddr_0) v(wdata_0) v(we) v(zero) v(wr_en) v(xcolumn.x0.q) v(xcolumn.x15.q)
 + v(rwl0_0) v(rwl0_1) v(rwl0_2) v(rwl0_3) v(rwl0_4) v(rwl0_5) v(rwl0_6) v(rwl0_7)
 + v(rwl0_8) v(rwl0_9) v(rwl0_10) v(rwl0_11) v(rwl0_12) v(rwl0_13) v(rwl0_14) v(rwl0_15)
 + v(wwl_0) v(wwl_1) v(wwl_2) v(wwl_3) v(wwl_4) v(wwl_5) v(wwl_6) v(wwl_7)
 + v(wwl_8) v(wwl_9) v(wwl_10) v(wwl_11) v(wwl_12) v(wwl_13) v(wwl_14) v(wwl_15)
 
 * Results are kept in the constants plot, which the plot of every run can see.
-* Inputs are numbered 0 RADDR, 1 WADDR, 2 WDATA, 3 WE.
+* Inputs are numbered 0 RADDR, 1 WADDR, 2 WDATA, 3 WE, 4 ZWS.
 setplot const
 
 * per edge: the wordline that fires (99 for none), the data written, the input charged
 * with a wrong wordline or a disturbed word, and the input charged with a word left unwritten
 compose read_line values 99 15 0
-compose write_line values 99 15 0 99 15
-compose write_data values 0 1 0 0 0
-compose line_input values 0 1 1 3 3
-compose data_input values 0 2 2 3 3
+compose write_line values 99 15 0 99 15 15 99 15
+compose write_data values 0 1 0 0 0 1 0 0
+compose line_input values 0 1 1 3 3 2 2 4
+compose data_input values 0 2 2 3 3 2 2 4
 let read_reference = vector(3) * 0
-let write_reference = vector(5) * 0
-let unbroken = vector(4) * 0 + 1
-let setup = vector(4) * 0 + 10e-9
+let write_reference = vector(8) * 0
+let unbroken = vector(5) * 0 + 1
+let setup = vector(5) * 0 + 10e-9
 let failing_points = 0
 let first_run = 1
 let clock_buffer_lag_ns = 0
 * A new wordline may reach 90 % of VDD up to 50 ps later than with the earliest arrival.
 let push = 50e-12
+let run_index = 0
+let zws_delay_ns = -1
 
 * arrivals, earliest first, the first being the reference of the wordline delays
 foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
   alterparam lead=$lead
   reset
-  tran 20p 42n 0 100p
+  tran 20p 73n 0 100p
 
   * thresholds from the supply
   let supply = 0
@@ -339,8 +355,8 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
 
   * Each measure is preset to a failing value, so one that finds nothing fails the point.
   * A wordline that never rises can still be given a time past the end of the run.
-  let passed = vector(4) * 0 + 1
-  let arrival = vector(4) * 0 - 10e-9
+  let passed = vector(5) * 0 + 1
+  let arrival = vector(5) * 0 - 10e-9
 
   * read port 0
   let cycle = 1
@@ -390,7 +406,7 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
 
   * write port
   let cycle = 1
-  while cycle < 5
+  while cycle < 8
     let edge_at = cycle * 10e-9 - 5e-9
     let window_from = edge_at - 1e-9
     let window_to = edge_at + 7e-9
@@ -424,7 +440,8 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
           let arrival[2] = clk_at - pin_at
         end
       end
-    else
+    end
+    if cycle > 2 and cycle < 5
       let pin_at = -1
       meas tran pin_at when v(we)=$&half cross=1 from=$&pin_from
       if clk_at < 0 or pin_at < 0
@@ -432,6 +449,28 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
       else
         if clk_at - pin_at > arrival[3]
           let arrival[3] = clk_at - pin_at
+        end
+      end
+    end
+    if cycle > 4 and cycle < 7
+      let pin_at = -1
+      meas tran pin_at when v(wdata_0)=$&half cross=1 from=$&pin_from
+      if clk_at < 0 or pin_at < 0
+        let passed[2] = 0
+      else
+        if clk_at - pin_at > arrival[2]
+          let arrival[2] = clk_at - pin_at
+        end
+      end
+    end
+    if cycle = 7
+      let pin_at = -1
+      meas tran pin_at when v(zws)=$&half cross=1 from=$&pin_from
+      if clk_at < 0 or pin_at < 0
+        let passed[4] = 0
+      else
+        if clk_at - pin_at > arrival[4]
+          let arrival[4] = clk_at - pin_at
         end
       end
     end
@@ -451,6 +490,9 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
           end
           if wordline_at - clk_at > write_reference[cycle] + push
             let passed[line_fails] = 0
+          end
+          if cycle = 5 and run_index = 1
+            let zws_delay_ns = (wordline_at - clk_at - write_reference[cycle]) * 1e9
           end
         end
       else
@@ -515,7 +557,7 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
 
   * setup as the latest arrival of an unbroken run of passing points from the earliest
   let stepped = 0
-  while stepped < 4
+  while stepped < 5
     if passed[stepped] < 0.5
       let failing_points = failing_points + 1
       let unbroken[stepped] = 0
@@ -531,6 +573,7 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
     let clock_buffer_lag_ns = (vecmax(arrival) - $lead) * 1e9
   end
   let first_run = 0
+  let run_index = run_index + 1
   let raddr_at = arrival[0] * 1e9
   let waddr_at = arrival[1] * 1e9
   let wdata_at = arrival[2] * 1e9
@@ -539,7 +582,9 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
   let waddr_ok = passed[1]
   let wdata_ok = passed[2]
   let we_ok = passed[3]
-  echo "lead $lead s, arrival in ns and pass: RADDR $&raddr_at $&raddr_ok, WADDR $&waddr_at $&waddr_ok, WDATA $&wdata_at $&wdata_ok, WE $&we_at $&we_ok"
+  let zws_at = arrival[4] * 1e9
+  let zws_ok = passed[4]
+  echo "lead $lead s, arrival in ns and pass: RADDR $&raddr_at $&raddr_ok, WADDR $&waddr_at $&waddr_ok, WDATA $&wdata_at $&wdata_ok, WE $&we_at $&we_ok, ZWS $&zws_at $&zws_ok"
 end
 
 * figures in ns before the rising edge at the CLK pin
@@ -551,7 +596,10 @@ if setup_waddr_ns > setup_addr_ns
 end
 let setup_wdata_ns = setup[2] * 1e9
 let setup_we_ns = setup[3] * 1e9
-print setup_raddr_ns setup_waddr_ns setup_addr_ns setup_wdata_ns setup_we_ns failing_points clock_buffer_lag_ns
+let setup_zws_ns = setup[4] * 1e9
+* the write wordline's delay after a zero word, with ZWS high, at the published setup
+print setup_raddr_ns setup_waddr_ns setup_addr_ns setup_wdata_ns setup_we_ns setup_zws_ns failing_points clock_buffer_lag_ns
+print zws_delay_ns
 .endc
 
 .end

@@ -33,11 +33,11 @@ def bus(name, width):
     return [f"{name}_{bit}" for bit in range(width)]
 
 
-SYNC_PINS = (bus("raddr0", 4) + bus("raddr1", 4) + bus("waddr", 4) + bus("wdata", 16) + ["we"])
+SYNC_PINS = (bus("raddr0", 4) + bus("raddr1", 4) + bus("waddr", 4) + bus("wdata", 16) + ["we", "zws"])
 ASYNC_PINS = ["pd", "nullify"] + bus("dead", 16)
 OUTPUTS = bus("rdata0", 16) + bus("rdata1", 16)
 MACRO_PINS = (["clk"] + bus("raddr0", 4) + bus("raddr1", 4) + bus("waddr", 4) + bus("wdata", 16)
-              + ["we"] + bus("dead", 16) + ["nullify", "pd", "ready"] + OUTPUTS)
+              + ["we", "zws"] + bus("dead", 16) + ["nullify", "pd", "ready"] + OUTPUTS)
 
 
 def sync_values(cycle):
@@ -48,6 +48,7 @@ def sync_values(cycle):
     for bit in range(16):
         values[f"wdata_{bit}"] = cycle.wdata >> bit & 1
     values["we"] = int(cycle.we)
+    values["zws"] = int(cycle.zws)
     return values
 
 
@@ -170,6 +171,16 @@ def harness(sequence, launch="flop", step_ps=50):
         lines.append(f"xlat_{pin} {pin} clk_n 0 0 vddb vddb {capture} {HD}dlxtn_1")
         lines.append(f"cw_{pin} {pin} 0 10f")
     lines.append(f"xready_load ready 0 0 vddb vddb ready_buf {HD}buf_1")
+    if sequence.stored:
+        lines += ["", "* stored words, held from the operating point"]
+        for word, data in enumerate(sequence.stored):
+            nodes = []
+            for bit in range(seq.BITS):
+                level = data >> bit & 1
+                cell = f"xmacro.xarray.xcol{bit}.x{word}"
+                nodes.append(f"v({cell}_q)={{{level}*vdd}} v({cell}_qb)={{{1 - level}*vdd}}")
+            lines.append(".ic " + nodes[0])
+            lines += ["+ " + node for node in nodes[1:]]
     if sequence.windows_ns:
         lines += ["", "* supply windows with the clock stopped, as vectors for the deck's control block"]
         for name, (start, length) in sequence.windows_ns.items():

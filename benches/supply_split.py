@@ -13,7 +13,9 @@ MACRO_BLOCKS = (
     ("xseq", ["sequencer"]),
     ("xclock", ["clock"]),
     ("xlat_", ["latches"]),
-    ("xdec_", ["predecoders", "wordline_drivers"]),
+    ("xzero", ["zero_detect"]),
+    ("xdec_write", ["write_predecoders", "write_wordline_drivers"]),
+    ("xdec_read", ["read_predecoders", "read_wordline_drivers"]),
     ("xwrite", ["write_drivers"]),
     ("xnullify", ["nullify_drivers"]),
     ("xarray", ["array_vpre", "array_vpwr"]),
@@ -95,7 +97,7 @@ def split_macro(text):
         prefix, names = match
         found.add(prefix)
         nets = [f"vpwr_{name}" for name in names]
-        if prefix == "xdec_":
+        if prefix.startswith("xdec_"):
             nets = [" ".join(nets)]
         out.append(wrap(" ".join(replace_supplies(tokens, nets, tokens[0]))))
     missing = [prefix for prefix, _ in MACRO_BLOCKS if prefix not in found]

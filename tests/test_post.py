@@ -8,6 +8,7 @@ import pytest
 
 import sequence as seq
 import stimulus
+import supply_split
 from synthetic import ideal_waves, square
 from test_waves import write_raw
 
@@ -98,6 +99,24 @@ def nullify_waves(delays):
         # linear fall over 0.4 ns, so 10 % of VDD is passed 0.36 ns after the start
         node = np.clip(1 - (time - fall) / 0.4, 0, 1)
         waves[f"v(xmacro.xarray.xcol{column}.x{word}_q)"] = 1.8 * node
+
+    # write wordlines of every write that is not suppressed
+    lines = {word: np.zeros_like(time) for word in range(seq.WORDS)}
+    for cycle in sequence.cycles:
+        if cycle.we and not cycle.suppressed():
+            lines[cycle.waddr] += square(time, [cycle.edge_ns + 1.0], [cycle.edge_ns + 5.2])
+    for word, line in lines.items():
+        waves[f"v(xmacro.wwl_{word})"] = 1.8 * line
+
+    # 1 uA in every block, and 10 uA more in the write wordline drivers while one is open
+    total = np.zeros_like(time)
+    for block in supply_split.BLOCKS:
+        current = np.full_like(time, 1e-6)
+        if block == "write_wordline_drivers":
+            current += 10e-6 * np.clip(sum(lines.values()), 0, 1)
+        waves[f"i(v.xmacro.vsupply_{block})"] = current
+        total += current
+    waves["i(vmacro)"] = -total
     return waves
 
 
@@ -110,6 +129,35 @@ def test_nullify_time_is_the_slowest_column(tmp_path, delays):
     assert found["time_ns"] == pytest.approx(1.5 + 0.36, abs=0.02)
     assert found["errors"] == 0 and found["bits_checked"] >= 512
     assert found["short_pulse_ns"] == pytest.approx(seq.NULLIFY_WIDTH_NS - seq.BUFFER_WIDENING_NS, abs=0.01)
+
+
+def test_zero_write_figures_from_known_waves(tmp_path):
+    save(nullify_waves({}), tmp_path / "nullify.raw")
+    result = run_post("nullify.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["zero_write_errors"] == 0
+    assert found["zero_write_cases"] == len(seq.ZERO_WRITE_CASES)
+    # Each window is 13 ns, from the falling edge before to 3 ns after the one after: 23.4 fJ a
+    # block, 10 uA for the 4.2 ns that the written cycle's wordline is open, and the last 0.2 ns
+    # of the wordline of the cycle before, in either window.
+    blocks = len(supply_split.BLOCKS)
+    assert found["suppressed_total_fj"] == pytest.approx(23.4 * blocks + 3.6, rel=0.01)
+    assert found["zero_write_saving_fj"] == pytest.approx(75.6, rel=0.02)
+    assert found["written_write_wordline_drivers_fj"] == pytest.approx(23.4 + 75.6 + 3.6, rel=0.01)
+
+
+def test_suppressed_write_whose_wordline_opens_is_an_error(tmp_path):
+    sequence = seq.nullify()
+    waves = nullify_waves({})
+    cycle = sequence.cycles[sequence.energy["suppressed"]]
+    time = waves["time"] * 1e9
+    waves[f"v(xmacro.wwl_{cycle.waddr})"] += 1.8 * square(time, [cycle.edge_ns + 1.0], [cycle.edge_ns + 5.2])
+    save(waves, tmp_path / "nullify.raw")
+    result = run_post("nullify.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["zero_write_errors"] == 1
+    assert "write wordline 15 rose" in result.stderr
 
 
 def test_nullify_short_pulse_that_never_falls_fails(tmp_path):

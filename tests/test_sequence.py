@@ -54,7 +54,8 @@ def test_released_word_keeps_its_ones():
     word = sequence.cycles[release].raddr0
     assert sequence.cycles[release - 1].dead == 1 << word
     assert not sequence.cycles[release].dead >> word & 1
-    reads = [read for read in seq.expected_reads(sequence) if read[0] >= release and read[2] == word]
+    reads = [read for read in seq.expected_reads(sequence) if read[0] >= release and read[2] == word
+             and not sequence.cycles[read[0]].label.startswith("zero_")]
     assert len(reads) == 2 and all(read[3] == seq.MASK for read in reads)
 
 
@@ -107,3 +108,44 @@ def test_two_masks_miss_crossed_lines_8_and_9():
     for cycle in crossed.cycles:
         cycle.dead = swap_bits(cycle.dead, 8, 9)
     assert seq.expected_reads(crossed) == seq.expected_reads(two_mask_sequence())
+
+
+def test_zero_writes_follow_the_nullify_cycles_and_are_checked_on_both_ports():
+    sequence = seq.nullify()
+    labels = [cycle.label for cycle in sequence.cycles]
+    first = next(index for index, label in enumerate(labels) if label.startswith("zero_"))
+    assert labels[first - 1] == "held"
+    assert all(label.startswith("zero_") for label in labels[first:])
+    cases = {case for cycle in sequence.cycles for case in cycle.case.split()}
+    assert cases == set(seq.ZERO_WRITE_CASES)
+
+
+def test_suppressed_zero_keeps_a_live_word_and_a_low_zws_clears_it():
+    sequence = seq.nullify()
+    reads = seq.expected_reads(sequence)
+    kept = next(index for index, cycle in enumerate(sequence.cycles) if cycle.label == "zero_live_kept")
+    live = sequence.cycles[kept].waddr
+    assert [word for index, _, address, word in reads if index > kept and address == live][:2] == [seq.MASK] * 2
+    cleared = next(index for index, cycle in enumerate(sequence.cycles) if cycle.label == "zero_live_cleared")
+    fresh = sequence.cycles[cleared].waddr
+    assert sequence.cycles[cleared].wdata == 0 and not sequence.cycles[cleared].zws
+    assert [word for index, _, address, word in reads if index > cleared and address == fresh] == [0, 0]
+
+
+def test_energy_cycles_differ_only_in_zws_and_follow_the_same_cycle():
+    sequence = seq.nullify()
+    suppressed = sequence.cycles[sequence.energy["suppressed"]]
+    written = sequence.cycles[sequence.energy["written"]]
+    assert suppressed.suppressed() and not written.suppressed()
+    for name in ("we", "waddr", "wdata", "raddr0", "raddr1", "dead", "nullify", "pd"):
+        assert getattr(suppressed, name) == getattr(written, name)
+    before = [sequence.cycles[sequence.energy[name] - 1] for name in ("suppressed", "written")]
+    for name in ("we", "zws", "waddr", "wdata", "raddr0", "raddr1", "dead", "nullify", "pd"):
+        assert getattr(before[0], name) == getattr(before[1], name)
+
+
+def test_stored_words_replace_the_clear():
+    sequence = seq.nullify()
+    assert sequence.stored == [seq.MASK] * seq.WORDS
+    assert not sequence.cycles[0].nullify and sequence.cycles[0].pd
+    assert seq.expected_reads(sequence)[0][3] == 0

@@ -91,3 +91,19 @@ def test_step_cap_of_each_sequence(name, cap):
     lines = stimulus.harness(seq.SEQUENCES[name]()).splitlines()
     transient = [line for line in lines if line.startswith(".tran")]
     assert len(transient) == 1 and transient[0].split()[-1] == cap
+
+
+def test_stored_words_become_initial_conditions_of_both_cell_nodes():
+    sequence = seq.powerdown()
+    text = stimulus.harness(sequence)
+    for word in range(seq.WORDS):
+        for bit in range(seq.BITS):
+            level = seq.checkerboard(word) >> bit & 1
+            cell = f"xmacro.xarray.xcol{bit}.x{word}"
+            assert f"v({cell}_q)={{{level}*vdd}} v({cell}_qb)={{{1 - level}*vdd}}" in text
+
+
+def test_zws_is_a_synchronous_pin_of_the_macro():
+    assert "zws" in stimulus.SYNC_PINS
+    pins = stimulus.MACRO_PINS
+    assert pins[pins.index("we") + 1] == "zws"
