@@ -169,10 +169,8 @@ def patterns(period=PERIOD_NS):
 def nullify(period=PERIOD_NS, rewritten=6, other=9):
     """All ones everywhere, then every word nullified alone in address order, then zero writes.
 
-    The ones are stored from the operating point, and the last word is written
-    with ones once more, so word 0 is nullified under fifteen 1s as after a
-    fill.  Each nullify cycle reads the word just nullified on port 0 and the
-    next, still live, word on port 1.  NULLIFY drops between words and rises
+    Word 0 is nullified under fifteen 1s.  Each nullify cycle reads the word
+    just nullified on port 0 and the next, still live, word on port 1.  NULLIFY drops between words and rises
     DEAD_SETUP_NS after DEAD moves, so the bit of the word released each cycle
     falls exactly the setup before it.  The last word is nullified by one pulse
     of the published shortest width, which ends before its read.  The next
@@ -180,15 +178,16 @@ def nullify(period=PERIOD_NS, rewritten=6, other=9):
     it exactly the setup before NULLIFY rises for another word.  The zero-write
     cases follow (zero_writes).
     """
-    cycles = _startup(period, clear=False)
+    cycles = _startup(period)
 
     def edge():
         return period * (len(cycles) + 1)
 
+    for word in range(WORDS):
+        cycles.append(Cycle(edge_ns=edge(), we=True, waddr=word, wdata=MASK,
+                            raddr0=(word + 15) % WORDS, raddr1=(word + 14) % WORDS,
+                            label=f"fill{word}"))
     last = WORDS - 1
-    cycles.append(Cycle(edge_ns=edge(), we=True, waddr=last, wdata=MASK,
-                        raddr0=(last + 15) % WORDS, raddr1=(last + 14) % WORDS,
-                        label=f"fill{last}"))
 
     rise = 3.0
     for word in range(WORDS):
@@ -212,7 +211,6 @@ def nullify(period=PERIOD_NS, rewritten=6, other=9):
                             dead_lead_ns=rise + DEAD_SETUP_NS, label=tag))
 
     sequence = Sequence("nullify", cycles)
-    sequence.stored = [MASK] * WORDS
     zero_writes(sequence, live=rewritten, short=last, period=period)
     sequence.stop_ns = cycles[-1].edge_ns + period
     return sequence

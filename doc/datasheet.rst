@@ -49,6 +49,11 @@ Pins
      - in
      - 1
      - write enable, latched at the rising edge
+   * - ZWS
+     - in
+     - 1
+     - zero-write suppression, latched at the rising edge. While high, a write of an all-zero
+       WDATA opens no wordline.
    * - DEAD
      - in
      - 16
@@ -73,7 +78,7 @@ Pins
 Timing
 ------
 
-The synchronous inputs (RADDR0, RADDR1, WADDR, WDATA and WE) pass 29 input latches that are open
+The synchronous inputs (RADDR0, RADDR1, WADDR, WDATA, WE and ZWS) pass 30 input latches that are open
 while CLK is low and close just after the rising edge. They stay closed until the far end of a
 replica wordline has fallen after the falling edge, so an input may change as soon as the core's
 own flip-flops switch after the edge. During the high phase the read wordlines and, with WE, the
@@ -87,7 +92,7 @@ write wordline are open. RDATA rises within the access time for a bit that reads
 
    * - Parameter
      - Value
-   * - Setup of RADDR0, RADDR1, WADDR, WDATA and WE before the rising edge
+   * - Setup of RADDR0, RADDR1, WADDR, WDATA, WE and ZWS before the rising edge
      - 0.4 ns at least
    * - Hold of the same inputs after the rising edge
      - met by a sky130_fd_sc_hd flip-flop on the same clock, whose clock-to-output is at least
@@ -104,7 +109,10 @@ write wordline are open. RDATA rises within the access time for a bit that reads
      - 0.6 ns at least
 
 The setup is the worst measured at any corner (0.204 ns at ss_1v62_0C) with 0.1 ns of margin,
-rounded up. The measurement is described in the design note on input setup. The access and hold
+rounded up. The measurement is described in the design note on input setup. With ZWS high, the
+setup of WDATA is set by the zero detect instead of the latch, 0.297 ns at ss_1v62_0C for a zero
+word followed by a non-zero one, and the published 0.4 ns still holds. ZWS itself needs 0.014 ns
+at most (``signoff sim`` of the setup bench, design note on zero-write suppression). The access and hold
 are the worst of the five corners in the results below. The shortest NULLIFY pulse that cleared
 a word of ones was 0.415 ns at ss_1v62_0C (design note on the shortest NULLIFY pulse), and 0.6 ns
 is published.
@@ -120,6 +128,10 @@ Rules of use:
 - A NULLIFY pulse is high for at least 0.6 ns. A shorter one can leave a word partly at 1.
 - A read of the word that is written in the same cycle returns undefined data. The core bypasses
   it.
+- With ZWS high, a zero is written only to a word that has been nullified since its last write.
+  After power-up every word is nullified before ZWS is first raised, because a word powers up
+  holding arbitrary data.
+- A zero write with ZWS high to a word that holds data leaves the data in place.
 
 Operating modes
 ---------------
@@ -140,6 +152,18 @@ Nullify
     every true node of the word to 0, so the word reads as zero and leaks little. The word keeps
     its zeros after NULLIFY falls, and it is used again by writing it. Reads and writes of other
     words go on as usual. Nullify reaches every bit within 0.62 ns of NULLIFY rising at ss.
+
+Zero-write suppression
+    A nullified word already holds zero, so a zero write to it can be dropped. With ZWS high at
+    the rising edge and all sixteen latched WDATA bits at 0, brz_zero_detect holds WR_EN low for
+    the cycle, and neither the write wordline nor its driver switches. Any other write with ZWS
+    high is made as usual, and with ZWS low the macro writes exactly as without the mode. An out
+    of order core that nullifies every register it frees can hold ZWS high. At tt_1v80_27C a
+    suppressed zero write draws 174.5 fJ less than the same cycle with ZWS low, which also reads
+    a word of ones on both ports (nullify bench, extracted column). That is the 397 fJ of WR_EN
+    and the write wordline, less 223 fJ for raising and lowering ZWS and the detect's flag. With
+    a share p of zero writes into nullified words, each write saves p times that on average
+    (``model/zero_write.py``).
 
 Power-down
     PD high turns off the precharge and the wordlines at once. At the next rising edge of CLK the
@@ -286,9 +310,19 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - sf_1v98_100C
      - at least 0.70 VDD
      - bitline_hold, extracted
-   * - input_setup_addr, _wdata, _we (own rows)
+   * - input_setup_addr, _we (own rows)
      - 0.204 ns
      - ss_1v62_0C
+     - at most 0.4 ns
+     - setup, extracted
+   * - input_setup_wdata (own row)
+     - 0.297 ns, with ZWS high
+     - ss_1v62_0C
+     - at most 0.4 ns
+     - setup, extracted
+   * - input_setup_zws (own row)
+     - 0.014 ns
+     - fs_1v62_0C
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
@@ -311,6 +345,36 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - ff_1v98_100C
      - 1.0 uA
      - powerdown, extracted
+   * - zero_write_function (own row)
+     - 0 errors at each corner
+     - all five
+     - 0
+     - nullify, extracted
+   * - zero_write_coverage (own row)
+     - 5 cases
+     - all five
+     - at least 5
+     - nullify, extracted
+   * - zero_write_saving (own row)
+     - 174.5 fJ
+     - tt_1v80_27C
+     - at least 1 fJ
+     - nullify, extracted
+   * - zero_write_share (own stretch row)
+     - 1.54 %, unmet
+     - tt_1v80_27C
+     - at least 10 %
+     - nullify, extracted
+   * - zero_detect_function (own row)
+     - 0 wrong vectors at each corner
+     - all five
+     - 0
+     - zero_detect, schematic
+   * - zero_detect_coverage (own row)
+     - 34 vectors
+     - all five
+     - at least 34
+     - zero_detect, schematic
    * - idle_current (own stretch row)
      - 0.0064 uA at tt, 0.124 uA at ff
      - tt_1v80_27C, ff_1v98_100C
@@ -515,6 +579,12 @@ figures after the pass are at the floor that ngspice's default gmin sets, and ar
      - 78.6
      - 6.4
      - 5.3
+
+With zero-write suppression the powerdown bench holds its checkerboard by initial conditions and
+writes word 15 once more before the clock stops, with ZWS low. ``signoff sim`` of this design gave
+0.127 uA in idle and 0.071 uA powered down at ff_1v98_100C, and 0.0095 and 0.0063 uA at
+tt_1v80_27C, near the figures above. brz_zero_detect drew 1.5 nA in idle at ff and the thirty
+input latches 16.2 nA.
 
 The model bench also runs brz_array with every word dead beside every word holding ones. The
 ratio of the two is the row array_dead_ratio at ff_1v98_100C. At the cold corners the array's

@@ -400,16 +400,27 @@ extracted column unless the line says otherwise.
      - A zero write suppressed into a word that was never nullified leaves its data, and a
        NULLIFY pulse that is too short leaves a word half flipped.
      - major
-     - The shortest NULLIFY pulse is published (T1). The rules of zero-write suppression wait
-       for the mode.
-     - T1's benches.
-     - Zero-write suppression is not built yet, so its rules and cases are not in place.
+     - The datasheet's rules: with ZWS high a zero goes only to a word nullified since its last
+       write, every word is nullified after power-up before ZWS is first raised, and NULLIFY
+       stays high for the published 0.6 ns (T1).
+     - The nullify bench at every corner: zero_suppressed writes zero with ZWS high into word
+       15, which the bench cleared from ones with its shortest NULLIFY pulse, and the next
+       cycle reads word 15 on both ports.
+     - Word 15 read zero on both ports, and its write wordline stayed shut, at each of the five
+       corners (``signoff sim``, zero_write_errors 0). The short pulse was 0.52 to 0.55 ns at
+       the pin.
    * - Z3
      - A zero detect in series with WE would eat the setup that WE has to spare.
      - major
-     - The flag is to enter the gate that drives WR_EN beside WE.
-     - The setup bench with the zero detect.
-     - Not built yet, with zero-write suppression.
+     - ZERO enters the gate that drives WR_EN as a third input beside WE, so with ZWS low the
+       WE path passes the same gates. The setup bench gains brz_zero_detect, the sixteen WDATA
+       latches, a ZWS latch and three edges: with ZWS high WDATA from zero to non-zero and back,
+       and ZWS falling at the stepped lead.
+     - The setup bench at every corner (``signoff sim``).
+     - input_setup_wdata 0.183 ns at tt, 0.297 at ss, 0.129 at ff, 0.234 at fs and 0.183 at
+       sf. input_setup_we 0.204 ns at ss, as before the mode, and input_setup_zws at most
+       0.014 ns. The first detect failed WDATA at ss and was replaced (design note on zero-write
+       suppression).
    * - Z4
      - The sense sits in the drawn column, so a schematic change alone fails LVS, and the hvtp
        rules need 0.36 um between an hvt gate and a plain pfet gate.

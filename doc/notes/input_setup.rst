@@ -4,7 +4,7 @@ Input setup
 The path
 --------
 
-The 29 input latches (sky130_fd_sc_hd__dlxtp_1) are open while CLK is low and close when OPEN
+The 30 input latches (sky130_fd_sc_hd__dlxtp_1) are open while CLK is low and close when OPEN
 falls, which brz_clock drives from CLK about 0.15 ns after the edge. A read address then passes
 its latch and brz_predecoder and reaches the final NAND3 of brz_wordline_driver, which RD_EN opens
 0.4 ns (tt) to 0.6 ns (ss) after the edge. The write address takes the same path to the write
@@ -23,17 +23,18 @@ How it is measured
 
 The setup bench (``benches/setup.sp``, bench ``setup`` in ``signoff/brinz.toml``) holds
 brz_clock with the synthesised brz_sequencer in normal running (PD low from the start), the
-dlxtp_1 latches of RADDR0, WADDR, WDATA bit 0 and WE, one read decoder and the write decoder,
+dlxtp_1 latches of RADDR0, WADDR, all sixteen WDATA bits, WE and ZWS, brz_zero_detect, one
+read decoder and the write decoder,
 one brz_write_driver and one brz_column. Words 0 and 15, whose wordlines are switched, carry
 fifteen more bit cells on each wordline, as the other columns would. The other words carry the
 gate capacitance of fifteen cells below threshold, the least those gates present, so a glitch on
-them is if anything overstated. The 19 latches off the tested paths load OPEN with their clock
-inverters. The loads of PRE_N, RD_EN, WR_EN, CLAMP and OPEN and their wire are those of brz_macro.
+them is if anything overstated. WDATA bits 1 to 15 are held at 0, so the zero detect sees bit 0
+alone. The four RADDR1 latches load OPEN with their clock inverters. The loads of PRE_N, RD_EN, WR_EN, CLAMP and OPEN and their wire are those of brz_macro.
 CLK comes through the harness's clkbuf_16 and clkinv_4, and every input through a buf_2 from a PWL
 source with 100 ps edges.
 
-Each run has four rising edges. The stepped inputs move the same time ahead of their edge, and
-every other move comes 1 ns after an edge, as from a flip-flop.
+Each run has seven rising edges. The stepped inputs move the same time ahead of their edge, and
+every other move comes 1 ns after an edge, as from a flip-flop. ZWS rises 1 ns after edge 4.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +55,15 @@ every other move comes 1 ns after an edge, as from a flip-flop.
    * - 4
      - WE 0 to 1
      - write wordline 15 fires and word 15 takes the 0
+   * - 5
+     - WDATA 0 to 1, with ZWS high
+     - write wordline 15 fires and word 15 takes the 1
+   * - 6
+     - WDATA 1 to 0, with ZWS high
+     - no write wordline opens and word 15 keeps its 1
+   * - 7
+     - ZWS 1 to 0, with WDATA 0 set early
+     - write wordline 15 fires and word 15 takes the 0
 
 All four address bits flip at once, so both the slow output of each predecoder (through the
 inverted input) and the cross terms (words 3 and 12) are exercised. At every edge the selected
@@ -61,7 +71,7 @@ wordline must reach 90 % of VDD no more than 50 ps later than with the earliest 
 other wordline of that decoder must stay below 10 % of VDD from 1 ns before the edge to 7 ns after
 it. The cells are sampled 7 ns after the edge, once the write wordline has closed, and must sit
 within 10 % of a rail. A wrong wordline or a disturbed word counts against the address (edges 1
-and 2) or WE (edges 3 and 4). A written word that misses its data counts against WDATA, and so a
+and 2), WE (edges 3 and 4), WDATA (edges 5 and 6) or ZWS (edge 7). A written word that misses its data counts against WDATA, and so a
 late address also fails WDATA. A measure that finds nothing fails its point.
 
 A ``.control`` loop steps the source ahead of the edge through a fixed list of nine values: 1.0 ns
@@ -70,11 +80,53 @@ is taken at the pins, from the input crossing half of VDD to CLK crossing it. Th
 switches 28 ps (ff) to 48 ps (ss) later than the input buffers, so the pins see that much more than
 the sources. An input's setup is the latest arrival of the run of passing points that starts at the
 earliest, and the bench prints it as ``setup_raddr_ns``, ``setup_waddr_ns``, ``setup_addr_ns`` (the
-larger of the two), ``setup_wdata_ns`` and ``setup_we_ns``, with the count of failing points over
-the four inputs.
+larger of the two), ``setup_wdata_ns``, ``setup_we_ns`` and ``setup_zws_ns``, with the count of
+failing points over the five inputs. It also prints ``zws_delay_ns``, how much later the write
+wordline of edge 5 rises at 0.4 ns than at 1.0 ns. The deck runs with device bypass, which took
+30 % off its CPU time at tt and ss and moved no setup by more than 0.3 ps.
 
 Results
 -------
+
+With zero-write suppression, the seven edges and the sixteen WDATA latches, ``signoff sim`` of
+the setup bench at each corner without bypass gave (extracted column, schematic periphery):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RADDR0 and WADDR (ns)
+     - WDATA (ns)
+     - WE (ns)
+     - ZWS (ns)
+   * - tt_1v80_27C
+     - 0.082
+     - 0.183
+     - 0.082
+     - 0.005
+   * - ss_1v62_0C
+     - 0.204
+     - 0.297
+     - 0.204
+     - -0.010
+   * - ff_1v98_100C
+     - 0.077
+     - 0.129
+     - 0.077
+     - 0.006
+   * - fs_1v62_0C
+     - 0.089
+     - 0.234
+     - 0.089
+     - 0.014
+   * - sf_1v98_100C
+     - 0.080
+     - 0.183
+     - 0.080
+     - 0.000
+
+WDATA is set by edge 5, where the zero detect's flag must fall before WR_EN rises. The figures
+below are from the bench before the mode, with four edges.
 
 ``signoff sim signoff/brinz.toml setup --corner C --out /tmp/runs/setup/C`` at each corner, on the
 schematic.

@@ -143,3 +143,14 @@ before. We did not find out how much of that is the circuit and how much is the 
 because every run was made beside four to seven others. The aim stays open in
 ``signoff/pending``. Not yet tried: storing the powerdown bench's checkerboard by initial
 conditions, shorter idle windows, and one sign-off at ``-j 2``.
+
+With zero-write suppression
+---------------------------
+
+The powerdown bench now holds its checkerboard by initial conditions (design note on zero-write
+suppression). Its operating point, with PD high and 512 nodes held, converged at tt_1v80_27C and
+ff_1v98_100C, and the bench took 262 and 264 s against 477 s before. The nullify bench holds its
+ones the same way no longer: with the eight zero-write cycles its operating point at ss_1v62_0C
+was still in gmin stepping after 7 minutes, and the whole run took 954 s against the 572 s of
+its write cycles before the mode, so it writes its sixteen words as before. The setup bench runs
+with bypass, which took 30 % off at tt and ss (design note on input setup).

@@ -1,0 +1,251 @@
+Zero-write suppression
+======================
+
+A nullified word holds zero, so a zero written into it changes nothing. With ZWS high the macro
+drops such a write: the write wordline, the final stage of the write decoder and WR_EN do not
+switch for that cycle. The technique follows the low-leakage register file paper (Section III.C),
+which found that above a quarter of the values written are zeros.
+
+Circuit
+-------
+
+ZWS enters through a thirtieth input latch, a sky130_fd_sc_hd__dlxtp_1 on OPEN like WE. The new
+leaf brz_zero_detect takes the sixteen latched WDATA bits and the latched ZWS and drives ZERO,
+which is high only for a zero word with ZWS high. It is a static tree of two-input gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Gates
+     - Output
+   * - 1
+     - eight NOR2, one per bit pair
+     - high when the pair is zero
+   * - 2
+     - four NAND2
+     - low when four bits are zero
+   * - 3
+     - two NOR2
+     - high when eight bits are zero
+   * - 4
+     - NAND3 of both bytes and ZWS
+     - low to suppress
+   * - 5
+     - inverter, 6 um hvt pfet and 3 um nfet
+     - ZERO
+
+ZERO is a further input of the gate in brz_clock that drives WR_EN, and stays off the WE path.
+WR_EN was a NOR2 of the shared wordline enable and WE inverted. It is now a NOR3: the new pfet
+MWRP3 (8 um, gate ZERO) sits at the VPWR end of the pull-up stack, above the WE pfet, and the new
+nfet MWRN3 (1 um) holds WR_EN low beside the other two pull-downs. With ZWS low, ZERO stays low,
+MWRP3 is fully on and the WE path passes the same gates as before. MWRP3 is wider than the 6 um
+pair, so that the pull-up loses little strength. The pfets that are off in idle with ZWS low, or
+for a zero word, are pfet_01v8_hvt, as in the rest of the periphery. Only the first stage uses
+plain pfets, in series pairs.
+
+Timing
+------
+
+The detect works while CLK is low, when the input latches are transparent, so ZERO settles
+before the rising edge unless WDATA arrives late. A late flag has two effects. A zero word
+followed late by a non-zero word holds ZERO high too long and delays WR_EN, so the write of the
+non-zero word opens late within the high phase (the release). A non-zero word followed late by a
+zero word lets WR_EN start to rise before ZERO cuts it off (the engage). The setup bench covers
+both with WDATA arriving at each stepped lead, and it holds the write wordline to the same 50 ps
+bound as every other input (design note on input setup):
+
+- edge 5, with ZWS high, writes a 1 over the 0 of word 15 after a zero word,
+- edge 6, with ZWS high, writes a zero word into word 15, which holds 1 and must keep it,
+- edge 7 lets ZWS fall at the stepped lead, and the zero is then written over that 1.
+
+Edge 6 is harder than the rules ask, since with ZWS high a zero goes only to a nullified word,
+where a brief opening writes zero over zero.
+
+The block bench ``benches/zero_detect.sp`` drives the detect through sixteen kit latches with the
+macro's load on ZERO and on WDATA, and applies the zero word and every one-hot word with ZWS high
+and low. It prints the worst delay from a latched input to ZERO in each direction. It runs in the
+sign-off at every corner, in 25 to 30 s of CPU time a corner (``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Engage, input to ZERO rising
+     - Release, input to ZERO falling
+   * - tt_1v80_27C
+     - 0.443 ns
+     - 0.330 ns
+   * - ss_1v62_0C
+     - 0.707 ns
+     - 0.501 ns
+   * - ff_1v98_100C
+     - 0.339 ns
+     - 0.283 ns
+   * - fs_1v62_0C
+     - 0.580 ns
+     - 0.443 ns
+   * - sf_1v98_100C
+     - 0.393 ns
+     - 0.328 ns
+
+First detect, too slow
+----------------------
+
+The first brz_zero_detect was four NOR4 gates, a NAND4 and a NOR2 with ZWS inverted, and MWRP3
+was 12 um. In the setup bench at ss_1v62_0C the written word took its data, but the write
+wordline of edge 5 rose 0.18 ns later than with an early arrival when WDATA arrived 0.45 ns
+before CLK, against the 50 ps bound, so input_setup_wdata failed. The latch put WD_0 up 0.36 ns
+after CLK, and ZERO fell 0.68 ns after that, while the wordline enable falls 0.65 ns after CLK.
+The release ran through a 0.42 um nfet, a 0.65 um hvt pfet and a 1 um nfet into 30 fF, and the
+block bench showed 1.0 ns at ss for the worst bit. The fix was the tree above, whose every
+release transition passes a single device, sized up along the release path, with MWRP3 at 8 um to
+lighten ZERO. The worst release at ss fell to 0.50 ns, and the setup bench then passed WDATA down
+to an arrival of 0.297 ns before CLK at ss.
+
+Zero-write cases
+----------------
+
+The cases follow the nullify bench's own cycles, where every word but word 6 has just been
+nullified, and print figures of their own (zero_write_errors, zero_write_bits and
+zero_write_cases), so the locked nullify figures are taken over the same reads as before. The
+inputs come from the bench's flip-flops, one edge ahead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Write
+     - Reads on both ports
+     - Case
+   * - zero_nonzero
+     - ZWS high, word 4 with bit 15 alone
+     - word 9
+     - non-zero data into a nullified word is written
+   * - zero_live_kept
+     - ZWS high, zero into word 6, which holds ones
+     - word 4
+     - a zero into a live word keeps its data
+   * - zero_live_cleared
+     - ZWS low, zero into word 4
+     - word 15
+     - with ZWS low, a zero into a live word clears it
+   * - zero_suppressed
+     - ZWS high, zero into word 15
+     - word 6
+     - a zero into a nullified word, the one that the shortest NULLIFY pulse cleared
+   * - zero_cleared_again
+     - as zero_live_cleared
+     - word 15
+     -
+   * - zero_written
+     - ZWS low, zero into word 15
+     - word 6
+     -
+   * - zero_cleared_last
+     - as zero_live_cleared
+     - word 15
+     -
+   * - zero_read
+     - none
+     - word 4
+     -
+
+Every read is checked on each bit, and every write wordline is checked in each of these cycles:
+the written word's must rise above 90 % of VDD unless the write is suppressed, and every other
+must stay under 10 %. A case counts as checked when its word is read on both ports before its
+content changes.
+
+Energy
+------
+
+zero_suppressed and zero_written are the same cycle with ZWS high and low. Each is preceded and
+followed by the same write with ZWS low and reads word 6 (all ones) on both ports. Their window
+runs from the falling edge before the cycle's rising edge to 1 ns after the next falling edge, so
+it holds the cycle's own wordline closing, and the closing of the cycle before, which is the
+same in both. The suppressed window also carries the rise of ZWS and of the flag, so every
+suppressed write is charged with entering the mode. The nullify bench prints the supply energy
+of each block in both windows at every corner, and zero_write_saving holds the difference at
+tt_1v80_27C.
+
+Supply energy of the two windows at tt_1v80_27C, in fJ, from the nullify bench (extracted
+column, ``signoff sim`` of this design, post script rerun on its raw file with the 3 ns settling
+window that the committed script uses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ZWS low, written
+     - ZWS high, suppressed
+     - Saved
+   * - brz_clock, where WR_EN switches
+     - 2533.0
+     - 2320.7
+     - 212.3
+   * - write wordline drivers, with the write wordline
+     - 258.6
+     - 74.0
+     - 184.6
+   * - write predecoders
+     - 446.8
+     - 449.0
+     - -2.2
+   * - write drivers, with the write bitlines
+     - 14.7
+     - 14.7
+     - 0.0
+   * - brz_zero_detect
+     - 0.3
+     - 183.6
+     - -183.3
+   * - input latches
+     - 814.3
+     - 854.4
+     - -40.0
+   * - read predecoders and wordline drivers
+     - 1273.1
+     - 1285.2
+     - -12.1
+   * - array, VPRE and VPWR
+     - 5926.3
+     - 5911.4
+     - 14.9
+   * - sequencer and nullify drivers
+     - 91.0
+     - 90.7
+     - 0.3
+   * - macro
+     - 11358.2
+     - 11183.6
+     - 174.5
+
+The 74 fJ of the wordline drivers in the suppressed window is the closing of the write before
+it. Both windows hold one.
+
+The saving is in brz_clock, where WR_EN does not switch, and in the write wordline drivers,
+397 fJ together. The write predecoders and write drivers switch as before, because the address
+and data are latched either way. The suppressed window pays 223 fJ for the rise and fall of ZWS
+and of ZERO, in brz_zero_detect and the ZWS latch, so the net saving is 174.5 fJ, 1.54 % of the
+cycle with ZWS low. With ZWS held high the latch does not switch, and ZERO switches only when the
+data changes between zero and non-zero.
+
+Reading a word of ones on both ports makes the cycle the dearest read, so the share is the
+smallest. The model turns the figures into a saving per write (``model/zero_write.py``): with a
+share p of zero writes into nullified words and ZWS held high, each write saves
+p (E_written - E_suppressed) on average. Since the suppressed window carries a ZWS rise and a flag
+rise, this is a floor.
+
+Sign-off time
+-------------
+
+The cases add eight cycles to the nullify bench, about 2.6 CPU-minutes over its five corners. To
+keep the sign-off within its ceiling, the powerdown bench, which runs at tt and ff only, now holds
+its checkerboard from the operating point by initial conditions on both nodes of every cell,
+instead of writing sixteen words, and writes word 15 once more, so it idles with the inputs and
+write bitlines of the last write. Its CPU time fell from 477 to 262 s at tt and to 264 s at ff
+(``signoff sim`` beside other runs). At ff its idle and power-down currents, 0.127 and 0.071 uA,
+are within 3 nA of the figures before the mode, which now include the detect and the ZWS latch. The nullify
+bench was tried the same way, with its ones held by initial conditions, but its operating point
+went into gmin stepping at ss_1v62_0C and took most of the run, 954 s in all, so it keeps its
+sixteen write cycles, as the design note on sign-off time had found before.

@@ -2,14 +2,16 @@
 
 Brinz is a 16-word by 16-bit register file macro on SKY130 with two read ports and one write
 port. Each bit cell carries a discharge gate on its true node, so a dead register is forced to
-zero and its low-threshold read stacks stop leaking from the read bitlines. The macro also has a
+zero and its low-threshold read stacks stop leaking from the read bitlines. With ZWS high, a zero
+written into a word is dropped, since a nullified word already holds zero. The macro also has a
 power-down state with clamped bitlines and a defined wake-up.
 
 ```
- RADDR0 RADDR1 WADDR WDATA WE      CLK     PD        DEAD[15:0] NULLIFY
-   |      |      |     |    |       |       |            |        |
- [ input latches, 29 bits ]<-OPEN-[brz_clock]<-[brz_sequencer]  [brz_nullify_driver x16]
-   |      |      |     |    |       |PRE_N CLAMP RD_EN WR_EN  |READY   |NL
+ RADDR0 RADDR1 WADDR WDATA WE ZWS  CLK     PD        DEAD[15:0] NULLIFY
+   |      |      |     |    |  |    |       |            |        |
+ [ input latches, 30 bits ]<-OPEN-[brz_clock]<-[brz_sequencer]  [brz_nullify_driver x16]
+   |      |      |     |    |  |    |PRE_N CLAMP RD_EN WR_EN  |READY   |NL
+   |      |      |     +-->[brz_zero_detect]-ZERO->|                    |
  [dec R0][dec R1][dec W]    |       |                                   |
    +-------+-------+--------+-------+-----------------------------------+
    |   brz_array: 16 x brz_column (16 x brz_bitcell + 2 x brz_sense)      |<- [brz_write_driver x16]
