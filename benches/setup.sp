@@ -342,7 +342,7 @@ let run_index = 0
 let zws_delay_ns = -1
 
 * arrivals, earliest first, the first being the reference of the wordline delays
-foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9 0.05e-9 0
+foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9
   alterparam lead=$lead
   reset
   tran 20p 73n 0 100p

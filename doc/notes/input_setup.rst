@@ -74,8 +74,10 @@ within 10 % of a rail. A wrong wordline or a disturbed word counts against the a
 and 2), WE (edges 3 and 4), WDATA (edges 5 and 6) or ZWS (edge 7). A written word that misses its data counts against WDATA, and so a
 late address also fails WDATA. A measure that finds nothing fails its point.
 
-A ``.control`` loop steps the source ahead of the edge through a fixed list of nine values: 1.0 ns
-(the reference of the wordline delays), 0.4, 0.3, 0.25, 0.2, 0.15, 0.1, 0.05 and 0 ns. The arrival
+A ``.control`` loop steps the source ahead of the edge through a fixed list of seven values: 1.0 ns
+(the reference of the wordline delays), 0.4, 0.3, 0.25, 0.2, 0.15 and 0.1 ns. Until zero-write
+suppression the list went on to 0.05 and 0 ns. Those two were dropped to save sign-off time, so an
+input that passes every point is now given the arrival of 0.1 ns, an upper bound. The arrival
 is taken at the pins, from the input crossing half of VDD to CLK crossing it. The clock buffer
 switches 28 ps (ff) to 48 ps (ss) later than the input buffers, so the pins see that much more than
 the sources. An input's setup is the latest arrival of the run of passing points that starts at the
@@ -89,7 +91,8 @@ Results
 -------
 
 With zero-write suppression, the seven edges and the sixteen WDATA latches, ``signoff sim`` of
-the setup bench at each corner without bypass gave (extracted column, schematic periphery):
+the setup bench at each corner, without bypass and with all nine leads, gave (extracted column,
+schematic periphery):
 
 .. list-table::
    :header-rows: 1
