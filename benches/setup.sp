@@ -6,7 +6,8 @@ Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK
 
 * arrival of the stepped inputs before their test edges, moved by the search below
 .param lead=1n
-* Bypass took 30 % off the CPU time at tt and ss and moved no setup by more than 0.3 ps.
+* Bypass took 30 % off the CPU time at tt and ss and moved no setup there by more than 0.3 ps.
+* At fs it moved WDATA's by one lead, 0.234 to 0.191 ns (design note on input setup).
 .options klu bypass=1
 
 * loads

@@ -111,8 +111,9 @@ write wordline are open. RDATA rises within the access time for a bit that reads
 The setup is the worst measured at any corner (0.204 ns at ss_1v62_0C) with 0.1 ns of margin,
 rounded up. The measurement is described in the design note on input setup. With ZWS high, the
 setup of WDATA is set by the zero detect instead of the latch, 0.297 ns at ss_1v62_0C for a zero
-word followed by a non-zero one, and the published 0.4 ns still holds. ZWS itself needs 0.014 ns
-at most (``signoff sim`` of the setup bench, design note on zero-write suppression). The access and hold
+word followed by a non-zero one, and the published 0.4 ns still holds. ZWS passed at every lead
+of the setup bench down to its last, so its setup is 0.113 ns at most (``.ci/run``, design note
+on zero-write suppression). The access and hold
 are the worst of the five corners in the results below. The shortest NULLIFY pulse that cleared
 a word of ones was 0.415 ns at ss_1v62_0C (design note on the shortest NULLIFY pulse), and 0.6 ns
 is published.
@@ -159,9 +160,9 @@ Zero-write suppression
     the cycle, and neither the write wordline nor its driver switches. Any other write with ZWS
     high is made as usual, and with ZWS low the macro writes exactly as without the mode. An out
     of order core that nullifies every register it frees can hold ZWS high. At tt_1v80_27C a
-    suppressed zero write draws 174.5 fJ less than the same cycle with ZWS low, which also reads
+    suppressed zero write draws 174.2 fJ less than the same cycle with ZWS low, which also reads
     a word of ones on both ports (nullify bench, extracted column). That is the 397 fJ of WR_EN
-    and the write wordline, less 223 fJ for raising and lowering ZWS and the detect's flag. With
+    and the write wordline, less 224 fJ for raising and lowering ZWS and the detect's flag. With
     a share p of zero writes into nullified words, each write saves p times that on average
     (``model/zero_write.py``).
 
@@ -177,14 +178,13 @@ Wake
 Results
 -------
 
-The figures are from ``signoff sim`` of each bench at each corner that its rows name, on the
-sources of commit 607f0dc, unless a line names another run. ``.ci/run`` on a clean clone of
-commit 5a9c177 gave the same figures to the last digit printed, with every row met. brz_column is simulated from the
-extraction of its layout (parasitics "c") in every bench that holds it, marked "extracted". The
-other blocks, the input latches and the bench's kit cells are schematics with estimated wire
-loads, marked "schematic". A row's figure is its worst over the corners that the row names. The
-bit cell, the sequencer and the column's read stacks did not change in the leakage pass, so
-hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of commit c1f36fc.
+The figures are from ``.ci/run`` on a clean clone of commit 55c1ed6, which ended SIGNOFF PASS with
+every row met at every corner that it names, unless a line names another run. brz_column is
+simulated from the extraction of its layout (parasitics "c") in every bench that holds it, marked
+"extracted". The other blocks, the input latches and the bench's kit cells are schematics with
+estimated wire loads, marked "schematic". A row's figure is its worst over the corners that the
+row names. The setup bench steps its inputs down to 0.1 ns before the edge, so an input that
+passes every point is given that arrival, an upper bound.
 
 .. list-table::
    :header-rows: 1
@@ -211,17 +211,17 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - at least 1536
      - patterns, extracted
    * - read_access
-     - 2.484 ns
+     - 2.482 ns
      - ss_1v62_0C
      - 4.0 ns
      - patterns, extracted
    * - supply_current
-     - 0.489 mA
+     - 0.496 mA
      - tt_1v80_27C
      - 1.5 mA
      - patterns, extracted
    * - nullify_time
-     - 0.613 ns
+     - 0.617 ns
      - ss_1v62_0C
      - 5.0 ns
      - nullify, extracted
@@ -246,7 +246,7 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - 0.35
      - leakage, extracted
    * - wake_time
-     - 4.383 ns
+     - 4.344 ns
      - ss_1v62_0C
      - 6.0 ns
      - wake, extracted
@@ -254,7 +254,7 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - 409 mV, mean less 3 sigma of 30 samples at 1.62 V
      - sf_1v98_100C
      - at least 150 mV
-     - hold_snm, schematic bit cell, commit c1f36fc
+     - hold_snm, schematic bit cell
    * - model_agreement
      - 5.68 %, worst pattern and supply (all_dead, VPRE)
      - ff_1v98_100C
@@ -264,39 +264,39 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - 0 failed checks
      - no corners
      - 0
-     - logic bench, sequencer RTL in Icarus, commit c1f36fc
+     - logic bench, sequencer RTL in Icarus
    * - logic_checks
      - 33625 checks
      - no corners
      - at least 1000
-     - logic bench, commit c1f36fc
+     - logic bench
    * - logic_reset
      - 0 unknown outputs
      - no corners
      - 0
-     - logic bench, commit c1f36fc
+     - logic bench
    * - flow_setup_slack
      - 0.283 ns
      - ss_n40C_1v60 Liberty, 5 % derate
      - at least 0
-     - flow bench, routed sequencer, commit c1f36fc
+     - flow bench, routed sequencer
    * - flow_hold_slack
      - 0.462 ns
      - ff_n40C_1v95 Liberty, 5 % derate
      - at least 0
-     - flow bench, routed sequencer, commit c1f36fc
+     - flow bench, routed sequencer
    * - flow_violations
      - 0
      - detailed route
      - 0
-     - flow bench, commit c1f36fc
+     - flow bench
    * - breakeven (stretch)
      - 4245 cycles, unmet
      - ff_1v98_100C
      - 1000 cycles
      - model bench, model
    * - powerdown_current (stretch)
-     - 0.0053 uA
+     - 0.0063 uA
      - tt_1v80_27C
      - 1.0 uA
      - powerdown, extracted
@@ -321,12 +321,12 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - at most 0.4 ns
      - setup, extracted
    * - input_setup_zws (own row)
-     - 0.014 ns
+     - 0.113 ns, every lead passed
      - fs_1v62_0C
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
-     - 1.045 ns after the capture gate closes
+     - 1.051 ns after the capture gate closes
      - ff_1v98_100C
      - at least 0.1 ns
      - patterns, extracted
@@ -341,7 +341,7 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - at most 0.35
      - model bench, brz_array with the extracted column
    * - powerdown_current_ff (own stretch row)
-     - 0.069 uA
+     - 0.071 uA
      - ff_1v98_100C
      - 1.0 uA
      - powerdown, extracted
@@ -356,12 +356,12 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - at least 5
      - nullify, extracted
    * - zero_write_saving (own row)
-     - 174.5 fJ
+     - 174.2 fJ
      - tt_1v80_27C
      - at least 1 fJ
      - nullify, extracted
    * - zero_write_share (own stretch row)
-     - 1.54 %, unmet
+     - 1.53 %, unmet
      - tt_1v80_27C
      - at least 10 %
      - nullify, extracted
@@ -376,7 +376,7 @@ hold_snm and the logic and flow rows are from ``.ci/run`` on a clean clone of co
      - at least 34
      - zero_detect, schematic
    * - idle_current (own stretch row)
-     - 0.0064 uA at tt, 0.124 uA at ff
+     - 0.0095 uA at tt, 0.127 uA at ff
      - tt_1v80_27C, ff_1v98_100C
      - none
      - powerdown, extracted
@@ -400,79 +400,85 @@ gate.
      - RDATA hold after CLK
      - after the capture gate
    * - tt_1v80_27C
-     - 1.430 ns
-     - 0.582 ns
+     - 1.437 ns
+     - 0.578 ns
      - 0.210 ns
-     - 0.292 ns
-     - 0.489 mA
-     - 1.404 ns
-     - 1.321 ns
+     - 0.295 ns
+     - 0.496 mA
+     - 1.406 ns
+     - 1.323 ns
    * - ss_1v62_0C
-     - 2.484 ns
-     - 0.901 ns
-     - 0.333 ns
-     - 0.390 ns
-     - 0.454 mA
-     - 2.140 ns
-     - 2.012 ns
+     - 2.482 ns
+     - 0.900 ns
+     - 0.334 ns
+     - 0.391 ns
+     - 0.459 mA
+     - 2.136 ns
+     - 2.007 ns
    * - ff_1v98_100C
-     - 1.164 ns
-     - 0.494 ns
+     - 1.171 ns
+     - 0.493 ns
      - 0.180 ns
      - 0.268 ns
-     - 0.585 mA
-     - 1.114 ns
-     - 1.045 ns
+     - 0.600 mA
+     - 1.120 ns
+     - 1.051 ns
    * - fs_1v62_0C
-     - 1.840 ns
-     - 0.706 ns
+     - 1.830 ns
+     - 0.705 ns
      - 0.282 ns
-     - 0.345 ns
-     - 0.440 mA
-     - 1.702 ns
-     - 1.613 ns
+     - 0.344 ns
+     - 0.444 mA
+     - 1.700 ns
+     - 1.611 ns
    * - sf_1v98_100C
-     - 1.260 ns
-     - 0.513 ns
-     - 0.191 ns
-     - 0.281 ns
-     - 0.564 mA
-     - 1.244 ns
-     - 1.166 ns
+     - 1.255 ns
+     - 0.511 ns
+     - 0.183 ns
+     - 0.280 ns
+     - 0.580 mA
+     - 1.245 ns
+     - 1.167 ns
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Input setup (addresses, WDATA, WE)
+     - Input setup, addresses and WE
+     - WDATA, with ZWS high
      - Nullify time
      - Shortest NULLIFY pulse at the pin
-     - Nullify bits, errors
+     - Nullify and zero-write errors
    * - tt_1v80_27C
-     - 0.082 ns
+     - 0.134 ns
+     - 0.184 ns
      - 0.415 ns
      - 0.540 ns
-     - 640, 0
+     - 0 of 640 bits, 0
    * - ss_1v62_0C
      - 0.204 ns
-     - 0.613 ns
+     - 0.297 ns
+     - 0.617 ns
      - 0.523 ns
-     - 640, 0
+     - 0 of 640 bits, 0
    * - ff_1v98_100C
-     - 0.077 ns
-     - 0.359 ns
+     - 0.129 ns
+     - 0.129 ns
+     - 0.360 ns
      - 0.534 ns
-     - 640, 0
+     - 0 of 640 bits, 0
    * - fs_1v62_0C
-     - 0.089 ns
-     - 0.550 ns
-     - 0.532 ns
-     - 640, 0
+     - 0.137 ns
+     - 0.191 ns
+     - 0.565 ns
+     - 0.536 ns
+     - 0 of 640 bits, 0
    * - sf_1v98_100C
-     - 0.080 ns
+     - 0.131 ns
+     - 0.183 ns
      - 0.379 ns
      - 0.547 ns
-     - 640, 0
+     - 0 of 640 bits, 0
 
 Leakage
 ~~~~~~~

@@ -388,14 +388,16 @@ extracted column unless the line says otherwise.
      - The datasheet's figure.
      - Gates, contacts, the three metals and the HVTP area of the sense can be told apart.
    * - Z1
-     - A separate idle or power-down run at every corner would break the sign-off's ceiling.
+     - A separate zero-write bench at five corners, or the powered-down current at every corner,
+       would break the sign-off's ceiling.
      - blocker
-     - Idle and power-down share one bench, run at tt and ff only, with a 1 ns step cap once
-       the clock stops (compared with 200 ps in the design note).
-     - One run of the old and of the new bench at tt under the same load, then ``.ci/run``.
-     - 477 s of CPU time for the new bench against 499 s for the old one. ``.ci/run`` on a
-       clean clone of commit 5a9c177 took 193.8 core-minutes, within the ceiling of 200 but
-       over the aim of 170, which stands in ``signoff/pending``.
+     - Idle and power-down share one bench at tt and ff only, with a 1 ns step cap once the
+       clock stops, and now hold their checkerboard by initial conditions. The zero-write cases
+       follow the nullify bench's last cycles with figures of their own. The setup bench uses
+       bypass.
+     - ``.ci/run`` on a clean clone, twice.
+     - 202.5 core-minutes on commit 73fed0b and 214.5 on 55c1ed6, over the ceiling of 200 and
+       the aim of 170, against 193.8 before the mode. Open in ``signoff/pending``.
    * - Z2
      - A zero write suppressed into a word that was never nullified leaves its data, and a
        NULLIFY pulse that is too short leaves a word half flipped.
@@ -407,8 +409,8 @@ extracted column unless the line says otherwise.
        15, which the bench cleared from ones with its shortest NULLIFY pulse, and the next
        cycle reads word 15 on both ports.
      - Word 15 read zero on both ports, and its write wordline stayed shut, at each of the five
-       corners (``signoff sim``, zero_write_errors 0). The short pulse was 0.52 to 0.55 ns at
-       the pin.
+       corners (``.ci/run`` on a clean clone of commit 55c1ed6, zero_write_function 0). The short
+       pulse was 0.52 to 0.55 ns at the pin.
    * - Z3
      - A zero detect in series with WE would eat the setup that WE has to spare.
      - major
@@ -416,11 +418,11 @@ extracted column unless the line says otherwise.
        WE path passes the same gates. The setup bench gains brz_zero_detect, the sixteen WDATA
        latches, a ZWS latch and three edges: with ZWS high WDATA from zero to non-zero and back,
        and ZWS falling at the stepped lead.
-     - The setup bench at every corner (``signoff sim``).
-     - input_setup_wdata 0.183 ns at tt, 0.297 at ss, 0.129 at ff, 0.234 at fs and 0.183 at
-       sf. input_setup_we 0.204 ns at ss, as before the mode, and input_setup_zws at most
-       0.014 ns. The first detect failed WDATA at ss and was replaced (design note on zero-write
-       suppression).
+     - The setup bench at every corner, ``.ci/run`` on a clean clone of commit 55c1ed6.
+     - input_setup_wdata 0.184 ns at tt, 0.297 at ss, 0.129 at ff, 0.191 at fs and 0.183 at
+       sf. input_setup_we 0.204 ns at ss, as before the mode, and ZWS passed at every lead
+       (0.113 ns at most). The first detect failed WDATA at ss and was replaced (design note on
+       zero-write suppression).
    * - Z4
      - The sense sits in the drawn column, so a schematic change alone fails LVS, and the hvtp
        rules need 0.36 um between an hvt gate and a plain pfet gate.

@@ -85,7 +85,10 @@ earliest, and the bench prints it as ``setup_raddr_ns``, ``setup_waddr_ns``, ``s
 larger of the two), ``setup_wdata_ns``, ``setup_we_ns`` and ``setup_zws_ns``, with the count of
 failing points over the five inputs. It also prints ``zws_delay_ns``, how much later the write
 wordline of edge 5 rises at 0.4 ns than at 1.0 ns. The deck runs with device bypass, which took
-30 % off its CPU time at tt and ss and moved no setup by more than 0.3 ps.
+30 % off its CPU time at tt and ss and moved no setup there by more than 0.3 ps. At fs_1v62_0C,
+which was not compared before bypass went in, ``.ci/run`` gave WDATA 0.191 ns against the 0.234 ns
+of a ``signoff sim`` run without it: the point at a lead of 0.15 ns passed with bypass and failed
+without, so near the 50 ps bound bypass can move a setup by one lead.
 
 Results
 -------

@@ -154,3 +154,9 @@ ones the same way no longer: with the eight zero-write cycles its operating poin
 was still in gmin stepping after 7 minutes, and the whole run took 954 s against the 572 s of
 its write cycles before the mode, so it writes its sixteen words as before. The setup bench runs
 with bypass, which took 30 % off at tt and ss (design note on input setup).
+
+``.ci/run`` on a clean clone of commit 73fed0b took 202.5 core-minutes, and on commit 55c1ed6,
+whose setup bench steps seven leads instead of nine and whose zero_detect vectors are 2.5 ns
+instead of 4 ns, 214.5. Both are over the ceiling of 200. The second run did less work and took
+6 % more, so one run is not enough to tell a saving of a few core-minutes from the load of the
+machine. The overrun stands in ``signoff/pending`` with what is left to try.

@@ -168,9 +168,8 @@ suppressed write is charged with entering the mode. The nullify bench prints the
 of each block in both windows at every corner, and zero_write_saving holds the difference at
 tt_1v80_27C.
 
-Supply energy of the two windows at tt_1v80_27C, in fJ, from the nullify bench (extracted
-column, ``signoff sim`` of this design, post script rerun on its raw file with the 3 ns settling
-window that the committed script uses):
+Supply energy of the two windows at tt_1v80_27C, in fJ, from the nullify bench in ``.ci/run``
+on a clean clone of commit 73fed0b (extracted column):
 
 .. list-table::
    :header-rows: 1
@@ -182,51 +181,51 @@ window that the committed script uses):
    * - brz_clock, where WR_EN switches
      - 2533.0
      - 2320.7
-     - 212.3
+     - 212.2
    * - write wordline drivers, with the write wordline
-     - 258.6
-     - 74.0
+     - 258.5
+     - 73.9
      - 184.6
    * - write predecoders
-     - 446.8
-     - 449.0
-     - -2.2
+     - 446.9
+     - 448.9
+     - -2.0
    * - write drivers, with the write bitlines
      - 14.7
      - 14.7
      - 0.0
    * - brz_zero_detect
      - 0.3
-     - 183.6
-     - -183.3
+     - 183.8
+     - -183.4
    * - input latches
      - 814.3
-     - 854.4
-     - -40.0
+     - 854.6
+     - -40.3
    * - read predecoders and wordline drivers
      - 1273.1
-     - 1285.2
-     - -12.1
+     - 1285.0
+     - -11.9
    * - array, VPRE and VPWR
      - 5926.3
      - 5911.4
      - 14.9
    * - sequencer and nullify drivers
      - 91.0
-     - 90.7
-     - 0.3
+     - 90.8
+     - 0.2
    * - macro
-     - 11358.2
-     - 11183.6
-     - 174.5
+     - 11358.0
+     - 11183.8
+     - 174.2
 
 The 74 fJ of the wordline drivers in the suppressed window is the closing of the write before
 it. Both windows hold one.
 
 The saving is in brz_clock, where WR_EN does not switch, and in the write wordline drivers,
 397 fJ together. The write predecoders and write drivers switch as before, because the address
-and data are latched either way. The suppressed window pays 223 fJ for the rise and fall of ZWS
-and of ZERO, in brz_zero_detect and the ZWS latch, so the net saving is 174.5 fJ, 1.54 % of the
+and data are latched either way. The suppressed window pays 224 fJ for the rise and fall of ZWS
+and of ZERO, in brz_zero_detect and the ZWS latch, so the net saving is 174.2 fJ, 1.53 % of the
 cycle with ZWS low. With ZWS held high the latch does not switch, and ZERO switches only when the
 data changes between zero and non-zero.
 
@@ -234,7 +233,42 @@ Reading a word of ones on both ports makes the cycle the dearest read, so the sh
 smallest. The model turns the figures into a saving per write (``model/zero_write.py``): with a
 share p of zero writes into nullified words and ZWS held high, each write saves
 p (E_written - E_suppressed) on average. Since the suppressed window carries a ZWS rise and a flag
-rise, this is a floor.
+rise, this is a floor. ``python3 -m model.zero_write`` on the same run gives, for the paper's
+share of a quarter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - E_written (fJ)
+     - E_suppressed (fJ)
+     - Saved per write, p = 0.25 (fJ)
+     - Share of E_written
+   * - tt_1v80_27C
+     - 11358.0
+     - 11183.8
+     - 43.6
+     - 0.38 %
+   * - ss_1v62_0C
+     - 9786.8
+     - 9659.4
+     - 31.9
+     - 0.33 %
+   * - ff_1v98_100C
+     - 15013.0
+     - 14846.6
+     - 41.6
+     - 0.28 %
+   * - fs_1v62_0C
+     - 9184.3
+     - 9074.4
+     - 27.5
+     - 0.30 %
+   * - sf_1v98_100C
+     - 14387.1
+     - 14313.6
+     - 18.4
+     - 0.13 %
 
 Sign-off time
 -------------
