@@ -170,9 +170,9 @@ def nullify(period=PERIOD_NS, rewritten=6, other=9):
     """All ones everywhere, then every word nullified alone in address order, then zero writes.
 
     Word 0 is nullified under fifteen 1s.  Each nullify cycle reads the word
-    just nullified on port 0 and the next, still live, word on port 1.  NULLIFY drops between words and rises
-    DEAD_SETUP_NS after DEAD moves, so the bit of the word released each cycle
-    falls exactly the setup before it.  The last word is nullified by one pulse
+    just nullified on port 0 and the next, still live, word on port 1.  NULLIFY
+    drops between words and rises DEAD_SETUP_NS after DEAD moves, so the bit of
+    the word released each cycle falls exactly the setup before it.  The last word is nullified by one pulse
     of the published shortest width, which ends before its read.  The next
     cycles mark a word dead with NULLIFY low, rewrite it with ones, and release
     it exactly the setup before NULLIFY rises for another word.  The zero-write
@@ -221,7 +221,6 @@ ZERO_WRITE_CASES = ("nonzero_into_nullified", "zero_into_live_kept", "zero_into_
                     "zero_after_short_pulse", "zero_into_live_cleared")
 
 
-
 def zero_writes(sequence, live, short, fresh=4, period=PERIOD_NS):
     """Zero-write cases after the nullify cycles, where every word but live holds zero.
 
@@ -231,7 +230,7 @@ def zero_writes(sequence, live, short, fresh=4, period=PERIOD_NS):
     suppressed zero write and the same write with ZWS low are each preceded and
     followed by that clearing write and make the same two reads, of the live
     word's ones, so their energy windows differ only in the suppression, and in
-    the ZWS rise, which is charged to the suppressed write.
+    the rise and fall of ZWS, which are charged to the suppressed write.
     """
     cycles = sequence.cycles
     nonzero = 1 << (BITS - 1)
