@@ -163,8 +163,8 @@ zero_suppressed and zero_written are the same cycle with ZWS high and low. Each 
 followed by the same write with ZWS low and reads word 6 (all ones) on both ports. Their window
 runs from the falling edge before the cycle's rising edge to 1 ns after the next falling edge, so
 it holds the cycle's own wordline closing, and the closing of the cycle before, which is the
-same in both. The suppressed window also carries the rise of ZWS and of the flag, so every
-suppressed write is charged with entering the mode. The nullify bench prints the supply energy
+same in both. The suppressed window also carries the rise and fall of ZWS and of the flag, so
+every suppressed write is charged with entering and leaving the mode. The nullify bench prints the supply energy
 of each block in both windows at every corner, and zero_write_saving holds the difference at
 tt_1v80_27C.
 
@@ -232,8 +232,8 @@ data changes between zero and non-zero.
 Reading a word of ones on both ports makes the cycle the dearest read, so the share is the
 smallest. The model turns the figures into a saving per write (``model/zero_write.py``): with a
 share p of zero writes into nullified words and ZWS held high, each write saves
-p (E_written - E_suppressed) on average. Since the suppressed window carries a ZWS rise and a flag
-rise, this is a floor. ``python3 -m model.zero_write`` on the same run gives, for the paper's
+p (E_written - E_suppressed) on average. Since the suppressed window carries the rise and fall of ZWS
+and of the flag, this is a floor. ``python3 -m model.zero_write`` on the same run gives, for the paper's
 share of a quarter:
 
 .. list-table::
