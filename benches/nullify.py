@@ -92,15 +92,7 @@ def wordline_misses(waves, sequence, vdd, cycles):
 
 def cases_checked(sequence, cycles):
     """Zero-write cases whose word is then read on each port before its content changes."""
-    contents = []
-    memory = list(sequence.stored) if sequence.stored else [0] * seq.WORDS
-    for cycle in sequence.cycles:
-        if cycle.nullify:
-            memory = [0 if cycle.dead >> word & 1 else data for word, data in enumerate(memory)]
-        if cycle.we and not cycle.pd and not cycle.suppressed():
-            memory[cycle.waddr] = cycle.wdata & seq.MASK
-        contents.append(list(memory))
-    reads = seq.expected_reads(sequence)
+    reads, contents = seq.replay(sequence)
     done = set()
     for index in sorted(cycles):
         cycle = sequence.cycles[index]

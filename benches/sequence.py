@@ -97,8 +97,14 @@ def expected_reads(sequence):
     The array starts at all zeros, because a bench clears it with the nullify
     lines while PD is high, or at the words that the bench stores.
     """
+    return replay(sequence)[0]
+
+
+def replay(sequence):
+    """(checked reads as expected_reads gives them, the words of the register file after each cycle)."""
     memory = list(sequence.stored) if sequence.stored else [0] * WORDS
     reads = []
+    after = []
     for index, cycle in enumerate(sequence.cycles):
         if cycle.nullify:
             for word in range(WORDS):
@@ -117,7 +123,8 @@ def expected_reads(sequence):
                     raise ValueError(f"cycle {index} writes a word held by nullify")
                 if not cycle.suppressed():
                     memory[cycle.waddr] = cycle.wdata & MASK
-    return reads
+        after.append(list(memory))
+    return reads, after
 
 
 def _startup(period=PERIOD_NS, clear=True):
