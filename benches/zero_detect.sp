@@ -1,6 +1,8 @@
 * Brinz zero detect: the zero word and every one-hot word with ZWS high and low, ZERO into the WR_EN gates of brz_clock
 
 .param period=2.5n tr=0.1n block='6*period'
+* the control block takes the vector period from here, and the run lasts 97 vectors
+.csparam period={period}
 
 * one word bit into its input latch, held transparent as while OPEN is high
 * The bit is set for the first and fourth steps of its block of six and ZWS is low for the
@@ -68,7 +70,8 @@ set num_threads=1
 option seed=1
 save v(vpwr) v(zero) v(zws_l) v(wd_0) v(wd_1) v(wd_2) v(wd_3) v(wd_4) v(wd_5) v(wd_6) v(wd_7)
 + v(wd_8) v(wd_9) v(wd_10) v(wd_11) v(wd_12) v(wd_13) v(wd_14) v(wd_15)
-tran 20p 242.5n 0 200p
+let stop = 97 * period
+tran 20p $&stop 0 200p
 
 * thresholds from the supply
 let supply = 0
@@ -76,7 +79,6 @@ meas tran supply find v(vpwr) at=1n
 let low = 0.1 * supply
 let half = 0.5 * supply
 let high = 0.9 * supply
-let period = 2.5e-9
 let block = 6 * period
 
 * per step of a block: ZERO after it, the input that changed, and the vector
