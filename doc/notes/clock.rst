@@ -33,3 +33,6 @@ that was still being written. WR_EN is therefore a NOR2 of the shared
 wordline enable and WE inverted, a sibling of RD_EN with a strong pull-down
 for its load. The clock bench prints the time from the write
 wordline falling to REPL falling, 85 ps at ss, 1.62 V, 0 C (schematic).
+With zero-write suppression the gate became a NOR3, with ZERO as its third input (design note
+on zero-write suppression). The clock bench at ss then passed all its rows, but the time from
+the write wordline falling to REPL falling was not read from it again.

@@ -270,6 +270,28 @@ share of a quarter:
      - 18.4
      - 0.13 %
 
+Measurement failures
+--------------------
+
+Three first tries at the energy figure were wrong, each for a reason of the bench rather than
+the circuit:
+
+- The window ended at the falling edge after the cycle, and the cycles before the compared pair
+  had ZWS high. That left the closing of the written cycle's wordline out and charged the rise
+  of ZWS to the write with ZWS low, and it read a word with one bit set. It gave 380 fJ and
+  10.2 %, in favour of the mode. The cycles were rearranged so that both compared cycles have the
+  same neighbours with ZWS low, and both read ones.
+- The window then ended 1 ns after the falling edge, in the middle of the precharge that follows
+  a read of ones, and gave -902 fJ at ff_1v98_100C: the precharge of the two cycles crossed that
+  point at slightly different times. By 2 ns after the edge the precharge has settled, so the
+  window now ends 3 ns after it (165 to 166 fJ at ff for 2, 3 and 4 ns).
+- The count of checked cases stopped at the next write to a case's word, even one that wrote the
+  same zero again, so the case with ZWS low was not counted. It now stops where the word's
+  content changes.
+
+The setup bench, with three more edges and sixteen latches, ran out of its 5-minute time-out at
+ss under load. Its time-out is now 8 minutes, about 1.5 times its CPU time at tt without bypass.
+
 Sign-off time
 -------------
 
