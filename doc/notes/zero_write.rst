@@ -284,7 +284,7 @@ the circuit:
 - The window then ended 1 ns after the falling edge, in the middle of the precharge that follows
   a read of ones, and gave -902 fJ at ff_1v98_100C: the precharge of the two cycles crossed that
   point at slightly different times. By 2 ns after the edge the precharge has settled, so the
-  window now ends 3 ns after it (165 to 166 fJ at ff for 2, 3 and 4 ns).
+  window now ends 3 ns after it (163 to 167 fJ at ff for 2, 3 and 4 ns).
 - The count of checked cases stopped at the next write to a case's word, even one that wrote the
   same zero again, so the case with ZWS low was not counted. It now stops where the word's
   content changes.
