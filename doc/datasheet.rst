@@ -179,7 +179,8 @@ Results
 -------
 
 The figures are from ``.ci/run`` on a clean clone of commit 55c1ed6, which ended SIGNOFF PASS with
-every row met at every corner that it names, unless a line names another run. brz_column is
+every row met at every corner that it names, unless a line names another run. The same run of
+commit a17ba2c gave the same figures to the digits printed here. brz_column is
 simulated from the extraction of its layout (parasitics "c") in every bench that holds it, marked
 "extracted". The other blocks, the input latches and the bench's kit cells are schematics with
 estimated wire loads, marked "schematic". A row's figure is its worst over the corners that the

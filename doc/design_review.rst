@@ -395,9 +395,12 @@ extracted column unless the line says otherwise.
        clock stops, and now hold their checkerboard by initial conditions. The zero-write cases
        follow the nullify bench's last cycles with figures of their own. The setup bench uses
        bypass.
-     - ``.ci/run`` on a clean clone, twice.
-     - 202.5 core-minutes on commit 73fed0b and 214.5 on 55c1ed6, over the ceiling of 200 and
-       the aim of 170, against 193.8 before the mode. Open in ``signoff/pending``.
+     - ``.ci/run`` on a clean clone, twice beside other work and once with nothing else
+       running.
+     - 202.5 core-minutes on commit 73fed0b and 214.5 on 55c1ed6 beside other work. On commit
+       a17ba2c, which simulates the same circuits as 55c1ed6, with nothing else running, 193.4
+       core-minutes and 43.5 minutes of wall time at ``-j 5``, both configurations SIGNOFF PASS:
+       within the ceiling of 200, over the aim of 170, which stays open in ``signoff/pending``.
    * - Z2
      - A zero write suppressed into a word that was never nullified leaves its data, and a
        NULLIFY pulse that is too short leaves a word half flipped.
@@ -432,3 +435,99 @@ extracted column unless the line says otherwise.
      - ``signoff run signoff/brz_column.toml``, and the model bench at every corner.
      - SIGNOFF PASS, DRC clean, LVS of every device with ten hvt pfets. model_agreement 5.7 %
        at worst (ff), within 20 % at every corner.
+
+Review of the fourth landing
+----------------------------
+
+These findings came from a whole ``.ci/run`` of commit a17ba2c and from runs of the nullify bench
+at tt, ss and ff. W1 and W3 have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - W1
+     - The block supply currents of the macro benches ring point to point in the trapezoidal
+       rule, and ZERO peaks 0.22 V above VDD at ss in the low phase, drawn by three time points.
+       The zero-write energies integrate these currents.
+     - minor
+     - One nullify run at tt with a finer step cap over the compared windows, or with the
+       trapezoidal damping option ``xmu``, beside the run as it is.
+     - Not run yet.
+     - Not run yet.
+   * - W2
+     - The sign-off was said to be over its ceiling from runs that shared the machine with other
+       work, which moves the figure by up to 15 %.
+     - minor
+     - Every core-minute figure in the README and ``signoff/pending`` comes from ``.ci/run`` on a
+       clean clone with nothing else running, and says so.
+     - ``.ci/run`` on a clean clone of commit a17ba2c with nothing else running.
+     - 193.4 core-minutes and 43.5 minutes of wall time at ``-j 5``, both configurations SIGNOFF
+       PASS, within the ceiling of 200 and over the aim of 170 (design note on the sign-off
+       time).
+   * - W3
+     - The breakeven stands unmet at 4245 cycles with no design change tried.
+     - minor
+     - Three attempts, each a change to the bit cell pair, the nullify driver's edge or the
+       nullify line, each with its figure.
+     - Not run yet.
+     - Not run yet.
+
+Review of the plan for the drawn core, margins, the Verilog model and the budget
+--------------------------------------------------------------------------------
+
+These findings came from reading the plan for the next steps. None of the parts that they
+concern is built yet, so no run covers them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - Listing the drawn core in place of the column leaves every bench that holds the column
+       alone on the SPICE column, with no wire capacitors, and stops the model bench.
+     - serious
+     - Leaves only are listed with their layouts (brz_column and brz_row), the macro benches
+       include the core's SPICE, and the core is judged in a configuration of its own.
+     - The model bench at five corners, and bitline_hold equal to the column configuration's
+       figure with the core in place.
+     - Not run yet.
+   * - C2
+     - The first sign-off levers could not bring the sign-off under its aim.
+     - serious
+     - The baseline is a clean-clone run with nothing else running, the drawn core enters the
+       macro benches only through brz_row's parasitics, and each new bench lands with its cost.
+     - ``.ci/run`` on a clean clone with nothing else running.
+     - Baseline 193.4 core-minutes on commit a17ba2c. The cuts are not made yet.
+   * - C3
+     - nullify_mismatch as a flip time would fail a working cell, and write_margin took its
+       open time from another bench.
+     - serious
+     - The shortest clearing pulse of each sample by a bounded bisection, and the static write
+       trip in both directions.
+     - Both rows at five corners, 30 samples.
+     - Not run yet.
+   * - C4
+     - Icarus ignores specify blocks, so $setup and $hold in a Verilog model never fire.
+     - serious
+     - Procedural checks on $realtime, with unknowns on the predicted words.
+     - Model bench cases 0.1 ns inside the setup and at 0.4 ns for each synchronous input.
+     - Not run yet.
+   * - C5
+     - Columns placed at their bounding box leave gaps in the word lines and the nwells.
+     - minor
+     - Columns at the drawn 5.2 um pitch with their edge tracks shared.
+     - DRC and LVS of the core, its area printed.
+     - Not run yet.

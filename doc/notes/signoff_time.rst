@@ -1,8 +1,9 @@
 Sign-off time
 =============
 
-The whole sign-off has to fit in 170 core-minutes (user plus system time of ``make signoff``),
-faults and the column's configuration included, so that CI finishes in 120 minutes on 2 cores.
+The whole sign-off aims at 170 core-minutes (user plus system time of ``make signoff``), faults
+and the column's configuration included, and must never take more than 200, so that CI finishes
+in 120 minutes on 2 cores.
 With the model bench, the logic bench, the flow and the fourth fault in place it took 196.5 and
 then 221.4 core-minutes in ``.ci/run`` on clean clones of c1f36fc and fc38346. Patterns and
 nullify, at five corners each, take about three quarters of that, so that is where we looked.
@@ -160,3 +161,23 @@ whose setup bench steps seven leads instead of nine and whose zero_detect vector
 instead of 4 ns, 214.5. Both are over the ceiling of 200. The second run did less work and took
 6 % more, so one run is not enough to tell a saving of a few core-minutes from the load of the
 machine. The overrun stands in ``signoff/pending`` with what is left to try.
+
+Measured with nothing else running
+----------------------------------
+
+``.ci/run`` on a clean clone of commit a17ba2c, with an empty HOME and nothing else running on the
+8-core machine, took 43.5 minutes of wall time and 193.4 core-minutes at ``-j 5`` (11,426 s user and
+179 s system in ``make signoff``). Both configurations ended SIGNOFF PASS, with all five faults
+caught, and each of its figures, rounded as the datasheet prints it, stands in the datasheet, which
+was written from the run of 55c1ed6. So the tree is within the ceiling of 200 and over the aim of
+170. The run of 55c1ed6 simulated the same circuits, since the commits between change no circuit or
+stimulus, and took 214.5 beside other work, so that load and not the circuit put it over the
+ceiling.
+
+The run folders' file times give each run's time, and with five runs on eight cores each run had
+a core of its own, so these are close to CPU times. Patterns took 76.0 minutes over its five
+corners (14.4 to 16.3 a run), nullify 69.0 (13.4 to 14.5), setup 18.4, powerdown 6.8, the model
+bench 4.7, wake 2.6, zero_detect 1.3 and the flow 1.3. Patterns and nullify are thus three
+quarters of the sign-off, as before, and a cut worth having must come from their cycles. The
+nullify bench at tt, 14.5 minutes, had outgrown its 18-minute time-out's margin since the
+zero-write cycles were added, so its ``minutes`` is now 22, about 1.5 times that.

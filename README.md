@@ -22,7 +22,7 @@ power-down state with clamped bitlines and a defined wake-up.
 ## Headline results
 
 Each figure is the worst over the corners that its row names, from `.ci/run` on a clean clone of
-commit 55c1ed6 with the drawn column extracted, unless the line says otherwise.
+commit a17ba2c with the drawn column extracted, unless the line says otherwise.
 The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
 the rules of use.
 
@@ -57,7 +57,7 @@ covers each finding is in `doc/design_review.rst`.
 
 Pins, timing, the rules of use, the operating modes and the results of every row, each figure
 with the run that made it, are in the datasheet, `doc/datasheet.rst`. In `.ci/run` on a clean
-clone of commit 55c1ed6, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
+clone of commit a17ba2c, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
 corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. Its row figures are the
 datasheet's to the last digit printed. brz_column is simulated from the extraction of its layout
 in every bench that holds it. The stretch row breakeven is unmet at 4245 cycles against 1000 at
@@ -87,38 +87,36 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 ## Run time
 
-CPU time of one run of each bench on one ngspice thread, with the extracted column, measured
-with `signoff sim` and `/usr/bin/time` while four to nine other runs shared the machine. Patterns,
-setup, powerdown, wake and zero_detect are from the sources of this release, the rest from those
-of commit 607f0dc. A whole-macro run peaks at 3.9 GB. Each bench's `minutes` is its time-out.
+The time of each run in the `.ci/run` below, from the times of the files in its run folder,
+with the extracted column. Each run is one ngspice thread with a core of its own (five side by
+side on 8 cores, nothing else running), so its wall time is close to its CPU time, and it
+includes the run's post script. A whole-macro run peaks at 3.9 GB. Each bench's `minutes` is its
+time-out.
 
-| Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | `minutes` |
-|---|---|---|---|---|
-| patterns | 13.4 min (607f0dc) | 13.4 min | 14.1 min | 25 |
-| nullify, before the zero-write cycles | 12.2 min | 9.5 min | 9.8 min | 18 |
-| setup, with bypass | 5.0 min | 4.7 min | | 8 |
-| powerdown | 4.4 min | | 4.4 min | 12 |
-| zero_detect | 25 s | 24 s | | 1 |
-| model | 50 s | 52 s | | 2 |
-| wake | | 2.4 min | | 4 |
-| flow (before the leakage pass) | 1.1 min | | | 2 |
-| logic | 1.5 s | | | 1 |
-| bitline_hold, leakage | under 15 s | under 15 s | | 1 |
-| hold_snm, 30 samples | under 30 s | under 30 s | | 1 |
+| Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | fs_1v62_0C | sf_1v98_100C | `minutes` |
+|---|---|---|---|---|---|---|
+| patterns | 15.5 min | 14.8 min | 14.4 min | 15.0 min | 16.3 min | 25 |
+| nullify, with the zero-write cycles | 14.5 min | 13.4 min | 13.6 min | 13.6 min | 13.9 min | 22 |
+| setup, with bypass | 4.0 min | 3.7 min | 3.7 min | 3.4 min | 3.7 min | 8 |
+| powerdown | 3.5 min | | 3.3 min | | | 12 |
+| wake | | 2.6 min | | | | 4 |
+| model | 55 s | 55 s | 54 s | 55 s | 61 s | 2 |
+| zero_detect | 15 s | 15 s | 16 s | 17 s | 16 s | 1 |
+| flow | 1.3 min | | | | | 2 |
 
-`.ci/run` on a clean clone, with an empty HOME, runs the whole sign-off of both configurations,
-planted faults included, with `-j 5` on this 8-core machine with 23 GB free. On commit 73fed0b it
-took 46.3 minutes of wall time and 202.5 core-minutes (user plus system time), and on commit
-55c1ed6, after the setup bench lost two leads, 47.8 minutes and 214.5 core-minutes, with 3.9 GB in
-its largest process. Both are over the ceiling of 200 core-minutes that CI's 120 minutes on 2
-cores leave, and over the aim of 170, and this stands in `signoff/pending`. The same sign-off
-took 193.8 core-minutes on commit 5a9c177, before zero-write suppression. The mode added eight
-cycles to every corner of the nullify bench, three edges, sixteen latches and the detect to the
-setup bench, and the zero_detect bench with its fault. The powerdown bench now holds its
-checkerboard by initial conditions, and the setup bench uses bypass. The second run did a little
-less work than the first and took 6 % more, so the figure moves with the load of the machine by
-more than the changes between them (`doc/notes/signoff_time.rst`). `-j` is the smaller of the cores and the free
-memory over 4.5 GB.
+The short benches were timed earlier with `signoff sim` and `/usr/bin/time` while four to nine
+other runs shared the machine: logic 1.5 s, bitline_hold and leakage under 15 s a corner, and
+hold_snm under 30 s for its 30 samples at a corner.
+
+`.ci/run` on a clean clone of commit a17ba2c, with an empty HOME and nothing else running on this
+8-core machine with 23 GB free, ran the whole sign-off of both configurations, planted faults
+included, at `-j 5`. `make signoff` took 43.5 minutes of wall time and 193.4 core-minutes (11,426 s
+user and 179 s system), with 3.9 GB in its largest process. That is within the ceiling of 200
+core-minutes that CI's 120 minutes on 2 cores leave, and over the aim of 170, which stands in
+`signoff/pending`. By the table above, patterns and nullify took 145.0 of those minutes. Earlier
+figures of 202.5 and 214.5 core-minutes (commits 73fed0b and 55c1ed6) came from runs beside other
+work, which moves the figure by up to 15 %, so they do not compare (`doc/notes/signoff_time.rst`).
+`-j` is the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
 
