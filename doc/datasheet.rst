@@ -180,7 +180,9 @@ Results
 
 The figures are from ``.ci/run`` on a clean clone of commit 55c1ed6, which ended SIGNOFF PASS with
 every row met at every corner that it names, unless a line names another run. The same run of
-commit a17ba2c gave the same figures to the digits printed here. brz_column is
+commit a17ba2c gave every row figure and every figure of the tables by corner to the digits
+printed here. Its bitline_hold_sf, 0.992508 VDD, is given as 0.993, where 0.992 was printed
+before. brz_column is
 simulated from the extraction of its layout (parasitics "c") in every bench that holds it, marked
 "extracted". The other blocks, the input latches and the bench's kit cells are schematics with
 estimated wire loads, marked "schematic". A row's figure is its worst over the corners that the
@@ -307,7 +309,7 @@ passes every point is given that arrival, an upper bound.
      - none
      - brz_column layout, ``signoff run signoff/brz_column.toml``
    * - bitline_hold_sf (own row)
-     - 0.992 VDD
+     - 0.993 VDD
      - sf_1v98_100C
      - at least 0.70 VDD
      - bitline_hold, extracted

@@ -483,7 +483,7 @@ Review of the plan for the drawn core, margins, the Verilog model and the budget
 --------------------------------------------------------------------------------
 
 These findings came from reading the plan for the next steps. None of the parts that they
-concern is built yet, so no run covers them so far.
+concern is built yet, so only C2 has a run so far, its baseline.
 
 .. list-table::
    :header-rows: 1
