@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(bench)_stim.spice)
 
-.PHONY: all netlists sequencer stimuli test signoff sim falling-edge setup-patterns powerdown-stopped clean
+.PHONY: all netlists sequencer stimuli test signoff sim falling-edge setup-patterns powerdown-stopped nullify-damped nullify-fine-step clean
 
 all: netlists sequencer stimuli layout
 
@@ -159,6 +159,13 @@ $(eval $(call variant,setup-patterns,patterns,pattern_deck,patterns_setup,patter
 # interface forbids. The clamp never engages, so the keepers feed the read
 # stacks' leakage for the whole power-down.
 $(eval $(call variant,powerdown-stopped,powerdown,powerdown_deck,powerdown_stopped,powerdown_stopped))
+
+# The zero-write energies against the integration: trapezoidal damping, and a step cap
+# of 20 ps in place of 200 ps, each beside the nullify bench as it runs in sign-off.
+nullify-damped: CORNER = tt_1v80_27C
+$(eval $(call variant,nullify-damped,nullify,nullify_deck,nullify_damped,nullify --xmu 0.45))
+nullify-fine-step: CORNER = tt_1v80_27C
+$(eval $(call variant,nullify-fine-step,nullify,nullify_deck,nullify_fine_step,nullify --max-step-ps 20))
 
 # The datasheet's plots, remade by hand from the last sign-off run (make signoff)
 # and the dead-word sweep (make model-sweep-dead).

@@ -41,6 +41,9 @@ ENERGY_WINDOW_NS = (9.5, 22.0)
 ENERGY_STEP_NS = 0.01
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
+# The array deck writes every word that holds a value at once, so each write bitline sinks the
+# pull-ups of up to sixteen cells, which a buf_2 cannot hold low at ff.
+BITLINE_BUFFER = "sky130_fd_sc_hd__buf_8"
 DOUT_LOAD = "10f"
 VDD = "{vdd}"
 
@@ -103,9 +106,9 @@ def pwl(changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def buffered(net, changes):
+def buffered(net, changes, cell=BUFFER):
     """A kit buffer on the bench supply drives the net from a PWL source."""
-    return [f"v{net} {net}_in 0 {pwl(changes)}", f"x{net} {net}_in 0 0 vbench vbench {net} {BUFFER}"]
+    return [f"v{net} {net}_in 0 {pwl(changes)}", f"x{net} {net}_in 0 0 vbench vbench {net} {cell}"]
 
 
 def header(title):
@@ -212,8 +215,11 @@ def nullify_deck(line_capacitance):
     lines += buffered("low", [(0, 0)])
     lines += buffered("nullify", [(0, VDD), (RELEASE_NS, 0), (NULLIFY_NS, VDD), (NULLIFY_FALL_NS, 0)])
     lines += buffered("wwl", wordline)
-    lines += buffered("wbl", data)
-    lines += buffered("wblb", data_n)
+
+    # every column has its own write driver, so every cell gets its own pair of buffers
+    for bit in range(leakage.BITS):
+        lines += buffered(f"wbl{bit}", data)
+        lines += buffered(f"wblb{bit}", data_n)
     lines += [
         f"vvpwr_driver vpwr_driver 0 {VDD}",
         f"vvpwr_word vpwr_word 0 {VDD}",
@@ -221,7 +227,8 @@ def nullify_deck(line_capacitance):
         "xdriver high nullify nl vpwr_driver 0 brz_nullify_driver",
         f"cline nl 0 {line_capacitance:.6g}",
     ]
-    lines += [f"xcell{bit} wwl wbl wblb low low rbl rbl nl vpwr_word 0 brz_bitcell" for bit in range(leakage.BITS)]
+    lines += [f"xcell{bit} wwl wbl{bit} wblb{bit} low low rbl rbl nl vpwr_word 0 brz_bitcell"
+              for bit in range(leakage.BITS)]
     start, stop = ENERGY_WINDOW_NS
     names = ["charge_driver", "charge_cells", "charge_bitlines", "q_before", "q_after"]
     measures = [
@@ -300,7 +307,7 @@ def array_deck(patterns, vdd):
     # drivers, set for the first pattern
     previous = next(iter(stimuli.values()))
     for net, changes in previous.items():
-        lines += buffered(net, changes)
+        lines += buffered(net, changes, BITLINE_BUFFER if net.startswith("wbl") else BUFFER)
     lines += buffered("idle", [(0, 0)])
 
     # array: read wordlines, precharge enable and clamp idle low

@@ -162,10 +162,11 @@ dcon ndc $c $yCell
 
 # inverter gates: 0.15 over the nfet, 0.5 over the pfet
 # The Q gate runs on down as the lower gate of the port 1 read stack.
-foreach s {-1 1} {
+# the pull-up of QB is L 0.35 and that of Q L 0.5, as in the schematic
+foreach {s half} {-1 0.25 1 0.175} {
     set xg [expr {$c + $s * 0.40}]
     rect poly [expr {$xg - 0.075}] [expr {$yCell - 0.34}] [expr {$xg + 0.075}] [expr {$yCell + 0.34}]
-    rect poly [expr {$xg - 0.25}] [expr {$yCell + 0.34}] [expr {$xg + 0.25}] [expr {$yPull + 0.34}]
+    rect poly [expr {$xg - $half}] [expr {$yCell + 0.34}] [expr {$xg + $half}] [expr {$yPull + 0.34}]
 }
 rect poly [expr {$c + 0.31}] [expr {$yRead + 0.21}] [expr {$c + 0.49}] [expr {$yCell - 0.34}]
 

@@ -36,7 +36,7 @@ T {L 0.5 keeps the pull-up weak, so
 a minimum nfet pulls Q down at fs} 60 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPQB
 W=0.42
-L=0.5
+L=0.35
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,7 +51,9 @@ C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l16 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l17 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l18 sig_type=std_logic lab=VPWR}
-T {matches MPQ} 360 -250 0 0 0.2 0.2 {}
+T {L 0.35 lifts QB sooner when NL pulls Q
+down, so nullify fights MPQ for less time.
+Shorter leaks in a stored 1} 360 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=MNQ
 W=0.42
 L=0.15
