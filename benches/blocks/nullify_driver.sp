@@ -56,8 +56,20 @@ meas tran nl_up when v(NL)=$&half rise=1
 meas tran null_down when v(NULLIFY)=$&half fall=1
 meas tran nl_down when v(NL)=$&half fall=1
 meas tran q_down when v(xcell.q)=$&half fall=1 td=5e-9
+
+* edge of the line at its far end, 10 to 90 %
+let low_level = supply / 10
+let high_level = supply * 9 / 10
+let nl_low = -1
+let nl_high = -1
+meas tran nl_low when v(NL)=$&low_level rise=1
+meas tran nl_high when v(NL)=$&high_level rise=1
+
 let errors = 0
 if null_up < 0 or nl_up < 0 or null_down < 0 or nl_down < 0 or q_down < 0 or q_written < 0.9 * supply
+  let errors = errors + 1
+end
+if nl_low < 0 or nl_high < 0
   let errors = errors + 1
 end
 
@@ -71,8 +83,9 @@ end
 let nullify_to_nl_rise_ns = (nl_up - null_up) * 1e9
 let nullify_to_nl_fall_ns = (nl_down - null_down) * 1e9
 let nl_to_q_ns = (q_down - nl_up) * 1e9
+let nl_rise_edge_ns = (nl_high - nl_low) * 1e9
 let nullify_errors = errors
-print nullify_to_nl_rise_ns nullify_to_nl_fall_ns nl_to_q_ns nullify_errors
+print nullify_to_nl_rise_ns nullify_to_nl_fall_ns nl_rise_edge_ns nl_to_q_ns nullify_errors
 .endc
 
 .end
