@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 420 530 0 1 {name=l15 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l16 sig_type=std_logic lab=VGND}
 T {0.84 stacked, NULLIFY on top} 340 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=M5
-W=2.0
+W=3.0
 L=0.15
 nf=1
 mult=1
@@ -104,9 +104,9 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l18 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l19 sig_type=std_logic lab=NL}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 sig_type=std_logic lab=VPWR}
-T {2.0 hvt, off in idle: 16 discharge gates and 12 fF} 840 50 0 0 0.2 0.2 {}
+T {3.0 hvt, off in idle: the edge of least nullify energy} 840 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M6
-W=1.0
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -123,4 +123,4 @@ C {devices/lab_pin.sym} 920 270 0 1 {name=l21 sig_type=std_logic lab=NL}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l22 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l23 sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l24 sig_type=std_logic lab=VGND}
-T {1.0: same load, 0.23 ns at ss} 840 350 0 0 0.2 0.2 {}
+T {0.5: less crowbar and clear_n load, 0.32 ns at ss} 840 350 0 0 0.2 0.2 {}
