@@ -107,6 +107,7 @@ set yRWL0 0.905
 set yRead 1.39
 set yCell 2.90
 set yNL   [expr {$yCell - 0.625}]
+set hNL   0.07
 set yWWL  [expr {$yCell + 0.50}]
 set yQB   [expr {$yCell + 0.86}]
 set yPull [expr {$yCell + 1.39}]
@@ -114,9 +115,11 @@ set yPull [expr {$yCell + 1.39}]
 ground_rail 0
 
 # word lines
-foreach y [list $yRWL1 $yRWL0 $yNL $yWWL] {
+# The nullify line is met1 of the least width, since every nullify charges its wire.
+foreach y [list $yRWL1 $yRWL0 $yWWL] {
     rect m1 0 [expr {$y - 0.12}] $W [expr {$y + 0.12}]
 }
+rect m1 0 [expr {$yNL - $hNL}] $W [expr {$yNL + $hNL}]
 
 # read stacks, nfet_01v8_lvt
 rect ndiff [expr {$c - 1.135}] [expr {$yRead - 0.21}] [expr {$c + 1.135}] [expr {$yRead + 0.21}]
@@ -174,6 +177,7 @@ rect ndiff [expr {$c - 1.06}] [expr {$yCell - 0.995}] [expr {$c - 0.64}] [expr {
 rect poly [expr {$c - 1.75}] [expr {$yNL - 0.075}] [expr {$c - 0.51}] [expr {$yNL + 0.075}]
 pcon [expr {$c - 1.75}] $yNL
 cut mcon [expr {$c - 1.75}] $yNL
+rect m1 [expr {$c - 1.895}] [expr {$yNL - 0.115}] [expr {$c - 1.605}] [expr {$yNL + 0.115}]
 dcon ndc [expr {$c - 0.85}] [expr {$yCell - 0.85}] x
 rect li [expr {$c - 0.935}] [expr {$yCell - 0.935}] [expr {$c + 0.085}] [expr {$yCell - 0.765}]
 
@@ -406,10 +410,10 @@ proc port_label {name layer x1 y1 x2 y2} {
     lappend ports $name
     port make [llength $ports]
 }
-foreach {prefix y} [list WWL $yWWL RWL0 $yRWL0 RWL1 $yRWL1 NL $yNL] {
+foreach {prefix y half} [list WWL $yWWL 0.12 RWL0 $yRWL0 0.12 RWL1 $yRWL1 0.12 NL $yNL $hNL] {
     for {set k 0} {$k < 16} {incr k} {
         set yk [expr {$k % 2 == 0 ? $k * $H + $y : ($k + 1) * $H - $y}]
-        port_label ${prefix}_$k m1 0 [expr {$yk - 0.12}] 0.3 [expr {$yk + 0.12}]
+        port_label ${prefix}_$k m1 0 [expr {$yk - $half}] 0.3 [expr {$yk + $half}]
     }
 }
 set top [expr {16 * $H}]

@@ -42,8 +42,10 @@ Track   x (um)      Net
 ======  ==========  ================================================================
 
 Each word has four met1 lines across the column (RWL1, RWL0, NL and WWL, bottom to top in an
-unmirrored cell), so columns abut into the array with their word lines joined. Every read bit line
-has VGND on both sides. The tracks between the two read bit lines keep a falling neighbour from
+unmirrored cell), so columns abut into the array with their word lines joined. The word lines are
+0.24 um wide and NL is 0.14 um, met1's least width, because every nullify charges its wire (design
+note on the leakage model, "Attempts at the breakeven"). Every read bit line has VGND on both
+sides. The tracks between the two read bit lines keep a falling neighbour from
 pulling down a bit line that reads 0, and the edge tracks do the same for the next column. The
 tracks between each read and write bit line are there because the write bit lines follow the input
 latches and can switch close to the rising edge, when the precharge has just turned off.
@@ -64,7 +66,7 @@ RBL0 to WBL                   0.15 fF
 WBL, total                    24.1 fF    10 fF
 RWL0_k, RWL1_k                1.5 fF
 WWL_k                         1.5 fF
-NL_k                          1.3 fF
+NL_k                          1.2 fF
 ============================  =========  ==================
 
 The read bit lines carry twice the estimate, because they run 89 um rather than 55 um and 15 fF
