@@ -51,7 +51,7 @@ current through the access devices, so the model holds only for this idle state.
 The second deck drives one brz_nullify_driver with DEAD high into sixteen cells of ones and a
 capacitor for the line's wire. The wire is read from the extraction of brz_column as the sum of the
 capacitors on one word's NL net in one column, for the largest of the sixteen words, times sixteen
-columns (20.9 fF). Coupling to other nets is counted as capacitance to ground. The cells supply the
+columns (18.9 fF). Coupling to other nets is counted as capacitance to ground. The cells supply the
 gates of the sixteen discharge devices. NULLIFY rises at 10 ns and falls at 16 ns, and the charge
 drawn from the driver's supply and from the cells' supplies between 9.5 and 22 ns gives E_driver
 and E_cells. The deck checks that the word held ones before and zeros after.
@@ -256,6 +256,123 @@ discharge gate pulls Q down, the pull-up of Q stays on until QB has risen throug
 of QB (W 0.42 um, L 0.5 um), so the two fight for the whole flip. The saved power, 11.9 nW for a
 word of ones at ff, is close to the review's estimate. Even with the line alone the breakeven
 would be 690 cycles.
+
+Attempts at the breakeven
+-------------------------
+
+Two changes to the nullify path were tried against the stretch row. Each energy figure is from the
+model bench at ff_1v98_100C (``signoff sim signoff/brinz.toml model``, extracted column), and each
+timing figure from the driver's block benches (``signoff sim benches/crossings.toml
+nullify_driver`` at ss_1v62_0C and ff_1v98_100C, ``nullify_width`` at ss_1v62_0C, schematic). The
+breakeven before either change was 4245 cycles, from 504.4 fJ against 11.88 nW (commit cd82a7b,
+with the line's edge from the bench of commit 93683e0). The kept driver is commit 0a2c809 and the
+narrow line commit 1825185.
+
+The first is the driver's edge. A faster rise of NL turns the discharge gates on sooner and
+shortens the fight in each cell, but a wider output pfet adds its own gate and drain to what the
+driver charges. The output pfet stays pfet_01v8_hvt, since it is off in every live word. With the
+line's wire at 20.89 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output pfet / pull-down (um)
+     - NL rise, 10 to 90 %, ss / ff (ns)
+     - NULLIFY to far end, ss / ff (ns)
+     - NL fall at ss (ns)
+     - Shortest clearing pulse at ss (ns)
+     - Driver and gates (fJ)
+     - Cells (fJ)
+     - Total (fJ)
+     - Breakeven (cycles)
+   * - 2.0 / 1.0, before
+     - 0.274 / 0.171
+     - 0.205 / 0.120
+     - 0.217
+     - 0.415
+     - 77.9
+     - 344.5
+     - 504.4
+     - 4245
+   * - 4.0 / 1.0
+     - 0.150 / 0.118
+     - 0.162 / 0.104
+     - 0.271
+     - 0.260
+     - 93.9
+     - 332.8
+     - 508.6
+     - 4281
+   * - 1.0 / 1.0
+     - 0.559 / 0.320
+     - 0.333 / 0.184
+     - 0.189
+     - above 0.6
+     - 69.7
+     - 377.0
+     - 528.6
+     - 4449
+   * - 3.0 / 0.5, kept
+     - 0.185 / 0.120
+     - 0.162 / 0.096
+     - 0.323
+     - 0.284
+     - 80.7
+     - 334.0
+     - 496.6
+     - 4179
+
+The energy has a shallow minimum near today's edge. Doubling the pfet saved 11.7 fJ in the cells
+and cost 16.0 fJ in the driver. Halving it cost 32.5 fJ in the cells, and no pulse of the width
+bench's list, up to 0.6 ns at the source, cleared the word at ss. The kept variant widens the
+pfet to 3.0 um and halves the pull-down, which takes load off clear_n and shortens the time both
+output devices conduct as clear_n falls. It shortens the shortest clearing pulse at ss from 0.415
+to 0.284 ns, and NL then falls 0.32 ns after NULLIFY at ss instead of 0.22 ns. The dead setup
+bench (``signoff sim benches/crossings.toml dead_setup``, five locked corners) still keeps the
+written 1 at every corner with DEAD 0.02 to 0.06 ns after NULLIFY at the pins, as before, and the
+line's glitch there grew from 2.7 % to 5.1 % of VDD at sf_1v98_100C, the worst.
+
+The second is the line itself. NL was drawn 0.24 um wide, as the word lines are. At met1's least
+width of 0.14 um, with a pad round its mcon, one column's NL wiring fell from 1.305 to 1.181 fF,
+and a word's line across sixteen columns from 20.89 to 18.89 fF. Moving the narrowed line by 0.1
+to 0.4 um up or down raised it again, to 18.96 to 20.12 fF, since it already sits midway between
+the write bit line pads above and the read stacks' vias below, so nothing else was moved. The
+column stays DRC and LVS clean (``signoff run signoff/brz_column.toml``, SIGNOFF PASS), and its
+area is unchanged. The column's wiring fell from 232.1 to 230.4 fF, bitline_hold at ff_1v98_100C
+moved from 0.99257 to 0.99254 VDD, and WWL, RWL0 and RWL1 of a word moved by under 0.3 % (23.45,
+23.83 and 27.65 fF across sixteen columns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Line wire (fJ)
+     - Driver and gates (fJ)
+     - Cells (fJ)
+     - Total (fJ)
+     - Breakeven (cycles)
+   * - before
+     - 81.9
+     - 77.9
+     - 344.5
+     - 504.4
+     - 4245
+   * - narrow line
+     - 74.1
+     - 77.9
+     - 342.6
+     - 494.6
+     - 4163
+   * - narrow line and the 3.0 / 0.5 driver
+     - 74.1
+     - 80.6
+     - 332.6
+     - 487.3
+     - 4101
+
+The two together take the breakeven from 4245 to 4101 cycles, 3.4 %, with the saved power
+unchanged at 11.88 nW. The cells' flip is still two thirds of the energy, and on its own it needs
+2800 cycles, so neither the driver nor the line can bring the row to 1000.
 
 Planted fault
 -------------
