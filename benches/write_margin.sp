@@ -1,0 +1,105 @@
+Brinz bit cell: static write trip in both directions, one instance
+
+.param ramp_time = 8u
+.param settle = 20n
+.param edge = 1n
+.param fall_from = {2 * settle}
+.param fall_to = {fall_from + ramp_time}
+.param rise_from = {fall_to + settle}
+.param rise_to = {rise_from + ramp_time}
+.param stop = {rise_to + settle}
+.csparam fall_from = {fall_from}
+.csparam fall_to = {fall_to}
+.csparam rise_from = {rise_from}
+.csparam rise_to = {rise_to}
+.csparam settle = {settle}
+
+* supplies and write wordline
+vpwr vpwr 0 {vdd}
+vwwl wwl 0 {vdd}
+
+* The trips come from a slow ramp, not a DC sweep. In a DC sweep of this cell, with WWL high,
+* Newton failed at single points of the sweep well before the trip, and the gmin stepping that
+* restarted them landed on either state or on the metastable point.
+* WBLB low writes a 1, WBL falls to 0 over ramp_time (1 to 0 trip), returns to VDD with the 0
+* held, then WBLB falls to 0 (0 to 1 trip). A ramp four times slower moves the trips up by
+* under 1 mV, and one four times faster moves them down by 2 mV.
+vwbl wbl 0 pwl(0 {vdd} {fall_from} {vdd} {fall_to} 0 {fall_to + edge} 0 {fall_to + 2 * edge} {vdd})
+vwblb wblb 0 pwl(0 0 {settle} 0 {settle + edge} {vdd} {rise_from} {vdd} {rise_to} 0)
+
+* read wordlines and the nullify line low, read bitlines high
+xcell wwl wbl wblb 0 0 vpwr vpwr 0 vpwr 0 brz_bitcell
+
+* The trapezoidal rule rang at the flip of some samples at sf (Q and QB swapping order on
+* alternate steps), so the deck integrates with Gear.
+.options method=gear
+.save v(xcell.q) v(xcell.qb) v(wbl) v(wblb) v(vpwr)
+.tran 0.1n {stop} 0 1n
+
+.control
+run
+let supply = v(vpwr)[0]
+
+* Near the trip some samples rest in a third state with Q and QB both near VDD/2, either
+* side of each other, before they fall through to the written state. A flip is counted only
+* where Q - QB passes half of VDD the other way, so a trip is where the cell is written beyond
+* doubt, at or below the first crossing of Q and QB.
+let split = v(xcell.q) - v(xcell.qb)
+let at_zero = split lt -0.5 * supply
+let at_one = split gt 0.5 * supply
+let last = length(split) - 1
+let before = last - 1
+let later = time[1,$&last]
+let split_later = split[1,$&last]
+let zero_later = at_zero[1,$&last]
+let one_later = at_one[1,$&last]
+let to_zero = abs(zero_later - at_zero[0,$&before])
+let to_one = abs(one_later - at_one[0,$&before])
+let wbl_later = v(wbl)[1,$&last]
+let wblb_later = v(wblb)[1,$&last]
+
+* A leg whose start state was not held through the settle before it, or that does not flip
+* exactly once, gets a trip of -VDD, so that one such sample pulls mean minus three sigma
+* far below zero. A flip count is a mean times a length, so it is compared with a tolerance.
+
+* one to zero
+let held = (later gt fall_from - settle) * (later le fall_from)
+let leg = (later gt fall_from) * (later le fall_to)
+let flips = mean(to_zero * leg) * length(leg)
+let trip_one_to_zero = -supply
+if vecmax((split_later le 0) * held) > 0
+  echo "one_to_zero failed: Q did not stay above QB before the leg"
+else
+  if abs(flips - 1) > 0.5
+    echo "one_to_zero failed: $&flips flips"
+  else
+    let trip_one_to_zero = vecmax(wbl_later * zero_later * leg)
+  end
+end
+
+* zero to one
+let held = (later gt rise_from - settle) * (later le rise_from)
+let leg = (later gt rise_from) * (later le rise_to)
+let flips = mean(to_one * leg) * length(leg)
+let trip_zero_to_one = -supply
+if vecmax((split_later ge 0) * held) > 0
+  echo "zero_to_one failed: Q did not stay below QB before the leg"
+else
+  if abs(flips - 1) > 0.5
+    echo "zero_to_one failed: $&flips flips"
+  else
+    let trip_zero_to_one = vecmax(wblb_later * one_later * leg)
+  end
+end
+
+let one_to_zero_fraction = trip_one_to_zero / supply
+let zero_to_one_fraction = trip_zero_to_one / supply
+let margin = min(one_to_zero_fraction, zero_to_one_fraction)
+echo "write_trip_one_to_zero_v = $&trip_one_to_zero"
+echo "write_trip_zero_to_one_v = $&trip_zero_to_one"
+echo "write_trip_one_to_zero_fraction = $&one_to_zero_fraction"
+echo "write_trip_zero_to_one_fraction = $&zero_to_one_fraction"
+echo "margin_fraction = $&margin"
+.endc
+
+.end
