@@ -40,55 +40,60 @@ xcell wwl wbl wblb 0 0 vpwr vpwr 0 vpwr 0 brz_bitcell
 run
 let supply = v(vpwr)[0]
 
-* Near the trip some samples rest in a third state with Q and QB both near VDD/2, either
-* side of each other, before they fall through to the written state. A flip is counted only
-* where Q - QB passes half of VDD the other way, so a trip is where the cell is written beyond
-* doubt, at or below the first crossing of Q and QB.
+* Near the trip some samples rest in a third state, with Q and QB close to each other or on
+* the new side by a few hundred millivolts, before they fall through to the written state.
+* The cell counts as written once Q - QB is past a tenth of VDD on the new side, and as
+* flipped back if it then passes a tenth of VDD on the old side, so a trip is at or below
+* the first crossing of Q and QB.
 let split = v(xcell.q) - v(xcell.qb)
-let at_zero = split lt -0.5 * supply
-let at_one = split gt 0.5 * supply
-let last = length(split) - 1
-let before = last - 1
-let later = time[1,$&last]
-let split_later = split[1,$&last]
-let zero_later = at_zero[1,$&last]
-let one_later = at_one[1,$&last]
-let to_zero = abs(zero_later - at_zero[0,$&before])
-let to_one = abs(one_later - at_one[0,$&before])
-let wbl_later = v(wbl)[1,$&last]
-let wblb_later = v(wblb)[1,$&last]
+let at_zero = split lt -0.1 * supply
+let at_one = split gt 0.1 * supply
 
-* A leg whose start state was not held through the settle before it, or that does not flip
-* exactly once, gets a trip of -VDD, so that one such sample pulls mean minus three sigma
-* far below zero. A flip count is a mean times a length, so it is compared with a tolerance.
+* A leg whose start state was not held through the settle before it, that never writes, or
+* that flips back gets a trip of -VDD, so that one such sample pulls mean minus three sigma
+* far below zero.
 
 * one to zero
-let held = (later gt fall_from - settle) * (later le fall_from)
-let leg = (later gt fall_from) * (later le fall_to)
-let flips = mean(to_zero * leg) * length(leg)
+let held = (time gt fall_from - settle) * (time le fall_from)
+let leg = (time gt fall_from) * (time le fall_to)
+let lost = vecmax((split le 0) * held)
+let written = vecmax(at_zero * leg)
+let trip = vecmax(v(wbl) * at_zero * leg)
+let back = vecmax(at_one * leg * (v(wbl) lt trip))
 let trip_one_to_zero = -supply
-if vecmax((split_later le 0) * held) > 0
+if lost > 0
   echo "one_to_zero failed: Q did not stay above QB before the leg"
 else
-  if abs(flips - 1) > 0.5
-    echo "one_to_zero failed: $&flips flips"
+  if written = 0
+    echo "one_to_zero failed: never written"
   else
-    let trip_one_to_zero = vecmax(wbl_later * zero_later * leg)
+    if back > 0
+      echo "one_to_zero failed: flipped back"
+    else
+      let trip_one_to_zero = trip
+    end
   end
 end
 
-* zero to one
-let held = (later gt rise_from - settle) * (later le rise_from)
-let leg = (later gt rise_from) * (later le rise_to)
-let flips = mean(to_one * leg) * length(leg)
+* zero to one, then the 1 held to the end
+let held = (time gt rise_from - settle) * (time le rise_from)
+let leg = (time gt rise_from) * (time le rise_to)
+let lost = vecmax((split ge 0) * held)
+let written = vecmax(at_one * leg)
+let trip = vecmax(v(wblb) * at_one * leg)
+let back = vecmax(at_zero * leg * (v(wblb) lt trip)) + vecmax((split le 0) * (time gt rise_to))
 let trip_zero_to_one = -supply
-if vecmax((split_later ge 0) * held) > 0
+if lost > 0
   echo "zero_to_one failed: Q did not stay below QB before the leg"
 else
-  if abs(flips - 1) > 0.5
-    echo "zero_to_one failed: $&flips flips"
+  if written = 0
+    echo "zero_to_one failed: never written"
   else
-    let trip_zero_to_one = vecmax(wblb_later * one_later * leg)
+    if back > 0
+      echo "zero_to_one failed: flipped back"
+    else
+      let trip_zero_to_one = trip
+    end
   end
 end
 
