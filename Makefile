@@ -131,6 +131,7 @@ crossings: all
 	@exit $$(cat $(CROSSINGS_OUT)/status)
 
 # Outside CI: one bench on a variant of its stimulus, through a copy of its deck
+VARIANT_CONFIG = signoff/brinz.toml
 # $(1) target, $(2) bench, $(3) deck variable, $(4) variant, $(5) stimulus.py arguments
 define variant
 $(BUILD)/benches/$(4)_stim.spice: benches/stimulus.py benches/sequence.py
@@ -142,7 +143,7 @@ $(BUILD)/benches/$(4).sp: benches/$(2).sp
 	sed -e 's#\.\./#../../#g' -e 's#$(2)_stim#$(4)_stim#' $$< > $$@
 
 $(1): all $(BUILD)/benches/$(4).sp $(BUILD)/benches/$(4)_stim.spice
-	signoff sim signoff/brinz.toml $(2) --corner $$(CORNER) \
+	signoff sim $$(VARIANT_CONFIG) $(2) --corner $$(CORNER) \
 	  -D $(3)=$(BUILD)/benches/$(4).sp --out $(BUILD)/$(1)
 endef
 
@@ -164,7 +165,14 @@ $(eval $(call variant,powerdown-stopped,powerdown,powerdown_deck,powerdown_stopp
 # of 20 ps in place of 200 ps, each beside the nullify bench as it runs in sign-off.
 nullify-damped: CORNER = tt_1v80_27C
 $(eval $(call variant,nullify-damped,nullify,nullify_deck,nullify_damped,nullify --xmu 0.45))
+# The fine step takes longer than the bench's time-out, so it runs under a configuration that
+# includes the sign-off's and multiplies every time-out by four.
 nullify-fine-step: CORNER = tt_1v80_27C
+nullify-fine-step: VARIANT_CONFIG = $(BUILD)/benches/patient.toml
+nullify-fine-step: $(BUILD)/benches/patient.toml
+$(BUILD)/benches/patient.toml:
+	@mkdir -p $(dir $@)
+	printf 'include = "signoff/brinz.toml"\npatience = 4\n' > $@
 $(eval $(call variant,nullify-fine-step,nullify,nullify_deck,nullify_fine_step,nullify --max-step-ps 20))
 
 # The datasheet's plots, remade by hand from the last sign-off run (make signoff)
