@@ -1,13 +1,13 @@
 Brinz nullify: shortest NULLIFY pulse that clears one cell, over mismatch
 
-.param tr=0.05n
-.param width=0.8n
+.csparam top={vdd}
 
 vsupply VPWR 0 {vdd}
 
 * NULLIFY pulse, DEAD held high
 * ngspice ignores the case of node names, so the source drives a node named apart from NULLIFY.
-vnullify nullify_source 0 pwl 0 0 0.3n 0 {0.3n+tr} {vdd} {0.3n+width} {vdd} {0.3n+width+tr} 0
+* Each trial alters the pulse in place, which costs a quarter less than alterparam and reset.
+vnullify nullify_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.8n 1)
 xbuf_nullify nullify_source 0 0 VPWR VPWR NULLIFY sky130_fd_sc_hd__buf_4
 
 xdut VPWR NULLIFY NL VPWR 0 brz_nullify_driver
@@ -57,33 +57,26 @@ xcell15 0 VPWR 0 0 0 VPWR VPWR NL VPWR 0 brz_bitcell
 + v(xcell12.q)={vdd} v(xcell12.qb)=0 v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)={vdd} v(xcell14.qb)=0
 + v(xcell15.q)={vdd} v(xcell15.qb)=0
 
+* device bypass moved the nominal figure at ss by 0.04 ps
+.options bypass=1
+
 .control
 save v(VPWR) v(NULLIFY) v(xcell0.q)
 
-* widths at the source: the upper bound, the lower bound, then the bisection
+* flat top of the source pulse, bisected between bounds that give about 0.08 and 0.63 ns at the pin
 * A width clears when the true node of xcell0 stays below 10 % of VDD from 1 ns to 5 ns after
-* NULLIFY falls at its pin. A sample whose upper bound does not clear, or whose lower
-* bound does, prints 99 ns, which fails the row however the other samples fall.
-let clearing = 800e-12
-let failing = 120e-12
-let bisections = 8
-let trials = bisections + 2
+* NULLIFY falls at its pin. A sample that clears at no width of the bisection, or at every one,
+* prints 99 ns, which fails the row however the other samples fall.
+let clearing = 550e-12
+let failing = 30e-12
+let trials = 7
 let trial = 0
 let pulse_ns = -1
 let failing_ns = -1
 let bracketed = 1
 while trial < trials
-  if trial = 0
-    let trial_width = clearing
-  else
-    if trial = 1
-      let trial_width = failing
-    else
-      let trial_width = (clearing + failing) / 2
-    end
-  end
-  alterparam width = $&trial_width
-  reset
+  let trial_width = (clearing + failing) / 2
+  alter @vnullify[pulse] = [ 0 $&top 0.3e-9 50e-12 50e-12 $&trial_width 1 ]
   let stop = 0.3e-9 + trial_width + 5.7e-9
   tran 5p $&stop 0 20p
 
@@ -101,7 +94,7 @@ while trial < trials
   * A pulse too short to reach half supply at the pin has no width there, so its window
   * follows the source.
   let width_ns = 0
-  let fall = 0.3e-9 + trial_width + 50e-12
+  let fall = 0.3e-9 + trial_width + 75e-12
   if peak > half
     meas tran null_up when v(NULLIFY)=$&half rise=1
     meas tran null_down when v(NULLIFY)=$&half fall=1
@@ -127,16 +120,6 @@ while trial < trials
     break
   end
 
-  if trial = 0 and cleared = 0
-    echo "the upper bound left the cell at 1"
-    let bracketed = 0
-    break
-  end
-  if trial = 1 and cleared = 1
-    echo "the lower bound cleared the cell"
-    let bracketed = 0
-    break
-  end
   if cleared = 1 and width_ns = 0
     echo "the cell cleared under a pulse that stayed below half supply at the pin"
     let bracketed = 0
@@ -153,10 +136,10 @@ while trial < trials
 end
 
 let nullify_pulse_ns = pulse_ns
-if bracketed = 0
+if bracketed = 0 or pulse_ns = -1 or failing_ns = -1
   let nullify_pulse_ns = 99
 end
-let bisection_steps = trial - 2
+let bisection_steps = trial
 let failing_pulse_ns = failing_ns
 print nullify_pulse_ns bisection_steps failing_pulse_ns
 .endc

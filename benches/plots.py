@@ -73,7 +73,6 @@ def read_waves(raw, png):
         ("PRE_N", ("v(xmacro.pre_n)",)),
         ("read bitlines 0 and 1, port 0", ("v(xmacro.xarray.rbl0_0)", "v(xmacro.xarray.rbl0_1)")),
         ("RDATA0[0] (1), RDATA0[1] (0)", ("v(rdata0_0)", "v(rdata0_1)")),
-        ("captured RDATA0[0]", ("v(cap0_0)",)),
     )
     figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(SIZE[0], 6.4), dpi=DPI)
     for axis, (label, names) in zip(axes, traces):

@@ -1,11 +1,13 @@
-"""Read-back check of a macro run: captured data against the replayed writes, and access time."""
+"""Read-back check of a macro run: RDATA at the capture gate against the replayed writes, and access time."""
 
 import numpy as np
 
 import sequence as seq
 from waves import crossings, signal
 
-CAPTURE_DELAY_NS = 1.5
+# RDATA must hold its level for this long before the capture gate closes, the kit latch's
+# setup for the slews seen here with room to spare
+CAPTURE_SETUP_NS = 0.5
 HIGH = 0.8
 LOW = 0.2
 
@@ -32,12 +34,15 @@ def check(waves, sequence, vdd, cycles=None):
 
     The worst access is None when no read of a 1 was timed.
 
-    Data is taken from the bench's capture latches shortly after the falling
-    edge.  Access is the CLK pin's rising edge to the last RDATA pin of a read
-    crossing VDD/2 upwards (a 0 needs no transition).
+    The bench loads every RDATA pin as a capture latch's D input would, and a read
+    is right when its pin holds the expected level, above HIGH or below LOW of
+    VDD, for the CAPTURE_SETUP_NS before the capture gate clk_n rises.  Access is
+    the CLK pin's rising edge to the last RDATA pin of a read crossing VDD/2
+    upwards (a 0 needs no transition).
     """
     time = signal(waves, "time") * 1e9
     rising, falling = clock_edges(time, signal(waves, "v(clk)"), vdd, len(sequence.cycles))
+    gate = crossings(time, signal(waves, "v(clk_n)"), vdd / 2, rising=True)
     errors = 0
     bits = 0
     worst = None
@@ -45,19 +50,25 @@ def check(waves, sequence, vdd, cycles=None):
     for index, port, address, word in seq.expected_reads(sequence):
         if cycles is not None and index not in cycles:
             continue
-        sample = falling[index] + CAPTURE_DELAY_NS
+        closes = gate[gate > rising[index]]
+        if len(closes) == 0:
+            raise SequenceMismatch(f"the capture gate never closes after edge {index}")
+        start, stop = closes[0] - CAPTURE_SETUP_NS, closes[0]
+        inside = (time > start) & (time < stop)
         for bit in range(seq.BITS):
             expected = word >> bit & 1
-            captured = np.interp(sample, time, signal(waves, f"v(cap{port}_{bit})")) / vdd
-            got = 1 if captured > HIGH else 0 if captured < LOW else None
+            pin = signal(waves, f"v(rdata{port}_{bit})")
+            levels = np.concatenate((np.interp([start, stop], time, pin), pin[inside])) / vdd
+            lowest, highest = levels.min(), levels.max()
+            got = 1 if lowest > HIGH else 0 if highest < LOW else None
             bits += 1
             if got != expected:
                 errors += 1
                 misses.append(f"{sequence.cycles[index].label} port {port} word {address} "
-                              f"bit {bit}: expected {expected}, captured {captured:.2f} VDD")
+                              f"bit {bit}: expected {expected}, RDATA from {lowest:.2f} to "
+                              f"{highest:.2f} VDD before the capture gate closed")
                 continue
             if expected:
-                pin = signal(waves, f"v(rdata{port}_{bit})")
                 edges = crossings(time, pin, vdd / 2, rising=True)
                 edges = edges[(edges > rising[index]) & (edges < falling[index])]
                 if len(edges) == 0:
@@ -73,8 +84,8 @@ def check(waves, sequence, vdd, cycles=None):
 def rdata_hold(waves, sequence, vdd):
     """Shortest hold of a read 1 on RDATA, in ns: (after the CLK pin falls, after the capture gate closes).
 
-    RDATA returns low once the precharge is back after CLK falls.  The
-    capture latches close on the rising edge of clk_n.  Returns None when no
+    RDATA returns low once the precharge is back after CLK falls.  A capture
+    latch would close on the rising edge of clk_n.  Returns None when no
     1 was read.
     """
     time = signal(waves, "time") * 1e9

@@ -23,6 +23,10 @@ CLOCK_BUFFER_LAG_NS = 0.05
 # powerdown it moved nanoampere currents at tt (doc/notes/idle_leakage.rst).
 BYPASS = {"patterns", "nullify"}
 
+# input capacitance of sky130_fd_sc_hd__dlxtn_1 in the kit's typical Liberty, fF
+LATCH_D_FF = 1.8
+LATCH_GATE_FF = 1.75
+
 # Step cap of a sequence, in ps, where it is not 200. With the clock stopped the step grows to
 # the cap, and at 1 ns the idle and power-down currents at ff moved by 0.2 % at most against
 # 200 ps, for 10 % less CPU time (doc/notes/idle_leakage.rst).
@@ -165,10 +169,13 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=None, xmu=None):
         lines.append(f"xbuf_{pin} s_{pin} 0 0 vddb vddb {pin} {HD}buf_2")
     lines += ["", "* macro",
               "xmacro " + " ".join(MACRO_PINS) + " vddm 0 brz_macro",
-              "", "* read data captured on the falling edge, with 10 fF of wire"]
+              "",
+              "* RDATA into the D input of a sky130_fd_sc_hd__dlxtn_1 capture latch and 10 fF of wire,",
+              "* and clk_n into the gates of the 32 latches. The latches themselves are left out, since",
+              "* their clock inverters switch at every edge, and RDATA is checked where they would close.",
+              f"cgate clk_n 0 {len(OUTPUTS) * LATCH_GATE_FF:g}f"]
     for pin in OUTPUTS:
-        capture = pin.replace("rdata", "cap")
-        lines.append(f"xlat_{pin} {pin} clk_n 0 0 vddb vddb {capture} {HD}dlxtn_1")
+        lines.append(f"cd_{pin} {pin} 0 {LATCH_D_FF:g}f")
         lines.append(f"cw_{pin} {pin} 0 10f")
     lines.append(f"xready_load ready 0 0 vddb vddb ready_buf {HD}buf_1")
     if sequence.stored:

@@ -8,11 +8,7 @@
 .include ../build/benches/wake_stim.spice
 
 .control
-save v(clk) i(vmacro)
-+ v(cap0_0) v(cap0_1) v(cap0_2) v(cap0_3) v(cap0_4) v(cap0_5) v(cap0_6) v(cap0_7)
-+ v(cap0_8) v(cap0_9) v(cap0_10) v(cap0_11) v(cap0_12) v(cap0_13) v(cap0_14) v(cap0_15)
-+ v(cap1_0) v(cap1_1) v(cap1_2) v(cap1_3) v(cap1_4) v(cap1_5) v(cap1_6) v(cap1_7)
-+ v(cap1_8) v(cap1_9) v(cap1_10) v(cap1_11) v(cap1_12) v(cap1_13) v(cap1_14) v(cap1_15)
+save v(clk) v(clk_n) i(vmacro)
 + v(rdata0_0) v(rdata0_1) v(rdata0_2) v(rdata0_3) v(rdata0_4) v(rdata0_5) v(rdata0_6) v(rdata0_7)
 + v(rdata0_8) v(rdata0_9) v(rdata0_10) v(rdata0_11) v(rdata0_12) v(rdata0_13) v(rdata0_14)
 + v(rdata0_15) v(rdata1_0) v(rdata1_1) v(rdata1_2) v(rdata1_3) v(rdata1_4) v(rdata1_5)

@@ -656,6 +656,59 @@ At ff_1v98_100C a nullify of a word of ones draws 504 fJ: 82 fJ for the wire of 
 cells, where each pull-up fights its discharge gate until QB has risen. A dead word saves 11.9 nW,
 so the nullify pays for itself after 4245 cycles of 10 ns, against the stretch limit of 1000.
 
+Margins over mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+Each margin is taken over 30 mismatch samples of one schematic bit cell at every corner, mean
+less three sigma for a lower bound and mean plus three sigma for an upper one (design note on
+margins over mismatch). write_margin is the static write trip, the lower of a write of 0 and a
+write of 1, as a fraction of VDD. nullify_mismatch is the shortest NULLIFY pulse at the pin after
+which the cell stays under 10 % of VDD, with the driver and the word's load on its line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_snm at 1.62 V
+     - Write of 0, mean / sigma
+     - Write of 1, mean / sigma
+     - write_margin
+     - nullify_mismatch, mean / mean plus three sigma
+   * - tt_1v80_27C
+     - 517 mV
+     - 0.815 / 0.059 V
+     - 0.785 / 0.053 V
+     - 0.356 VDD
+     - 0.152 / 0.176 ns
+   * - ss_1v62_0C
+     - 552 mV
+     - 0.623 / 0.052 V
+     - 0.597 / 0.055 V
+     - 0.278 VDD
+     - 0.255 / 0.300 ns
+   * - ff_1v98_100C
+     - 470 mV
+     - 1.035 / 0.081 V
+     - 1.001 / 0.065 V
+     - 0.414 VDD
+     - 0.125 / 0.145 ns
+   * - fs_1v62_0C
+     - 617 mV
+     - 0.566 / 0.052 V
+     - 0.537 / 0.057 V
+     - 0.238 VDD
+     - 0.209 / 0.251 ns
+   * - sf_1v98_100C
+     - 416 mV
+     - 1.120 / 0.185 V
+     - 1.070 / 0.075 V
+     - 0.428 VDD
+     - 0.118 / 0.135 ns
+
+At sf one sample in 30 does not hold a 1 with its write wordline open and both write bitlines
+high, a state that the write drivers never apply. Its write of 0 counts as a trip at VDD, which
+widens that column's sigma there.
+
 Other runs
 ~~~~~~~~~~
 

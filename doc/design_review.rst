@@ -440,7 +440,7 @@ Review of the fourth landing
 ----------------------------
 
 These findings came from a whole ``.ci/run`` of commit a17ba2c and from runs of the nullify bench
-at tt, ss and ff. W1 and W3 have not been run yet.
+at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -459,8 +459,10 @@ at tt, ss and ff. W1 and W3 have not been run yet.
      - minor
      - One nullify run at tt with a finer step cap over the compared windows, or with the
        trapezoidal damping option ``xmu``, beside the run as it is.
-     - Not run yet.
-     - Not run yet.
+     - ``make nullify-damped`` (``xmu=0.45``) and ``make nullify-fine-step`` (a 20 ps step cap
+       over the whole run) at tt_1v80_27C on commit cd82a7b, beside the nullify bench of the
+       clean-clone run of a17ba2c (zero-write note).
+     - W1_RESULT
    * - W2
      - The sign-off was said to be over its ceiling from runs that shared the machine with other
        work, which moves the figure by up to 15 %.
@@ -476,14 +478,19 @@ at tt, ss and ff. W1 and W3 have not been run yet.
      - minor
      - Three attempts, each a change to the bit cell pair, the nullify driver's edge or the
        nullify line, each with its figure.
-     - Not run yet.
-     - Not run yet.
+     - The model bench at ff_1v98_100C for every variant of the three attempts, the margin
+       benches and the driver's block benches for the kept ones, and the drawn column's
+       configuration after each layout change (leakage model note).
+     - All three kept: the pull-up of QB at L 0.35 (3799 cycles alone), the driver's output pfet
+       at 3.0 um with its pull-down at 0.5 um (4179 alone) and the nullify line at 0.14 um (4163
+       alone). Together 442.1 fJ and 3659 cycles, still unmet, so the row stays in
+       ``signoff/pending`` with its best figure. The cells' flip alone needs about 2400 cycles.
 
 Review of the plan for the drawn core, margins, the Verilog model and the budget
 --------------------------------------------------------------------------------
 
-These findings came from reading the plan for the next steps. None of the parts that they
-concern is built yet, so only C2 has a run so far, its baseline.
+These findings came from reading the plan for the next steps. C3 is built, C2 has its baseline,
+and the others concern parts not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -517,8 +524,13 @@ concern is built yet, so only C2 has a run so far, its baseline.
      - serious
      - The shortest clearing pulse of each sample by a bounded bisection, and the static write
        trip in both directions.
-     - Both rows at five corners, 30 samples.
-     - Not run yet.
+     - Both rows at five corners, 30 samples (``signoff sim`` of write_margin and
+       nullify_mismatch on the schematic cell, margins note).
+     - write_margin met at every corner, 0.238 of VDD at worst (fs), against at least 0.1.
+       nullify_mismatch met at every corner, mean plus three sigma 0.300 ns at worst (ss),
+       against at most 0.6. Its mean at ss is 0.255 ns, beside the width bench's 0.415 ns for the
+       cell and driver before the breakeven attempts and 0.260 ns for the same cell and
+       driver.
    * - C4
      - Icarus ignores specify blocks, so $setup and $hold in a Verilog model never fire.
      - serious

@@ -19,7 +19,7 @@ def ideal_waves(sequence, vdd=1.8, access_ns=2.5, access_of=None, flip=None, hol
     """Waves in which every checked read returns the replayed data.
 
     access_of and hold_of map a cycle index to its own access or hold time;
-    flip names a (cycle index, port, bit) whose captured value is inverted.
+    flip names a (cycle index, port, bit) whose RDATA is inverted.
     The capture gate clk_n follows CLK inverted, gate_ns later.
     """
     time = np.arange(0.0, sequence.stop_ns, STEP_NS)
@@ -28,20 +28,15 @@ def ideal_waves(sequence, vdd=1.8, access_ns=2.5, access_of=None, flip=None, hol
     waves = {"time": time * 1e-9, "v(clk)": vdd * square(time, edges, falls),
              "v(clk_n)": vdd * (1 - square(time, edges + gate_ns, falls + gate_ns))}
     rdata = {(port, bit): np.zeros_like(time) for port in (0, 1) for bit in range(seq.BITS)}
-    capture = {(port, bit): np.zeros_like(time) for port in (0, 1) for bit in range(seq.BITS)}
     for index, port, _, word in seq.expected_reads(sequence):
         access = (access_of or {}).get(index, access_ns)
         hold = (hold_of or {}).get(index, hold_ns)
-        following = edges[index + 1] if index + 1 < len(edges) else sequence.stop_ns
         for bit in range(seq.BITS):
             value = word >> bit & 1
             if flip == (index, port, bit):
                 value ^= 1
-            if word >> bit & 1:
-                rdata[port, bit] += square(time, [edges[index] + access], [falls[index] + hold])
             if value:
-                capture[port, bit] += square(time, [edges[index] + access], [following])
+                rdata[port, bit] += square(time, [edges[index] + access], [falls[index] + hold])
     for (port, bit), wave in rdata.items():
         waves[f"v(rdata{port}_{bit})"] = vdd * wave
-        waves[f"v(cap{port}_{bit})"] = vdd * capture[port, bit]
     return waves

@@ -211,16 +211,16 @@ def test_wake_with_a_wrong_first_read_fails(tmp_path):
     waves = wake_waves()
     index = len(sequence.cycles) - 1
     waves.update({key: value for key, value in ideal_waves(sequence, flip=(index, 0, 0)).items()
-                  if key.startswith("v(cap")})
+                  if key.startswith("v(rdata")})
     save(waves, tmp_path / "wake.raw")
     assert run_post("wake.py", tmp_path).returncode != 0
 
 
 def test_patterns_with_no_one_read_has_no_access(tmp_path):
-    # every RDATA pin and capture stays low, as in a run with an unpowered array
+    # every RDATA pin stays low, as in a run with an unpowered array
     waves = patterns_waves()
     for name in waves:
-        if name.startswith(("v(rdata", "v(cap")):
+        if name.startswith("v(rdata"):
             waves[name] = np.zeros_like(waves[name])
     save(waves, tmp_path / "patterns.raw")
     result = run_post("patterns.py", tmp_path)

@@ -48,7 +48,7 @@ def test_wrong_number_of_edges_fails():
         reads.check(waves, shorter, 1.8)
 
 
-@pytest.mark.parametrize("measure, vector", [(reads.check, "v(cap0_3)"),
+@pytest.mark.parametrize("measure, vector", [(reads.check, "v(rdata0_3)"),
                                               (reads.rdata_hold, "v(clk_n)")])
 def test_missing_vector_fails(measure, vector):
     sequence = seq.patterns()
@@ -82,3 +82,20 @@ def test_rdata_that_never_falls_fails():
     pin[start:] = 1.8
     with pytest.raises(reads.SequenceMismatch):
         reads.rdata_hold(waves, sequence, 1.8)
+
+
+@pytest.mark.parametrize("before_close_ns, fails", [(0.3, True), (0.7, False)])
+def test_read_one_must_hold_through_the_capture_window(before_close_ns, fails):
+    # a 100 ps dip of a read 1, inside or outside the window before the capture gate closes
+    sequence = seq.patterns()
+    index, port, _, word = next(read for read in seq.expected_reads(sequence) if read[3])
+    bit = (word & -word).bit_length() - 1
+    waves = ideal_waves(sequence, hold_ns=1.0, gate_ns=0.05)
+    time = waves["time"] * 1e9
+    close = sequence.cycles[index].edge_ns + seq.PERIOD_NS / 2 + 0.05
+    pin = waves[f"v(rdata{port}_{bit})"]
+    pin[(time > close - before_close_ns) & (time < close - before_close_ns + 0.1)] = 0.0
+    errors, _, _, misses = reads.check(waves, sequence, 1.8)
+    assert (errors == 1) == fails
+    if fails:
+        assert "before the capture gate closed" in misses[0]

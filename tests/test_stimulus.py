@@ -107,3 +107,10 @@ def test_zws_is_a_synchronous_pin_of_the_macro():
     assert "zws" in stimulus.SYNC_PINS
     pins = stimulus.MACRO_PINS
     assert pins[pins.index("we") + 1] == "zws"
+
+
+def test_rdata_carries_the_capture_latch_load_without_the_latch():
+    text = stimulus.harness(seq.patterns())
+    assert "dlxtn" not in text.replace("sky130_fd_sc_hd__dlxtn_1 capture latch", "")
+    assert text.count(f" 0 {stimulus.LATCH_D_FF:g}f") == 32
+    assert f"cgate clk_n 0 {32 * stimulus.LATCH_GATE_FF:g}f" in text

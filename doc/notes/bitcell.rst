@@ -19,3 +19,15 @@ at L 0.15. The lower device was then lengthened to L 0.18, which lifts the stack
 and brings the ratio to 0.13 at ff_1v98_100C (leakage bench, schematic). The cost is a slower read
 of a 1 at ss, 1.62 V, 0 C, from 0.42 ns to 0.44 ns between the read wordline and the sense trip
 (sense block bench, schematic).
+
+Pull-up of QB
+-------------
+
+The two pull-ups were drawn alike at W 0.42, L 0.5, weak enough for a minimum access device to
+write the cell at fs. A nullify, though, pulls Q down against the pull-up of Q, which stays on
+until QB has risen through the pull-up of QB, and that fight is two thirds of the energy of a
+nullify. The pull-up of QB is now L 0.35. It lifts QB sooner, which took the cells' share of a
+nullify at ff_1v98_100C from 344.5 to 299.2 fJ, and made a write of 1 about 25 mV harder. Below
+L 0.35 the off pull-up of a stored 1 leaks visibly more. The variants and their figures are in
+the leakage model note (attempts at the breakeven), and the margins over mismatch in the margins
+note.

@@ -7,7 +7,9 @@ bench was run at the crossings below and at the locked corner beside it.
 
 Every figure of this note comes from the schematic leaves before the leakage pass made the
 idle-off pfets hvt, and the nullify driver and DEAD setup benches drove ideal edges then (design
-note on the shortest NULLIFY pulse). The crossings were not run again after that.
+note on the shortest NULLIFY pulse). The crossings were not run again after that, nor after the
+breakeven attempts changed the bit cell's pull-up of QB, the nullify driver's output stage and the
+drawn nullify line (leakage model note).
 
 .. list-table::
    :header-rows: 1

@@ -216,6 +216,13 @@ is the likely cause. The sense was not changed here.
 Breakeven
 ---------
 
+A nullify of a word of ones costs the wire of its line, the driver with the gates of the sixteen
+discharge devices, and the cells' flip. While the discharge gate pulls Q down, the pull-up of Q
+stays on until QB has risen through the pull-up of QB, so the two fight for the whole flip. The
+figures below are for the design as it stands after the three attempts of the next section, from
+the model bench at each corner (``signoff sim signoff/brinz.toml model``, leaves from their
+schematics, the line's wire from the extracted column).
+
 .. list-table::
    :header-rows: 1
 
@@ -227,48 +234,144 @@ Breakeven
      - Saved (nW)
      - Breakeven (cycles)
    * - ff_1v98_100C
-     - 81.9
-     - 80.9
-     - 336.5
-     - 499.2
-     - 11.88
-     - 4201
+     - 74.1
+     - 80.6
+     - 287.5
+     - 442.1
+     - 12.08
+     - 3659
    * - sf_1v98_100C
-     - 81.9
-     - 77.3
-     - 316.2
-     - 475.4
-     - 24.49
-     - 1941
+     - 74.1
+     - 79.4
+     - 271.2
+     - 424.7
+     - 24.60
+     - 1726
    * - tt_1v80_27C
-     - 67.7
-     - 60.9
-     - 265.3
-     - 393.9
-     - 0.053
-     - 749000
+     - 61.2
+     - 62.3
+     - 224.7
+     - 348.2
+     - 0.084
+     - 417000
 
-The stretch row (1000 dead cycles at ff_1v98_100C) is missed at 4201 cycles, 42 us of dead time.
-The architecture's estimate took only the line, about 90 fJ against 10 nW. The line's wire is
-81.9 fJ and the driver with the sixteen discharge gates another 80.9 fJ, but two thirds of the
-energy is drawn by the cells as they flip: 21 fJ a cell, about 10.6 fC at 1.98 V. While the
-discharge gate pulls Q down, the pull-up of Q stays on until QB has risen through the weak pull-up
-of QB (W 0.42 um, L 0.5 um), so the two fight for the whole flip. The saved power, 11.9 nW for a
-word of ones at ff, is close to the review's estimate. Even with the line alone the breakeven
-would be 690 cycles.
+The stretch row (1000 dead cycles at ff_1v98_100C) is missed at 3659 cycles, 37 us of dead time.
+The cells still draw two thirds of the energy, 18 fJ a cell, and on their own would need 2380
+cycles. The line and the driver with its gates alone would need 1280. The architecture's first
+estimate took only the line, about 90 fJ against 10 nW.
 
 Attempts at the breakeven
 -------------------------
 
-Two changes to the nullify path were tried against the stretch row. Each energy figure is from the
-model bench at ff_1v98_100C (``signoff sim signoff/brinz.toml model``, extracted column), and each
-timing figure from the driver's block benches (``signoff sim benches/crossings.toml
-nullify_driver`` at ss_1v62_0C and ff_1v98_100C, ``nullify_width`` at ss_1v62_0C, schematic). The
-breakeven before either change was 4245 cycles, from 504.4 fJ against 11.88 nW (commit cd82a7b,
-with the line's edge from the bench of commit 93683e0). The kept driver is commit 0a2c809 and the
-narrow line commit 1825185.
+Three changes were tried, one at a time. Every energy figure is from the model bench at
+ff_1v98_100C, and the starting point was 4245 cycles, from 504.4 fJ (line 81.9, driver and gates
+77.9, cells 344.5) against 11.88 nW (commit cd82a7b).
 
-The first is the driver's edge. A faster rise of NL turns the discharge gates on sooner and
+Attempt 1 was the cross-coupled pair. The fight ends when QB has risen, so a stronger pull-up of
+QB shortens it, and a weaker pull-up of Q lowers the current of the fight. Each variant below was
+netlisted from the schematic with the line at 20.89 fF and the driver of commit cd82a7b, and
+"Stored 1" is the VPWR leakage of a cell holding 1, which the saved power also counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MPQ L / MPQB L, W (um)
+     - Cells (fJ)
+     - Total (fJ)
+     - Stored 1, VPWR (pA)
+     - Saved (nW)
+     - Breakeven (cycles)
+   * - 0.5 / 0.5, 0.42, before
+     - 344.5
+     - 504.4
+     - 83.9
+     - 11.88
+     - 4245
+   * - 0.5 / 0.5, 0.84
+     - 405.8
+     - 565.6
+     - 84.7
+     - 11.91
+     - 4750
+   * - 0.5 / 0.35, 0.42, kept
+     - 299.2
+     - 459.0
+     - 90.2
+     - 12.08
+     - 3799
+   * - 0.5 / 0.3, 0.42
+     - 284.3
+     - 444.1
+     - 106.5
+     - 12.60
+     - 3525
+   * - 0.5 / 0.25, 0.42
+     - 270.9
+     - 430.8
+     - 189.0
+     - 15.21
+     - 2831
+   * - 0.75 / 0.35, 0.42
+     - 273.5
+     - 433.3
+     - 90.2
+     - 12.06
+     - 3592
+   * - 1.0 / 0.35, 0.42
+     - 266.3
+     - 426.2
+     - 90.2
+     - 12.05
+     - 3536
+   * - 1.0 / 0.3, 0.42
+     - 255.2
+     - 415.0
+     - 106.5
+     - 12.57
+     - 3303
+
+A wider pull-up of QB costs more than it saves, since its gate hangs on Q. A shorter one helps,
+but below L 0.35 the off pull-up of a stored 1 starts to leak: 27 % more at L 0.3 and more than
+twice as much at L 0.25 (the kit's pfet bins change there), and part of the lower breakeven of
+those variants is only this leakage, which the saved power counts as a gain. We kept MPQB at
+L 0.35, which costs 6 pA a stored 1 at ff (1.6 nA over the array of ones, 1.3 % of the macro's
+idle current of 0.127 uA there). A pull-up of Q at L 1.0 would save another 33 fJ, but the drawn
+pull-up strip has 0.61 um between the contacts of Q and VPWR, so it would need the storage node
+contacts moved. That was not drawn.
+
+The kept pair moved the cell's other figures, each over 30 samples on the schematic cell
+(margins note):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - MPQB L 0.5
+     - MPQB L 0.35
+     - MPQB L 0.25
+   * - hold_snm, worst corner (sf_1v98_100C)
+     - 408.8 mV
+     - 415.7 mV
+     - 419.3 mV
+   * - write of a 1, mean trip at fs_1v62_0C
+     - 0.564 V
+     - 0.537 V
+     - 0.512 V
+   * - write_margin, worst corner met (fs_1v62_0C)
+     - 0.251 VDD
+     - 0.238 VDD
+     - 0.218 VDD
+   * - shortest clearing pulse at ss_1v62_0C, mean
+     - 0.400 ns
+     -
+     - 0.365 ns
+
+The write of a 0 and the read path do not see MPQB. nullify_time and read_access of the whole
+macro with all three changes are in the datasheet. The drawn cell narrows the gate of MPQB to
+0.35 um, and the column stays DRC and LVS clean (``signoff run signoff/brz_column.toml``, SIGNOFF
+PASS).
+
+Attempt 2 was the driver's edge. A faster rise of NL turns the discharge gates on sooner and
 shortens the fight in each cell, but a wider output pfet adds its own gate and drain to what the
 driver charges. The output pfet stays pfet_01v8_hvt, since it is off in every live word. With the
 line's wire at 20.89 fF:
@@ -332,7 +435,7 @@ bench (``signoff sim benches/crossings.toml dead_setup``, five locked corners) s
 written 1 at every corner with DEAD 0.02 to 0.06 ns after NULLIFY at the pins, as before, and the
 line's glitch there grew from 2.7 % to 5.1 % of VDD at sf_1v98_100C, the worst.
 
-The second is the line itself. NL was drawn 0.24 um wide, as the word lines are. At met1's least
+Attempt 3 was the line itself. NL was drawn 0.24 um wide, as the word lines are. At met1's least
 width of 0.14 um, with a pad round its mcon, one column's NL wiring fell from 1.305 to 1.181 fF,
 and a word's line across sixteen columns from 20.89 to 18.89 fF. Moving the narrowed line by 0.1
 to 0.4 um up or down raised it again, to 18.96 to 20.12 fF, since it already sits midway between
@@ -370,9 +473,28 @@ moved from 0.99257 to 0.99254 VDD, and WWL, RWL0 and RWL1 of a word moved by und
      - 487.3
      - 4101
 
-The two together take the breakeven from 4245 to 4101 cycles, 3.4 %, with the saved power
-unchanged at 11.88 nW. The cells' flip is still two thirds of the energy, and on its own it needs
-2800 cycles, so neither the driver nor the line can bring the row to 1000.
+The two together, on the cell of attempt 1's baseline, take the breakeven from 4245 to 4101
+cycles, 3.4 %, with the saved power unchanged at 11.88 nW.
+
+
+All three together give the table of the previous section: 442.1 fJ and 3659 cycles at ff, 14 %
+below the start. Each attempt took some energy off, and none came near 1000 cycles, since the
+cells' flip alone needs about 2400. The row stays unmet and stands in ``signoff/pending`` with
+its best figure.
+
+Bench failure found by attempt 1
+--------------------------------
+
+With MPQB at L 0.25 the energy deck stopped with "the word of ones was not written", and with
+MPQB at L 0.35 the array's all_ones pattern read as all dead at ff_1v98_100C (model_agreement
+588 %). Both decks wrote many cells at once through one sky130_fd_sc_hd__buf_2 on a write
+bitline, sixteen in the energy deck and sixteen words in the array deck, and a stronger pull-up
+of QB held the buffer's low level above the cell's trip. The macro writes one word at a time
+through a write driver per column, so this was the bench's fault. The energy deck now gives each
+cell a pair of buffers of its own, and the array deck drives its write bitlines with
+sky130_fd_sc_hd__buf_8. On the old cell both changes left every printed figure as it was
+(breakeven 4244.7 cycles, model_agreement 5.677 %). The array check did catch it, since a failed
+write shows as a pattern that disagrees with the model, but the energy deck checks only cell 0.
 
 Planted fault
 -------------

@@ -42,6 +42,30 @@ nullify_width`` in 20 to 42 s of CPU time a corner.
      - 0.193 ns
      - 0.170 ns
 
+The table above is for the cell and driver before the breakeven attempts (leakage model note).
+With the pull-up of QB at L 0.35 and the driver's 3.0 um output pfet, the same bench
+(``signoff sim benches/crossings.toml nullify_width``, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shortest width that cleared
+   * - tt_1v80_27C
+     - 0.170 ns
+   * - ss_1v62_0C
+     - 0.260 ns
+   * - ff_1v98_100C
+     - 0.148 ns or less
+   * - fs_1v62_0C
+     - 0.213 ns
+   * - sf_1v98_100C
+     - 0.146 ns or less
+
+At ff and sf every width of the list cleared the word, so the last one bounds the figure. The
+published 0.6 ns now holds more than twice the worst width. The shortest pulse of each cell over
+mismatch is the margins note's nullify_mismatch.
+
 The settling window starts 1 ns after the fall on purpose. At 0.395 ns at ss one cell hung near
 0.4 VDD for about 4 ns before it fell, and a check 5 ns after the pulse alone would have passed
 it.
