@@ -270,6 +270,80 @@ share of a quarter:
      - 18.4
      - 0.13 %
 
+Integration
+-----------
+
+The block supply currents that these energies integrate ring from one time point to the next in
+the trapezoidal rule. In the high phase before zero_nonzero at tt_1v80_27C the input latches'
+current steps by a median 0.52 mA from point to point and dips to -0.30 mA, and ZERO peaks at
+1.869 V in the low phase before it, 0.07 V above VDD. We ran the nullify bench at tt_1v80_27C
+twice more outside CI, each on commit cd82a7b: once with the trapezoidal rule damped
+(``make nullify-damped``, ``.options xmu=0.45``, where 0.5 is the plain rule) and once with the
+step capped at 20 ps in place of 200 ps over the whole run (``make nullify-fine-step``). Beside
+them is the same bench in ``.ci/run`` on a clean clone of commit a17ba2c, whose nullify bench is
+the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As run in sign-off
+     - xmu 0.45
+     - 20 ps step cap
+   * - zero_write_saving (fJ)
+     - 174.22
+     - 175.21
+     - 142.06
+   * - zero_write_saving_pct
+     - 1.53
+     - 1.54
+     - 1.26
+   * - ZWS low, whole macro (fJ)
+     - 11358.04
+     - 11363.55
+     - 11318.35
+   * - ZWS high, whole macro (fJ)
+     - 11183.83
+     - 11188.34
+     - 11176.29
+   * - input latches, ZWS high (fJ)
+     - 854.64
+     - 865.08
+     - 863.85
+   * - brz_zero_detect, ZWS high (fJ)
+     - 183.77
+     - 187.86
+     - 186.29
+   * - nullify time (ns)
+     - 0.4150
+     - 0.4070
+     - 0.3703
+   * - latch current, median step between points (mA)
+     - 0.52
+     - 0.012
+     - 0.0097
+   * - ZERO peak before zero_nonzero (V)
+     - 1.869
+     - 1.778
+     - 1.830
+   * - run time (min)
+     - 14.5
+     - 14.1
+     - 37.8
+
+Damping takes the ringing out, and the whole-macro energies move by 0.05 %, the saving by 0.6 %
+and the block figures by 2.2 % at most. The finer step also takes the ringing out, and it moves
+the whole-macro energies by 0.35 % at most, but the saving, a difference of two of them, falls
+from 174.2 to 142.1 fJ, 18 %. Most of that is in the input latches (the suppressed write's extra
+cost there grows from 40.3 to 57.7 fJ), where the ringing was, and in the array's VPWR (13.7 fJ
+apart between the two cycles with the 200 ps cap, 1.3 fJ with the 20 ps cap, for the same two
+reads). So the saving that the sign-off prints carries an error of about 30 fJ from the step, and
+142 fJ is the better figure. The row zero_write_saving holds either way. We keep the sign-off's
+options, because the 20 ps cap took 2.6 times the run time and the nullify bench runs at five
+corners, and the open item stands in ``signoff/pending``. The run times are wall times with other
+runs beside them. The latch steps and the ZERO peak were read from the runs' waveforms with a
+short script that is not part of the project.
+
 Measurement failures
 --------------------
 
