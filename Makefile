@@ -12,7 +12,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 STIMULI := $(foreach bench,patterns nullify wake powerdown,$(BUILD)/benches/$(bench)_stim.spice)
 
-.PHONY: all netlists sequencer stimuli test signoff sim falling-edge setup-patterns powerdown-stopped nullify-damped nullify-fine-step clean
+.PHONY: all netlists sequencer stimuli test signoff sim falling-edge setup-patterns powerdown-stopped nullify-plain nullify-fine-step clean
 
 all: netlists sequencer stimuli layout
 
@@ -161,10 +161,10 @@ $(eval $(call variant,setup-patterns,patterns,pattern_deck,patterns_setup,patter
 # stacks' leakage for the whole power-down.
 $(eval $(call variant,powerdown-stopped,powerdown,powerdown_deck,powerdown_stopped,powerdown_stopped))
 
-# The zero-write energies against the integration: trapezoidal damping, and a step cap
-# of 20 ps in place of 200 ps, each beside the nullify bench as it runs in sign-off.
-nullify-damped: CORNER = tt_1v80_27C
-$(eval $(call variant,nullify-damped,nullify,nullify_deck,nullify_damped,nullify --xmu 0.45))
+# The zero-write energies against the integration: the plain trapezoidal rule, and a step
+# cap of 20 ps in place of 200 ps, each beside the nullify bench as it runs in sign-off.
+nullify-plain: CORNER = tt_1v80_27C
+$(eval $(call variant,nullify-plain,nullify,nullify_deck,nullify_plain,nullify --xmu 0.5))
 # The fine step takes longer than the bench's time-out, so it runs under a configuration that
 # includes the sign-off's and multiplies every time-out by four.
 nullify-fine-step: CORNER = tt_1v80_27C

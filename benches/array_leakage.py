@@ -23,7 +23,7 @@ OPTIONS = ".option gmin=1e-15 method=gear klu"
 
 # One timeline for every leakage deck, so that leaves and array are averaged over the same
 # windows: every nullify line high at the operating point, live lines released, then up to
-# two write slots, each writing one value into every word that holds it.
+# two write slots, each writing one value into up to eight words that hold it.
 EDGE_NS = 0.1
 RELEASE_NS = 1.0
 SLOTS_NS = (2.0, 5.0)
@@ -41,9 +41,9 @@ ENERGY_WINDOW_NS = (9.5, 22.0)
 ENERGY_STEP_NS = 0.01
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
-# The array deck writes every word that holds a value at once, so each write bitline sinks the
-# pull-ups of up to sixteen cells, which a buf_2 cannot hold low at ff.
-BITLINE_BUFFER = "sky130_fd_sc_hd__buf_8"
+# A write slot opens several words at once, so each write bitline's buffer sinks the pull-ups of
+# all of them. Sixteen held a buf_2's low level above the trip of a 1 at ff.
+WORDS_PER_SLOT = 8
 DOUT_LOAD = "10f"
 VDD = "{vdd}"
 
@@ -106,9 +106,9 @@ def pwl(changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def buffered(net, changes, cell=BUFFER):
+def buffered(net, changes):
     """A kit buffer on the bench supply drives the net from a PWL source."""
-    return [f"v{net} {net}_in 0 {pwl(changes)}", f"x{net} {net}_in 0 0 vbench vbench {net} {cell}"]
+    return [f"v{net} {net}_in 0 {pwl(changes)}", f"x{net} {net}_in 0 0 vbench vbench {net} {BUFFER}"]
 
 
 def header(title):
@@ -243,14 +243,18 @@ def nullify_deck(line_capacitance):
 
 
 def write_slots(words, dead):
-    """Live words grouped by the value written to them, zeros left out since every cell starts at zero."""
-    slots = {}
+    """Live words grouped by the value written to them, at most WORDS_PER_SLOT a slot, zeros left
+    out since every cell starts at zero."""
+    values = {}
     for word, value in enumerate(words):
         if value and not dead >> word & 1:
-            slots.setdefault(value, []).append(word)
+            values.setdefault(value, []).append(word)
+    slots = [(value, targets[start:start + WORDS_PER_SLOT])
+             for value, targets in values.items()
+             for start in range(0, len(targets), WORDS_PER_SLOT)]
     if len(slots) > len(SLOTS_NS):
-        raise BenchError(f"{len(slots)} values to write, the timeline has {len(SLOTS_NS)} slots")
-    return list(slots.items())
+        raise BenchError(f"{len(slots)} write slots needed, the timeline has {len(SLOTS_NS)}")
+    return slots
 
 
 def array_ports():
@@ -307,7 +311,7 @@ def array_deck(patterns, vdd):
     # drivers, set for the first pattern
     previous = next(iter(stimuli.values()))
     for net, changes in previous.items():
-        lines += buffered(net, changes, BITLINE_BUFFER if net.startswith("wbl") else BUFFER)
+        lines += buffered(net, changes)
     lines += buffered("idle", [(0, 0)])
 
     # array: read wordlines, precharge enable and clamp idle low

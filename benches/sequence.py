@@ -287,21 +287,20 @@ def wake(period=PERIOD_NS, t_wake_ns=2.0, word=5):
 
 
 def powerdown(period=PERIOD_NS, clamp_edge=True, settle_ns=100.0, window_ns=50.0):
-    """Checkerboard stored, the clock stopped low in idle, then PD high, one rising edge, stopped again.
+    """Checkerboard written, the clock stopped low in idle, then PD high, one rising edge, stopped again.
 
-    The checkerboard is held from the operating point, and its last word is written once
-    more, so the inputs and write bitlines idle as after writing it. The idle windows
-    follow that write, with PD low. With clamp_edge False PD rises with the clock already
-    stopped, which the interface forbids: the clamp never engages.
+    The idle windows follow the last write, with PD low. With clamp_edge False PD rises
+    with the clock already stopped, which the interface forbids: the clamp never engages.
+    The checkerboard is written, not held by initial conditions, because the operating
+    point with every cell held went into gmin stepping and did not finish at tt_1v80_27C.
     """
-    cycles = _startup(period, clear=False)
-    last = WORDS - 1
-    cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=last,
-                        wdata=checkerboard(last), label=f"write{last}"))
+    cycles = _startup(period)
+    for word in range(WORDS):
+        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), we=True, waddr=word,
+                            wdata=checkerboard(word), label=f"write{word}"))
     idle_ns = cycles[-1].edge_ns + settle_ns
     down_edge_ns = idle_ns + 2 * window_ns + period
     sequence = Sequence("powerdown", cycles)
-    sequence.stored = [checkerboard(word) for word in range(WORDS)]
     if clamp_edge:
         cycles.append(Cycle(edge_ns=down_edge_ns, pd=True, label="clamp"))
     else:

@@ -32,6 +32,10 @@ LATCH_GATE_FF = 1.75
 # 200 ps, for 10 % less CPU time (doc/notes/idle_leakage.rst).
 MAX_STEP_PS = {"powerdown": 1000}
 
+# Trapezoidal damping, 0.5 being the plain rule. The nullify bench stopped on a time step too
+# small at ff_1v98_100C with the plain rule, and 0.45 moved its printed energies by 2.2 % at most.
+XMU = {"nullify": 0.45}
+
 
 def bus(name, width):
     return [f"{name}_{bit}" for bit in range(width)]
@@ -197,6 +201,8 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=None, xmu=None):
     # KLU factors this matrix about eight times faster than the default solver. The
     # step cap keeps the idle half-cycles from running at the print step.
     options = ".options klu bypass=1" if sequence.name in BYPASS else ".options klu"
+    if xmu is None:
+        xmu = XMU.get(sequence.name)
     if xmu is not None:
         options += f" xmu={xmu:g}"
     if max_step_ps is None:
@@ -215,7 +221,7 @@ def main(argv=None):
     parser.add_argument("--max-step-ps", type=float,
                         help="step cap of the transient in place of the sequence's own")
     parser.add_argument("--xmu", type=float,
-                        help="trapezoidal damping, 0.5 being the plain rule")
+                        help="trapezoidal damping in place of the sequence's own, 0.5 being the plain rule")
     args = parser.parse_args(argv)
     text = harness(seq.SEQUENCES[args.sequence](), launch=args.launch,
                    max_step_ps=args.max_step_ps, xmu=args.xmu)

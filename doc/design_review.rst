@@ -459,14 +459,16 @@ at tt, ss and ff.
      - minor
      - One nullify run at tt with a finer step cap over the compared windows, or with the
        trapezoidal damping option ``xmu``, beside the run as it is.
-     - ``make nullify-damped`` (``xmu=0.45``) and ``make nullify-fine-step`` (a 20 ps step cap
-       over the whole run) at tt_1v80_27C on commit cd82a7b, beside the nullify bench of the
-       clean-clone run of a17ba2c (zero-write note).
+     - The nullify bench at tt_1v80_27C on commit cd82a7b with ``xmu=0.45`` and with a 20 ps
+       step cap over the whole run, beside the nullify bench of the clean-clone run of a17ba2c
+       (zero-write note).
      - The latches' ringing goes with either. The whole-macro energies moved by 0.05 % (xmu) and
        0.35 % (20 ps), but the saving moved from 174.2 to 175.2 and 142.1 fJ, 18 % with the fine
        step, more than a few percent. The 20 ps cap took 2.6 times the run time, so the sign-off
-       keeps its options and the item stands open in ``signoff/pending``, with the saving's error
-       of about 30 fJ in the datasheet. zero_write_saving holds either way.
+       keeps its 200 ps cap and the item stands open in ``signoff/pending``, with the saving's
+       error of about 30 fJ in the datasheet. zero_write_saving holds either way. The damping
+       was later taken into the nullify bench, after the plain rule stopped on a time step too
+       small at ff with the cell and driver of the breakeven attempts.
    * - W2
      - The sign-off was said to be over its ceiling from runs that shared the machine with other
        work, which moves the figure by up to 15 %.

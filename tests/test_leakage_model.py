@@ -163,3 +163,10 @@ def test_pwl_edges():
     assert array_leakage.pwl([(0, 0), (2.0, "{vdd}"), (8.0, 0)]) == \
         "pwl(0 0 2n 0 2.1n {vdd} 8n {vdd} 8.1n 0)"
     assert array_leakage.pwl([(0, "{vdd}")]) == "pwl(0 {vdd})"
+
+
+def test_sixteen_words_of_one_value_take_two_slots_of_eight():
+    assert array_leakage.write_slots([0xFFFF] * 16, 0) == [(0xFFFF, list(range(8))),
+                                                          (0xFFFF, list(range(8, 16)))]
+    with pytest.raises(array_leakage.BenchError):
+        array_leakage.write_slots([0xFFFF] * 9 + [0x00FF] * 7, 0)

@@ -144,9 +144,10 @@ def test_energy_cycles_differ_only_in_zws_and_follow_the_same_cycle():
         assert getattr(before[0], name) == getattr(before[1], name)
 
 
-def test_powerdown_stores_its_checkerboard_and_writes_the_last_word_again():
+def test_powerdown_clears_then_writes_its_checkerboard():
     sequence = seq.powerdown()
-    assert sequence.stored == [seq.checkerboard(word) for word in range(seq.WORDS)]
-    assert not sequence.cycles[0].nullify and sequence.cycles[0].pd
-    write = sequence.cycles[1]
-    assert write.we and write.wdata == seq.checkerboard(write.waddr)
+    assert not sequence.stored
+    assert sequence.cycles[0].nullify and sequence.cycles[0].pd
+    writes = sequence.cycles[1:1 + seq.WORDS]
+    assert [cycle.waddr for cycle in writes] == list(range(seq.WORDS))
+    assert all(cycle.we and cycle.wdata == seq.checkerboard(cycle.waddr) for cycle in writes)

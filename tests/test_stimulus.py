@@ -76,7 +76,7 @@ def test_powerdown_gives_one_edge_with_pd_high_and_the_stopped_variant_none():
 
 
 @pytest.mark.parametrize("name, options", [("patterns", ".options klu bypass=1"),
-                                           ("nullify", ".options klu bypass=1"),
+                                           ("nullify", ".options klu bypass=1 xmu=0.45"),
                                            ("wake", ".options klu"),
                                            ("powerdown", ".options klu")])
 def test_device_bypass_only_where_it_was_compared(name, options):
@@ -95,6 +95,7 @@ def test_step_cap_of_each_sequence(name, cap):
 
 def test_stored_words_become_initial_conditions_of_both_cell_nodes():
     sequence = seq.powerdown()
+    sequence.stored = [seq.checkerboard(word) for word in range(seq.WORDS)]
     text = stimulus.harness(sequence)
     for word in range(seq.WORDS):
         for bit in range(seq.BITS):

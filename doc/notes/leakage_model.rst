@@ -62,7 +62,8 @@ Starting states and settling
 Every leakage deck, leaves and array alike, follows one timeline. Every nullify line is high at
 the operating point, so every cell starts at 0 with its stack nodes at their leakage balance.
 Live lines are released at 1 ns, and ones are written from 0 to 1 in up to two write slots at 2
-and 5 ns, one value to every live word that holds it. The write bitlines return to idle at 8 ns.
+and 5 ns, one value to up to eight live words that hold it. The write bitlines return to idle at
+8 ns.
 The currents are averaged over 40 to 60 ns and 60 to 80 ns with a largest step of 2 ns, and the
 bench stops when the two windows of an array figure, of the model figure made from each window's
 leaves, or of the saved power differ by more than 3 %. Single leaf terms of a few fA come out of
@@ -491,10 +492,17 @@ MPQB at L 0.35 the array's all_ones pattern read as all dead at ff_1v98_100C (mo
 bitline, sixteen in the energy deck and sixteen words in the array deck, and a stronger pull-up
 of QB held the buffer's low level above the cell's trip. The macro writes one word at a time
 through a write driver per column, so this was the bench's fault. The energy deck now gives each
-cell a pair of buffers of its own, and the array deck drives its write bitlines with
-sky130_fd_sc_hd__buf_8. On the old cell both changes left every printed figure as it was
-(breakeven 4244.7 cycles, model_agreement 5.677 %). The array check did catch it, since a failed
-write shows as a pattern that disagrees with the model, but the energy deck checks only cell 0.
+cell a pair of buffers of its own, and the array deck writes at most eight words a slot, so
+all_ones takes both slots. On the old cell the energy deck's change left every printed figure as
+it was (breakeven 4244.7 cycles, model_agreement 5.677 %). The array check did catch the failed
+write, since it shows as a pattern that disagrees with the model, but the energy deck checks only
+cell 0.
+
+The array deck first drove its write bitlines with sky130_fd_sc_hd__buf_8 instead. That wrote
+every word, but under the planted fault below it also drove the held live cells so far up against
+their discharge gates that their read stacks were kicked and the array did not settle within 3 %
+at ff_1v98_100C, so the bench stopped with an error and the fault's row never failed (``.ci/run``
+of commit 097c59c). Eight words a slot on the buf_2 keep the fault's behaviour described below.
 
 Planted fault
 -------------

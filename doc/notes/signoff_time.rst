@@ -148,8 +148,8 @@ conditions, shorter idle windows, and one sign-off at ``-j 2``.
 With zero-write suppression
 ---------------------------
 
-The powerdown bench now holds its checkerboard by initial conditions (design note on zero-write
-suppression). Its operating point, with PD high and 512 nodes held, converged at tt_1v80_27C and
+The powerdown bench then held its checkerboard by initial conditions (design note on zero-write
+suppression), until the breakeven attempts made that operating point fail at tt (below). Its operating point, with PD high and 512 nodes held, converged at tt_1v80_27C and
 ff_1v98_100C, and the bench took 262 and 264 s against 477 s before. The nullify bench holds its
 ones the same way no longer: with the eight zero-write cycles its operating point at ss_1v62_0C
 was still in gmin stepping after 7 minutes, and the whole run took 954 s against the 572 s of
@@ -181,3 +181,94 @@ bench 4.7, wake 2.6, zero_detect 1.3 and the flow 1.3. Patterns and nullify are 
 quarters of the sign-off, as before, and a cut worth having must come from their cycles. The
 nullify bench at tt, 14.5 minutes, had outgrown its 18-minute time-out's margin since the
 zero-write cycles were added, so its ``minutes`` is now 22, about 1.5 times that.
+
+Capture latches left out
+------------------------
+
+The margin benches added about 13 core-minutes (2.3 for write_margin and 10.6 for
+nullify_mismatch over five corners), which the sign-off of a17ba2c could not take within its
+ceiling. So the macro benches now load each RDATA pin with the D input of the kit's
+sky130_fd_sc_hd__dlxtn_1 (1.8 fF, beside its 10 fF of wire) and clk_n with the gates of 32
+latches (56 fF), and leave the latches out. A clocked kit cell switches its internal clock
+inverters at every edge, so no device bypass skips it. A read is now right when its RDATA pin
+holds the expected level, above 0.8 or below 0.2 of VDD, for the 0.5 ns before clk_n rises,
+which is where the latch would close. That is longer than the latch's setup in the kit's Liberty
+for the slews seen here, and a glitch anywhere in it fails the read, where a latch would have
+missed all but the last of it. rdata_hold is timed from the same clk_n edge as before.
+
+Every printed figure of the four benches was compared with the harness as it was, on the circuits
+of commit cd82a7b (``signoff sim`` of patterns, nullify, wake and powerdown, four runs side by side
+beside other work), against ``.ci/run`` of commit a17ba2c, which holds the same circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With latches, tt / ss / ff / fs / sf
+     - Without, tt / ss / ff / fs / sf
+   * - read_access (ns)
+     - 1.437 / 2.482 / 1.171 / 1.830 / 1.255
+     - 1.447 / 2.488 / 1.172 / 1.802 / 1.252
+   * - supply_current (mA)
+     - 0.4957 / 0.4593 / 0.6001 / 0.4442 / 0.5795
+     - 0.5016 / 0.4631 / 0.5990 / 0.4455 / 0.5853
+   * - RD_EN to wordline (ns)
+     - 0.210 / 0.334 / 0.180 / 0.282 / 0.183
+     - 0.227 / 0.338 / 0.188 / 0.266 / 0.197
+   * - rdata_hold from clk_n (ns)
+     - 1.323 / 2.007 / 1.051 / 1.611 / 1.167
+     - 1.304 / 1.977 / 1.051 / 1.589 / 1.156
+   * - nullify_time (ns)
+     - 0.415 / 0.617 / 0.360 / 0.565 / 0.379
+     - 0.415 / 0.617 / 0.360 / 0.570 / 0.380
+   * - nullify_short_pulse (ns)
+     - 0.540 / 0.523 / 0.534 / 0.536 / 0.547
+     - 0.540 / 0.524 / 0.534 / 0.535 / 0.547
+   * - zero_write_saving (fJ)
+     - 174.2 / 127.4 / 166.4 / 110.0 / 73.5
+     - 157.0 / 123.1 / -15.0 / 91.3 / 157.4
+   * - wake_time at ss (ns)
+     - 4.344
+     - 4.376
+   * - idle and power-down current at tt, ff (nA)
+     - 9.48, 126.7 and 6.26, 71.5
+     - 10.19, 123.6 and 6.07, 72.1
+
+Read-back, nullify and zero-write cases were right at every corner in both, with the same counts
+of bits. Access, supply current, the holds and the nullify figures moved by 1.5 % at most, the
+short stage delays by up to 8 %, which is the size of the move that any change of the time points
+gives them (tool notes), and the nanoampere currents by up to 7.5 %. The zero-write saving moved
+by 10 to 180 fJ, and at ff_1v98_100C it turned negative. Most of that is in the input latches'
+supply and the array's VPWR in the suppressed window, which the trapezoidal rule makes ring (the
+zero-write note's section on integration). At tt the saving carries about 30 fJ of uncertainty,
+and at ff the noise is as large as the saving. Only its tt figure is a row.
+
+By the run folders, patterns took 65.5 minutes over its five corners against 76.0, nullify 55.9
+against 69.0, wake 2.0 against 2.6 and powerdown 4.7 against 6.8, about 26 minutes less, though
+these runs shared the machine and the earlier ones did not.
+
+Three failures of the first sign-off with the margins
+-----------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 097c59c, the first with the breakeven attempts, the margin
+benches and the capture latches left out, ended SIGNOFF FAIL on three items, none of them a row
+missed by the circuit:
+
+- The nullify bench stopped at ff_1v98_100C on a time step too small 15 ns into the run, at the
+  first falling edge of the clock with every nullify line high. The same deck ran through with
+  ``xmu=0.45`` and without device bypass. It now runs with the damping, which costs nothing (the
+  zero-write note's section on integration).
+- The powerdown bench at tt_1v80_27C was still in dynamic gmin stepping of its operating point,
+  with its checkerboard held by initial conditions, when its 12-minute time-out ended. The
+  nullify bench had met the same with its ones held that way before. The bench writes its
+  checkerboard again, as it did before the zero-write cases, which costs about 1.5 minutes a
+  corner.
+- The planted fault of rotated nullify lines was not caught, because the model bench stopped
+  with an error at ff_1v98_100C instead of printing a failing figure. The array deck's
+  sky130_fd_sc_hd__buf_8 on the write bitlines had driven the held live cells so hard that they
+  did not settle (leakage model note). The deck now writes at most eight words a slot through
+  the buf_2, and the fault is caught at tt, ff and sf as before.
+
+That run took 168.7 core-minutes (9,944 s user and 176 s system in ``make signoff``), but the
+nullify run at ff stopped after 15 ns and the powerdown run at tt ran 12 minutes to its time-out,
+so the figure does not stand for the whole sign-off.

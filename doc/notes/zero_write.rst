@@ -278,10 +278,9 @@ the trapezoidal rule. In the high phase before zero_nonzero at tt_1v80_27C the i
 current steps by a median 0.52 mA from point to point and dips to -0.30 mA, and ZERO peaks at
 1.869 V in the low phase before it, 0.07 V above VDD. We ran the nullify bench at tt_1v80_27C
 twice more outside CI, each on commit cd82a7b: once with the trapezoidal rule damped
-(``make nullify-damped``, ``.options xmu=0.45``, where 0.5 is the plain rule) and once with the
-step capped at 20 ps in place of 200 ps over the whole run (``make nullify-fine-step``). Beside
-them is the same bench in ``.ci/run`` on a clean clone of commit a17ba2c, whose nullify bench is
-the same.
+(``.options xmu=0.45``, where 0.5 is the plain rule) and once with the step capped at 20 ps in
+place of 200 ps over the whole run. Beside them is the same bench in ``.ci/run`` on a clean clone
+of commit a17ba2c, whose nullify bench is the same.
 
 .. list-table::
    :header-rows: 1
@@ -338,11 +337,24 @@ from 174.2 to 142.1 fJ, 18 %. Most of that is in the input latches (the suppress
 cost there grows from 40.3 to 57.7 fJ), where the ringing was, and in the array's VPWR (13.7 fJ
 apart between the two cycles with the 200 ps cap, 1.3 fJ with the 20 ps cap, for the same two
 reads). So the saving that the sign-off prints carries an error of about 30 fJ from the step, and
-142 fJ is the better figure. The row zero_write_saving holds either way. We keep the sign-off's
-options, because the 20 ps cap took 2.6 times the run time and the nullify bench runs at five
-corners, and the open item stands in ``signoff/pending``. The run times are wall times with other
+142 fJ is the better figure. The row zero_write_saving holds either way. The sign-off keeps the
+200 ps cap, because the 20 ps cap took 2.6 times the run time and the nullify bench runs at five
+corners, and the open item stands in ``signoff/pending``.
+
+We first kept the plain rule as well. With the bit cell and nullify driver of the breakeven
+attempts, though, the nullify bench stopped at ff_1v98_100C on a time step too small 15 ns into
+the run (``.ci/run`` of commit 097c59c), and it ran through with the damping and also without
+device bypass. The bench now runs with ``xmu=0.45``, which costs nothing and takes out the
+ringing. ``make nullify-plain`` runs it with the plain rule and ``make nullify-fine-step`` with the
+20 ps cap, each at tt_1v80_27C unless CORNER is given. The run times are wall times with other
 runs beside them. The latch steps and the ZERO peak were read from the runs' waveforms with a
 short script that is not part of the project.
+
+The other corners are worse. When the bench's capture latches were replaced by their input loads,
+which touches no circuit of the macro, the saving at ff_1v98_100C went from 166.4 to -15.0 fJ and
+at sf_1v98_100C from 73.5 to 157.4 fJ, with the whole-macro energies within 1 % (design note on
+sign-off time). The per-corner savings in the table above are therefore within their noise
+everywhere but at tt.
 
 Measurement failures
 --------------------
@@ -378,4 +390,6 @@ write bitlines of the last write. Its CPU time fell from 477 to 262 s at tt and 
 are within 3 nA of the figures before the mode, which now include the detect and the ZWS latch. The nullify
 bench was tried the same way, with its ones held by initial conditions, but its operating point
 went into gmin stepping at ss_1v62_0C and took most of the run, 954 s in all, so it keeps its
-sixteen write cycles, as the design note on sign-off time had found before.
+sixteen write cycles, as the design note on sign-off time had found before. With the pull-up of
+QB at L 0.35 the powerdown bench's operating point with every cell held no longer converged at
+tt_1v80_27C either, so it writes its checkerboard again (design note on sign-off time).
