@@ -115,8 +115,9 @@ word followed by a non-zero one, and the published 0.4 ns still holds. ZWS passe
 of the setup bench down to its last, so its setup is 0.113 ns at most (``.ci/run``, design note
 on zero-write suppression). The access and hold
 are the worst of the five corners in the results below. The shortest NULLIFY pulse that cleared
-a word of ones was 0.415 ns at ss_1v62_0C (design note on the shortest NULLIFY pulse), and 0.6 ns
-is published.
+a word of ones was 0.260 ns at ss_1v62_0C (design note on the shortest NULLIFY pulse, 0.415 ns
+before the breakeven attempts), and over mismatch one cell needs 0.255 ns on average and 0.300 ns
+at mean plus three sigma there (row nullify_mismatch), so 0.6 ns is published.
 
 Rules of use:
 
@@ -178,7 +179,7 @@ Wake
 Results
 -------
 
-The figures are from ``.ci/run`` on a clean clone of commit 55c1ed6, which ended SIGNOFF PASS with
+The figures are from ``.ci/run`` on a clean clone of commit 711ae81, with the breakeven attempts and the margin benches, which ended SIGNOFF PASS with
 every row met at every corner that it names, unless a line names another run. The same run of
 commit a17ba2c gave every row figure and every figure of the tables by corner to the digits
 printed here. Its bitline_hold_sf, 0.992508 VDD, is given as 0.993, where 0.992 was printed
@@ -214,17 +215,17 @@ passes every point is given that arrival, an upper bound.
      - at least 1536
      - patterns, extracted
    * - read_access
-     - 2.482 ns
+     - 2.485 ns
      - ss_1v62_0C
      - 4.0 ns
      - patterns, extracted
    * - supply_current
-     - 0.496 mA
+     - 0.501 mA
      - tt_1v80_27C
      - 1.5 mA
      - patterns, extracted
    * - nullify_time
-     - 0.617 ns
+     - 0.479 ns
      - ss_1v62_0C
      - 5.0 ns
      - nullify, extracted
@@ -254,7 +255,7 @@ passes every point is given that arrival, an upper bound.
      - 6.0 ns
      - wake, extracted
    * - hold_snm
-     - 409 mV, mean less 3 sigma of 30 samples at 1.62 V
+     - 416 mV, mean less 3 sigma of 30 samples at 1.62 V
      - sf_1v98_100C
      - at least 150 mV
      - hold_snm, schematic bit cell
@@ -294,7 +295,7 @@ passes every point is given that arrival, an upper bound.
      - 0
      - flow bench
    * - breakeven (stretch)
-     - 4245 cycles, unmet
+     - 3659 cycles, unmet
      - ff_1v98_100C
      - 1000 cycles
      - model bench, model
@@ -309,7 +310,7 @@ passes every point is given that arrival, an upper bound.
      - none
      - brz_column layout, ``signoff run signoff/brz_column.toml``
    * - bitline_hold_sf (own row)
-     - 0.993 VDD
+     - 0.992 VDD
      - sf_1v98_100C
      - at least 0.70 VDD
      - bitline_hold, extracted
@@ -329,17 +330,17 @@ passes every point is given that arrival, an upper bound.
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
-     - 1.051 ns after the capture gate closes
+     - 1.051 ns after clk_n rises
      - ff_1v98_100C
      - at least 0.1 ns
      - patterns, extracted
    * - nullify_short_pulse (own row)
-     - 0.547 ns, and its word reads zero
+     - 0.546 ns, and its word reads zero
      - sf_1v98_100C
      - at most 0.6 ns
      - nullify, extracted
    * - array_dead_ratio (own row)
-     - 0.234
+     - 0.231
      - ff_1v98_100C
      - at most 0.35
      - model bench, brz_array with the extracted column
@@ -359,12 +360,12 @@ passes every point is given that arrival, an upper bound.
      - at least 5
      - nullify, extracted
    * - zero_write_saving (own row)
-     - 174.2 fJ
+     - 112.9 fJ, within about 30 fJ of step error
      - tt_1v80_27C
      - at least 1 fJ
      - nullify, extracted
    * - zero_write_share (own stretch row)
-     - 1.53 %, unmet
+     - 0.99 %, unmet
      - tt_1v80_27C
      - at least 10 %
      - nullify, extracted
@@ -378,6 +379,16 @@ passes every point is given that arrival, an upper bound.
      - all five
      - at least 34
      - zero_detect, schematic
+   * - write_margin (own row)
+     - 0.238 VDD, mean less 3 sigma of 30 samples
+     - fs_1v62_0C
+     - at least 0.1 VDD
+     - write_margin, schematic bit cell
+   * - nullify_mismatch (own row)
+     - 0.300 ns, mean plus 3 sigma of 30 samples
+     - ss_1v62_0C
+     - at most 0.6 ns
+     - nullify_mismatch, schematic cells and driver
    * - idle_current (own stretch row)
      - 0.0095 uA at tt, 0.127 uA at ff
      - tt_1v80_27C, ff_1v98_100C
@@ -388,8 +399,8 @@ Results by corner
 ~~~~~~~~~~~~~~~~~
 
 The patterns bench also prints the stages of a read, the supply current of its checkerboard
-window, and how long RDATA holds after CLK falls, from the CLK pin and from the capture latch's
-gate.
+window, and how long RDATA holds after CLK falls, from the CLK pin and from clk_n rising, where a
+capture latch would close.
 
 .. list-table::
    :header-rows: 1
@@ -403,45 +414,45 @@ gate.
      - RDATA hold after CLK
      - after the capture gate
    * - tt_1v80_27C
-     - 1.437 ns
-     - 0.578 ns
-     - 0.210 ns
-     - 0.295 ns
-     - 0.496 mA
-     - 1.406 ns
-     - 1.323 ns
+     - 1.445 ns
+     - 0.577 ns
+     - 0.227 ns
+     - 0.294 ns
+     - 0.501 mA
+     - 1.407 ns
+     - 1.303 ns
    * - ss_1v62_0C
-     - 2.482 ns
-     - 0.900 ns
-     - 0.334 ns
-     - 0.391 ns
-     - 0.459 mA
-     - 2.136 ns
-     - 2.007 ns
+     - 2.485 ns
+     - 0.892 ns
+     - 0.338 ns
+     - 0.387 ns
+     - 0.462 mA
+     - 2.143 ns
+     - 1.971 ns
    * - ff_1v98_100C
-     - 1.171 ns
-     - 0.493 ns
-     - 0.180 ns
-     - 0.268 ns
-     - 0.600 mA
-     - 1.120 ns
+     - 1.169 ns
+     - 0.495 ns
+     - 0.188 ns
+     - 0.270 ns
+     - 0.599 mA
+     - 1.134 ns
      - 1.051 ns
    * - fs_1v62_0C
-     - 1.830 ns
-     - 0.705 ns
-     - 0.282 ns
-     - 0.344 ns
-     - 0.444 mA
-     - 1.700 ns
-     - 1.611 ns
+     - 1.797 ns
+     - 0.701 ns
+     - 0.266 ns
+     - 0.343 ns
+     - 0.445 mA
+     - 1.701 ns
+     - 1.587 ns
    * - sf_1v98_100C
-     - 1.255 ns
-     - 0.511 ns
-     - 0.183 ns
+     - 1.252 ns
+     - 0.515 ns
+     - 0.197 ns
      - 0.280 ns
-     - 0.580 mA
-     - 1.245 ns
-     - 1.167 ns
+     - 0.584 mA
+     - 1.249 ns
+     - 1.155 ns
 
 .. list-table::
    :header-rows: 1
@@ -455,32 +466,32 @@ gate.
    * - tt_1v80_27C
      - 0.134 ns
      - 0.184 ns
-     - 0.415 ns
-     - 0.540 ns
+     - 0.319 ns
+     - 0.539 ns
      - 0 of 640 bits, 0
    * - ss_1v62_0C
      - 0.204 ns
      - 0.297 ns
-     - 0.617 ns
-     - 0.523 ns
+     - 0.479 ns
+     - 0.520 ns
      - 0 of 640 bits, 0
    * - ff_1v98_100C
      - 0.129 ns
      - 0.129 ns
-     - 0.360 ns
-     - 0.534 ns
+     - 0.283 ns
+     - 0.533 ns
      - 0 of 640 bits, 0
    * - fs_1v62_0C
      - 0.137 ns
      - 0.191 ns
-     - 0.565 ns
-     - 0.536 ns
+     - 0.418 ns
+     - 0.531 ns
      - 0 of 640 bits, 0
    * - sf_1v98_100C
      - 0.131 ns
      - 0.183 ns
-     - 0.379 ns
-     - 0.547 ns
+     - 0.300 ns
+     - 0.546 ns
      - 0 of 640 bits, 0
 
 Leakage
@@ -589,8 +600,9 @@ figures after the pass are at the floor that ngspice's default gmin sets, and ar
      - 6.4
      - 5.3
 
-With zero-write suppression the powerdown bench holds its checkerboard by initial conditions and
-writes word 15 once more before the clock stops, with ZWS low. ``signoff sim`` of this design gave
+With zero-write suppression the powerdown bench held its checkerboard by initial conditions and
+wrote word 15 once more before the clock stopped, with ZWS low. It writes the whole checkerboard
+again since the pull-up of QB changed (design note on sign-off time). ``signoff sim`` of this design gave
 0.127 uA in idle and 0.071 uA powered down at ff_1v98_100C, and 0.0095 and 0.0063 uA at
 tt_1v80_27C, near the figures above. brz_zero_detect drew 1.5 nA in idle at ff and the thirty
 input latches 16.2 nA.
@@ -611,50 +623,53 @@ currents are picoamperes, mostly the simulator's gmin, and the ratio there says 
      - Nullify energy of a word of ones
      - Breakeven
    * - tt_1v80_27C
-     - 3.38 %
-     - 0.718 nA
-     - 0.250 nA
-     - 0.349 (0.346)
+     - 3.24 %
+     - 0.991 nA
+     - 0.247 nA
+     - 0.249 (0.250)
      - 0.067 nA
-     - 398 fJ
-     - 757,000 cycles
+     - 348 fJ
+     - 416,680 cycles
    * - ss_1v62_0C
-     - 5.09 %
-     - 0.067 nA
-     - 0.062 nA
-     - 0.925 (0.924)
-     - 0.0018 nA
-     - 316 fJ
-     - 6.4e7 cycles
+     - 4.66 %
+     - 0.152 nA
+     - 0.0564 nA
+     - 0.372 (0.386)
+     - 0.00174 nA
+     - 275 fJ
+     - 2.9e6 cycles
    * - ff_1v98_100C
      - 5.68 %
-     - 126.0 nA
+     - 127.6 nA
      - 29.4 nA
-     - 0.234 (0.238)
+     - 0.231 (0.235)
      - 16.7 nA
-     - 504 fJ
-     - 4245 cycles
+     - 442 fJ
+     - 3,659 cycles
    * - fs_1v62_0C
-     - 5.04 %
-     - 0.063 nA
-     - 0.060 nA
-     - 0.950 (0.947)
-     - 0.0014 nA
-     - 336 fJ
-     - 1.1e8 cycles
+     - 1.40 %
+     - 0.133 nA
+     - 0.0559 nA
+     - 0.420 (0.420)
+     - 0.00138 nA
+     - 291 fJ
+     - 3.7e6 cycles
    * - sf_1v98_100C
      - 3.45 %
-     - 230.4 nA
+     - 231.3 nA
      - 31.9 nA
-     - 0.139 (0.141)
+     - 0.138 (0.141)
      - 30.7 nA
-     - 480 fJ
-     - 1961 cycles
+     - 425 fJ
+     - 1,726 cycles
 
-At ff_1v98_100C a nullify of a word of ones draws 504 fJ: 82 fJ for the wire of the nullify line
-(20.9 fF), 78 fJ for the driver and the gates of the sixteen discharge devices, and 345 fJ in the
-cells, where each pull-up fights its discharge gate until QB has risen. A dead word saves 11.9 nW,
-so the nullify pays for itself after 4245 cycles of 10 ns, against the stretch limit of 1000.
+At ff_1v98_100C a nullify of a word of ones draws 442 fJ: 74 fJ for the wire of the nullify line
+(18.9 fF), 81 fJ for the driver and the gates of the sixteen discharge devices, and 288 fJ in the
+cells, where the pull-up of Q fights the discharge gate until QB has risen. A dead word saves
+12.1 nW, so the nullify pays for itself after 3659 cycles of 10 ns, against the stretch limit of
+1000. Three design changes took it there from 4245 cycles: the pull-up of QB at L 0.35, a nullify
+driver with a 3.0 um output pfet and a 0.5 um pull-down, and the nullify line at 0.14 um (design
+note on the leakage model). The cells' flip alone needs about 2400 cycles.
 
 Margins over mismatch
 ~~~~~~~~~~~~~~~~~~~~~

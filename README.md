@@ -22,26 +22,28 @@ power-down state with clamped bitlines and a defined wake-up.
 ## Headline results
 
 Each figure is the worst over the corners that its row names, from `.ci/run` on a clean clone of
-commit a17ba2c with the drawn column extracted, unless the line says otherwise.
+commit 711ae81 with the drawn column extracted, unless the line says otherwise.
 The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
 the rules of use.
 
 | Figure | Result | Corner | Limit |
 |---|---|---|---|
 | Pattern and nullify read-back errors, both ports | 0 of 1632 and 0 of 640 bits | all five | 0 |
-| Read access, CLK to RDATA | 2.482 ns | ss_1v62_0C | 4.0 ns |
-| Supply current at 100 MHz, two reads and a write | 0.496 mA | tt_1v80_27C | 1.5 mA |
-| Nullify time, word of ones to zero | 0.617 ns | ss_1v62_0C | 5.0 ns |
-| Wake time, power-down release to first read | 4.344 ns | ss_1v62_0C | 6.0 ns |
+| Read access, CLK to RDATA | 2.485 ns | ss_1v62_0C | 4.0 ns |
+| Supply current at 100 MHz, two reads and a write | 0.501 mA | tt_1v80_27C | 1.5 mA |
+| Nullify time, word of ones to zero | 0.479 ns | ss_1v62_0C | 5.0 ns |
+| Wake time, power-down release to first read | 4.372 ns | ss_1v62_0C | 6.0 ns |
 | Read bitline leakage, column of zeros over ones | 0.127 | ff_1v98_100C | 0.35 |
 | Array idle current, every word dead over every word at ones | 0.234 | ff_1v98_100C | 0.35 (own row) |
 | Power-down current | 0.0063 uA at tt, 0.071 uA at ff | tt, ff | 1.0 uA (stretch) |
-| Hold noise margin, mean less 3 sigma at 1.62 V | 409 mV | sf_1v98_100C | at least 150 mV |
+| Hold noise margin, mean less 3 sigma at 1.62 V | 416 mV | sf_1v98_100C | at least 150 mV |
+| Static write trip, mean less 3 sigma | 0.238 VDD | fs_1v62_0C | at least 0.1 VDD (own row) |
+| Shortest clearing NULLIFY pulse of one cell, mean plus 3 sigma | 0.300 ns | ss_1v62_0C | 0.6 ns (own row) |
 | Zero-write cases, bits and wordlines wrong | 0 of 256 bits, 0 wordlines | all five | 0 (own row) |
-| Energy saved by a suppressed zero write, two reads of ones | 174.2 fJ, 1.53 % of the cycle | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
+| Energy saved by a suppressed zero write, two reads of ones | 112.9 fJ, 0.99 % of the cycle, about 30 fJ of step error | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
 | WDATA setup with ZWS high | 0.297 ns | ss_1v62_0C | 0.4 ns (own row) |
 | Area of the drawn column (`signoff run signoff/brz_column.toml`) | 488.3 um2 | | none |
-| Nullify breakeven of a word of ones, model | 4245 cycles, unmet | ff_1v98_100C | 1000 cycles (stretch) |
+| Nullify breakeven of a word of ones, model | 3659 cycles, unmet after three attempts | ff_1v98_100C | 1000 cycles (stretch) |
 
 ## Sources
 
@@ -57,12 +59,12 @@ covers each finding is in `doc/design_review.rst`.
 
 Pins, timing, the rules of use, the operating modes and the results of every row, each figure
 with the run that made it, are in the datasheet, `doc/datasheet.rst`. In `.ci/run` on a clean
-clone of commit a17ba2c, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
+clone of commit 711ae81, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
 corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. Its row figures are the
 datasheet's to the last digit printed. brz_column is simulated from the extraction of its layout
-in every bench that holds it. The stretch row breakeven is unmet at 4245 cycles against 1000 at
+in every bench that holds it. The stretch row breakeven is unmet at 3659 cycles against 1000 at
 ff_1v98_100C and stands in `signoff/pending` with its cause, as does the stretch row
-zero_write_share at 1.53 % against 10 %.
+zero_write_share at 0.99 % against 10 %.
 
 Five planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
@@ -81,7 +83,11 @@ the sequencer RTL against a reference of its table, and a reset test, in Icarus 
 brz_sequencer through the stock OpenROAD-flow-scripts on sky130hd (`doc/notes/sequencer_flow.rst`).
 The model bench compares the leakage model of `model/` with brz_array at every corner
 (`doc/notes/leakage_model.rst`). The powerdown bench measures the idle and powered-down current
-of every block at tt and ff (`doc/notes/idle_leakage.rst`).
+of every block at tt and ff (`doc/notes/idle_leakage.rst`). The hold_snm, write_margin and
+nullify_mismatch benches take the bit cell's margins over 30 fixed-seed mismatch samples at every
+corner (`doc/notes/margins.rst`). The macro benches load RDATA with a capture latch's input and
+check it where the latch would close, without simulating the 32 latches
+(`doc/notes/signoff_time.rst`).
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
