@@ -127,10 +127,8 @@ def replay(sequence):
     return reads, after
 
 
-def _startup(period=PERIOD_NS, clear=True):
-    """Power-up with PD high and the first clamping edge, the array cleared by nullify or stored."""
-    if not clear:
-        return [Cycle(edge_ns=period, pd=True, label="stored")]
+def _startup(period=PERIOD_NS):
+    """Power-up with PD high and the first clamping edge, the array cleared by nullify."""
     return [Cycle(edge_ns=period, pd=True, dead=MASK, nullify=True, label="clear")]
 
 

@@ -101,28 +101,31 @@ time-out.
 
 | Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | fs_1v62_0C | sf_1v98_100C | `minutes` |
 |---|---|---|---|---|---|---|
-| patterns | 15.5 min | 14.8 min | 14.4 min | 15.0 min | 16.3 min | 25 |
-| nullify, with the zero-write cycles | 14.5 min | 13.4 min | 13.6 min | 13.6 min | 13.9 min | 22 |
-| setup, with bypass | 4.0 min | 3.7 min | 3.7 min | 3.4 min | 3.7 min | 8 |
-| powerdown | 3.5 min | | 3.3 min | | | 12 |
+| patterns | 16.8 min | 15.8 min | 15.4 min | 16.6 min | 16.6 min | 25 |
+| nullify, with the zero-write cycles | 16.9 min | 15.8 min | 19.4 min | 15.6 min | 17.5 min | 30 |
+| setup, with bypass | 5.5 min | 4.7 min | 5.0 min | 4.8 min | 5.1 min | 8 |
+| powerdown, writing its checkerboard | 18.4 min | | 11.7 min | | | 25 |
 | wake | | 2.6 min | | | | 4 |
-| model | 55 s | 55 s | 54 s | 55 s | 61 s | 2 |
-| zero_detect | 15 s | 15 s | 16 s | 17 s | 16 s | 1 |
-| flow | 1.3 min | | | | | 2 |
+| model | 77 s | 79 s | 74 s | 74 s | 77 s | 2 |
+| nullify_mismatch, 30 samples | 2.7 min | 2.6 min | 2.7 min | 2.4 min | 2.8 min | 1 a sample |
+| write_margin, 30 samples | 40 s | 38 s | 40 s | 36 s | 41 s | 1 a sample |
+| hold_snm, 30 samples | 37 s | 39 s | 34 s | 38 s | 37 s | 1 a sample |
+| zero_detect | 18 s | 42 s | 32 s | 25 s | 21 s | 1 |
+| flow | 1.2 min | | | | | 2 |
 
-The short benches were timed earlier with `signoff sim` and `/usr/bin/time` while four to nine
-other runs shared the machine: logic 1.5 s, bitline_hold and leakage under 15 s a corner, and
-hold_snm under 30 s for its 30 samples at a corner.
+These are from the run folders of `.ci/run` on a clean clone of commit 711ae81. Every bench ran
+40 to 80 % longer there than in the run of 097c59c just before it (patterns 11.0 to 12.0 minutes
+a corner), with no change to most of them, so the machine itself was slower in that run. The
+nullify time-out of 30 minutes was set after it, from its 19.4 minutes at ff, and has not been
+through `.ci/run`.
 
-`.ci/run` on a clean clone of commit a17ba2c, with an empty HOME and nothing else running on this
-8-core machine with 23 GB free, ran the whole sign-off of both configurations, planted faults
-included, at `-j 5`. `make signoff` took 43.5 minutes of wall time and 193.4 core-minutes (11,426 s
-user and 179 s system), with 3.9 GB in its largest process. That is within the ceiling of 200
-core-minutes that CI's 120 minutes on 2 cores leave, and over the aim of 170, which stands in
-`signoff/pending`. By the table above, patterns and nullify took 145.0 of those minutes. Earlier
-figures of 202.5 and 214.5 core-minutes (commits 73fed0b and 55c1ed6) came from runs beside other
-work, which moves the figure by up to 15 %, so they do not compare (`doc/notes/signoff_time.rst`).
-`-j` is the smaller of the cores and the free memory over 4.5 GB.
+`.ci/run` on a clean clone of commit 711ae81, with an empty HOME and nothing else running on this
+8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 63.9
+minutes of wall time and 265.9 core-minutes (15,717 s user and 235 s system), over the ceiling of
+200 and the aim of 170, which stands in `signoff/pending`. The earlier clean run of a17ba2c took
+193.4 core-minutes, and the slower machine, the powerdown bench's written checkerboard (30.0
+against 5.5 minutes) and the two margin benches (16.4 minutes) make up the difference
+(`doc/notes/signoff_time.rst`). `-j` is the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
 
