@@ -23,7 +23,7 @@ class Cycle:
 
     Asynchronous pins (pd, dead, nullify) take their value in the low phase
     before the edge and keep it through the cycle.  The synchronous pins are
-    launched by the bench's flip-flops one edge earlier.
+    launched one edge earlier, a kit flip-flop's clock-to-output after it.
     """
 
     edge_ns: float

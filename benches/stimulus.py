@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the bench harness of a macro sequence: clock, input flip-flops, buffers, loads and sources."""
+"""Writes the bench harness of a macro sequence: clock, sources, buffers and loads."""
 
 import argparse
 import sys
@@ -9,8 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sequence as seq  # noqa: E402
 
 EDGE_NS = 0.1
-SETUP_NS = 2.0
 HD = "sky130_fd_sc_hd__"
+
+# The synchronous inputs come from sources into a buf_1 that switch where a dfxtp_1 on CLK
+# would: clock source to the flip-flop's Q at the pin, less the buf_1's own delay, in ps, for a
+# rising and a falling pin (benches/blocks/input_launch.sp). A flip-flop toggles its clock
+# inverters at every edge, which device bypass cannot skip. Each supply takes the earlier of its
+# two corners (fs at 1.62 V, ff at 1.98 V), which only shortens the hold.
+LAUNCH_PS = {1.62: (321, 303), 1.80: (267, 233), 1.98: (197, 184)}
+# clock pins of the 30 flip-flops left out, 1.79 fF each in the kit's typical Liberty
+FLOP_CLOCK_FF = 54
 
 # Input setup published for addresses, WDATA and WE, and a bound on how much later the
 # clock buffer switches than an input buffer (48 ps at ss in the setup bench, the most).
@@ -67,18 +75,37 @@ def async_values(pd, dead, nullify):
     return values
 
 
-def pwl(changes):
-    """changes: list of (time in ns, level 0 or 1), first at time 0."""
+def pwl(changes, launched=False):
+    """changes: list of (time in ns, level 0 or 1), first at time 0.
+
+    A launched source moves each change later by the parameter launch_rise or launch_fall.
+    """
     points = []
     level = changes[0][1]
     points.append(f"0 {{{level}*vdd}}")
     for time, new in changes[1:]:
         if new == level:
             continue
-        points.append(f"{time:.4f}n {{{level}*vdd}}")
-        points.append(f"{time + EDGE_NS:.4f}n {{{new}*vdd}}")
+        if launched:
+            shift = "launch_rise" if new else "launch_fall"
+            points.append(f"{{{time:.4f}n+{shift}}} {{{level}*vdd}}")
+            points.append(f"{{{time + EDGE_NS:.4f}n+{shift}}} {{{new}*vdd}}")
+        else:
+            points.append(f"{time:.4f}n {{{level}*vdd}}")
+            points.append(f"{time + EDGE_NS:.4f}n {{{new}*vdd}}")
         level = new
     return "pwl(" + " ".join(points) + ")"
+
+
+def launch_params():
+    """The launch delays as parameters, chosen by the supply."""
+    (low, typical, high) = sorted(LAUNCH_PS)
+    lines = []
+    for name, index in (("launch_rise", 0), ("launch_fall", 1)):
+        lines.append(f".param {name}={{vdd < {(low + typical) / 2:g} ? {LAUNCH_PS[low][index]}p : "
+                     f"vdd < {(typical + high) / 2:g} ? {LAUNCH_PS[typical][index]}p : "
+                     f"{LAUNCH_PS[high][index]}p}}")
+    return lines
 
 
 def clock_changes(sequence):
@@ -92,8 +119,9 @@ def clock_changes(sequence):
 def sync_changes(sequence, pin, launch="flop"):
     """Source changes of a synchronous pin.
 
-    With launch "flop" the flip-flops take cycle n's inputs at edge n-1 and
-    the source changes SETUP_NS before it.  With launch "falling" the pin
+    With launch "flop" the pin takes cycle n's inputs a kit flip-flop's clock-to-output
+    after edge n-1, and the source's ramp is centred on the edge before its launch
+    delay (launch_params).  With launch "falling" the pin
     itself changes with the clock's falling edge of cycle n-1.  With launch
     "setup" it changes the published input setup before edge n.
     """
@@ -101,7 +129,7 @@ def sync_changes(sequence, pin, launch="flop"):
     changes = [(0.0, sync_values(cycles[0])[pin])]
     for previous, cycle in zip(cycles, cycles[1:]):
         if launch == "flop":
-            time = previous.edge_ns - SETUP_NS
+            time = previous.edge_ns - EDGE_NS / 2
         elif launch == "falling":
             time = previous.edge_ns + seq.PERIOD_NS / 2 - EDGE_NS / 2
         else:
@@ -155,10 +183,12 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=None, xmu=None):
              f"xclkinv clk 0 0 vddb vddb clk_n {HD}clkinv_4",
              ""]
     if launch == "flop":
-        lines.append("* synchronous inputs from the core's flip-flops")
+        lines.append("* synchronous inputs at a flip-flop's clock-to-output, its clock pin as load")
+        lines += launch_params()
+        lines.append(f"cflops clk 0 {FLOP_CLOCK_FF}f")
         for pin in SYNC_PINS:
-            lines.append(f"vd_{pin} d_{pin} 0 {pwl(sync_changes(sequence, pin))}")
-            lines.append(f"xff_{pin} clk d_{pin} 0 0 vddb vddb {pin} {HD}dfxtp_1")
+            lines.append(f"vs_{pin} s_{pin} 0 {pwl(sync_changes(sequence, pin), launched=True)}")
+            lines.append(f"xbuf_{pin} s_{pin} 0 0 vddb vddb {pin} {HD}buf_1")
     else:
         if launch == "falling":
             lines.append("* synchronous inputs changing with the falling edge of CLK")
@@ -216,7 +246,7 @@ def main(argv=None):
     parser.add_argument("sequence", choices=sorted(seq.SEQUENCES))
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--launch", choices=("flop", "falling", "setup"), default="flop",
-                        help="synchronous inputs from flip-flops, changing at the falling edge, "
+                        help="synchronous inputs at a flip-flop's clock-to-output, changing at the falling edge, "
                              "or arriving the published setup before the rising edge")
     parser.add_argument("--max-step-ps", type=float,
                         help="step cap of the transient in place of the sequence's own")

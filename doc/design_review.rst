@@ -31,7 +31,8 @@ Review of the plan
      - 29 input latches close at the rising edge and reopen only after the replica far wordline
        has fallen. The interface is setup before the rising edge and a hold shorter than a kit
        flip-flop's clock-to-output.
-     - patterns at every corner with inputs from dfxtp_1 flip-flops, whose last two cycles hold
+     - patterns at every corner with inputs launched at a dfxtp_1 flip-flop's clock-to-output
+       (from flip-flops until the bench's flip-flops were left out), whose last two cycles hold
        WE low with WADDR on live word 5 and read word 5 back. Outside CI, ``make falling-edge``
        with every synchronous input changing at the falling edge.
      - 0 of 1632 bits wrong at all five corners. With inputs changing at the falling edge,

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import sequence as seq
@@ -12,7 +14,7 @@ def first_change(changes):
     raise AssertionError("the pin never changes")
 
 
-@pytest.mark.parametrize("launch, offset_ns", [("flop", -stimulus.SETUP_NS),
+@pytest.mark.parametrize("launch, offset_ns", [("flop", -stimulus.EDGE_NS / 2),
                                                 ("falling", seq.PERIOD_NS / 2 - stimulus.EDGE_NS / 2)])
 def test_synchronous_inputs_change_where_the_launch_says(launch, offset_ns):
     sequence = seq.patterns()
@@ -28,8 +30,30 @@ def test_falling_launch_drives_the_pins_through_buffers():
     text = stimulus.harness(seq.patterns(), launch="falling")
     assert "dfxtp_1" not in text
     assert "xbuf_wdata_15 s_wdata_15 0 0 vddb vddb wdata_15 sky130_fd_sc_hd__buf_2" in text
-    flop = stimulus.harness(seq.patterns())
-    assert "xff_we clk d_we 0 0 vddb vddb we sky130_fd_sc_hd__dfxtp_1" in flop
+
+
+def test_flop_launch_shifts_each_change_by_the_launch_delay_of_its_direction():
+    text = stimulus.harness(seq.patterns())
+    assert "dfxtp_1" not in text
+    assert "xbuf_we s_we 0 0 vddb vddb we sky130_fd_sc_hd__buf_1" in text
+    assert f"cflops clk 0 {stimulus.FLOP_CLOCK_FF}f" in text
+    source = next(line for line in text.splitlines() if line.startswith("vs_waddr_0 "))
+    assert "{19.9500n+launch_rise} {0*vdd} {20.0500n+launch_rise} {1*vdd}" in source
+    assert "+launch_fall} {1*vdd}" in source
+
+
+def launch_delay(expression, vdd):
+    match = re.fullmatch(r"\{vdd < ([\d.]+) \? (\d+)p : vdd < ([\d.]+) \? (\d+)p : (\d+)p\}", expression)
+    low, first, high, second, third = match.groups()
+    return int(first) if vdd < float(low) else int(second) if vdd < float(high) else int(third)
+
+
+@pytest.mark.parametrize("vdd", sorted(stimulus.LAUNCH_PS))
+def test_launch_delays_follow_the_supply(vdd):
+    params = dict(line.removeprefix(".param ").split("=", 1) for line in stimulus.launch_params())
+    rise, fall = stimulus.LAUNCH_PS[vdd]
+    assert launch_delay(params["launch_rise"], vdd) == rise
+    assert launch_delay(params["launch_fall"], vdd) == fall
 
 
 def rise_after(changes, start):

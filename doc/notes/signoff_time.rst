@@ -272,3 +272,82 @@ missed by the circuit:
 That run took 168.7 core-minutes (9,944 s user and 176 s system in ``make signoff``), but the
 nullify run at ff stopped after 15 ns and the powerdown run at tt ran 12 minutes to its time-out,
 so the figure does not stand for the whole sign-off.
+
+Input flip-flops left out
+-------------------------
+
+The macro benches launched their 30 synchronous inputs from sky130_fd_sc_hd__dfxtp_1 flip-flops
+on CLK. Each flip-flop switches its clock inverters and its master and slave at every edge, which
+device bypass cannot skip, and in the powerdown bench they held the time step down while the clock
+was stopped. The pins are now driven by a buf_1 from a source that switches where the flip-flop's
+Q would have crossed half of VDD, and CLK carries the flip-flops' clock pins as 54 fF.
+
+The block bench ``benches/blocks/input_launch.sp`` (``signoff sim benches/crossings.toml
+input_launch``) puts the harness's clock buffer and inverter, 30 flip-flops and the input
+latch's D pin together and gives the delay from the clock source to the flip-flop's Q at the pin,
+less the buf_1's own delay from its source, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising pin
+     - Falling pin
+   * - tt_1v80_27C
+     - 266.8
+     - 232.6
+   * - ss_1v62_0C
+     - 434.9
+     - 377.3
+   * - ff_1v98_100C
+     - 196.7
+     - 183.8
+   * - fs_1v62_0C
+     - 321.0
+     - 303.4
+   * - sf_1v98_100C
+     - 218.9
+     - 196.3
+
+A deck holds one stimulus for every corner and knows the corner only by its supply, so each
+supply takes the earlier of its two corners: fs at 1.62 V and ff at 1.98 V. At ss the inputs thus
+change 74 to 114 ps earlier than from a flip-flop and at sf 12 to 22 ps earlier, which only makes
+the input latches' hold harder.
+
+Side by side at tt_1v80_27C, each a ``signoff sim`` beside two to four other runs on the 8-core
+machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With flip-flops
+     - With launched sources
+   * - patterns run time
+     - 750 s
+     - 681 s
+   * - read_access, supply current
+     - 1.4454 ns, 0.50068 mA
+     - 1.4251 ns, 0.4944 mA
+   * - CLK to RD_EN, RD_EN to wordline, wordline to precharge
+     - 0.577, 0.227, 0.294 ns
+     - 0.583, 0.208, 0.296 ns
+   * - RDATA hold after CLK, after clk_n
+     - 1.407, 1.303 ns
+     - 1.415, 1.309 ns
+   * - powerdown run time
+     - 808 s
+     - 385 s
+   * - idle and power-down current
+     - 6.81, 5.45 nA
+     - 7.73, 4.48 nA
+
+Both patterns runs read 1632 bits with no error. The nullify bench with launched sources read its
+640 bits and 256 zero-write bits with no error in 629 s, with a nullify time of 0.319 ns and a
+shortest pulse of 0.540 ns (0.319 and 0.539 ns in the sign-off of 711ae81), and a zero-write
+saving of 158.1 fJ against 112.9 fJ there. The saving carries the step error of the zero-write
+note's section on integration, which this move exceeds, so it stays a figure with an error of
+about 50 fJ at tt. The powerdown bench at ff_1v98_100C took 491 s and gave 0.1266 uA in idle and
+0.0715 uA powered down, against 0.127 and 0.071 uA before. At tt the nanoampere figures moved by up
+to 18 %, as they did for every change of the harness, and the two halves of the power-down window
+differed by 47 % (2.39 against 4.48 nA), so at tt they say little beyond their order.

@@ -109,7 +109,7 @@ Zero-write cases
 The cases follow the nullify bench's own cycles, where every word but word 6 has just been
 nullified, and print figures of their own (zero_write_errors, zero_write_bits and
 zero_write_cases), so the locked nullify figures are taken over the same reads as before. The
-inputs come from the bench's flip-flops, one edge ahead.
+inputs are launched one edge ahead, at a kit flip-flop's clock-to-output.
 
 .. list-table::
    :header-rows: 1

@@ -143,7 +143,7 @@ make test               # build from source, then the unit tests of the measurem
 
 Outside CI, `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner,
 `make falling-edge CORNER=NAME` runs the patterns bench with its synchronous inputs changing
-exactly at the falling edge of CLK instead of from flip-flops, and `make setup-patterns` runs it
+exactly at the falling edge of CLK instead of at a flip-flop's clock-to-output, and `make setup-patterns` runs it
 with every synchronous input arriving the published setup (0.4 ns) before the rising edge, at
 ss_1v62_0C unless CORNER is given. The input setup and that run are described in
 `doc/notes/input_setup.rst`. `make crossings` runs each block's
