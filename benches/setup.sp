@@ -4,8 +4,8 @@ Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK
 .include ../spice/brz_decoder.spice
 .include ../build/seq/brz_sequencer.spice
 
-* arrival of the stepped inputs before their test edges, moved by the search below
-.param lead=1n
+* arrival of each group's stepped inputs before its edges, moved by the search below
+.param lead_masked=1n lead_zws=1n lead_address=1n lead_we=1n
 * Bypass took 30 % off the CPU time at tt and ss and moved no setup there by more than 0.3 ps.
 * At fs it moved WDATA's by one lead, 0.234 to 0.191 ns (design note on input setup).
 .options klu bypass=1
@@ -59,21 +59,27 @@ xclkbuf clk_source 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_16
 xclkinv clk 0 0 vpwr vpwr clk_n sky130_fd_sc_hd__clkinv_4
 cclk_n clk_n 0 60f
 
-* Test edges 1 to 7 at 5, 15, 25, 35, 45, 55 and 65 ns. A stepped input moves lead before its
-* edge, every other move comes 1 ns after an edge, as from a flip-flop.
-*   edge 1: WADDR 0 to 15 and WDATA 0 to 1 write a 1 over the 0 of word 15, RADDR 0 to 15
-*   edge 2: WADDR 15 to 0 and WDATA 1 to 0 write a 0 over the 1 of word 0, RADDR 15 to 0
-*   edge 3: WE falls while WADDR 15 and WDATA 0 would overwrite the 1 of word 15
-*   edge 4: WE rises and writes that 0
-*   edge 5: ZWS high, WDATA 0 to 1 writes a 1 over the 0 of word 15
-*   edge 6: ZWS high, WDATA 1 to 0 is suppressed and word 15 keeps its 1
-*   edge 7: ZWS falls and the 0 is written over that 1
-vraddr raddr_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0)
-vwaddr waddr_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0 15.95n 0 16.05n {vdd})
-vwdata wdata_source 0 pwl(0 0 {5n-lead-50p} 0 {5n-lead+50p} {vdd} {15n-lead-50p} {vdd} {15n-lead+50p} 0
-+ {45n-lead-50p} 0 {45n-lead+50p} {vdd} {55n-lead-50p} {vdd} {55n-lead+50p} 0)
-vwe we_source 0 pwl(0 {vdd} {25n-lead-50p} {vdd} {25n-lead+50p} 0 {35n-lead-50p} 0 {35n-lead+50p} {vdd})
-vzws zws_source 0 pwl(0 0 35.95n 0 36.05n {vdd} {65n-lead-50p} {vdd} {65n-lead+50p} 0)
+* The edge at 5 ns writes a 0 into word 15 with ZWS low. The masked WDATA edges must follow a
+* written word: after an idle or a suppressed cycle WR_EN rises later and their setup moves by
+* one lead or more. Test edges 1 to 7 follow at 15 to 75 ns, in four groups that each have their
+* own lead. A stepped input moves its group's lead before its edge, every other move comes 1 ns
+* after an edge, as from a flip-flop.
+*   edge 1: ZWS high, WDATA 0 to 1 writes a 1 over the 0 of word 15
+*   edge 2: ZWS high, WDATA 1 to 0 is suppressed and word 15 keeps its 1
+*   edge 3: ZWS falls and the 0 is written over that 1
+*   edge 4: WADDR 0 to 15 and WDATA 0 to 1 write a 1 over the 0 of word 15, RADDR 0 to 15
+*   edge 5: WADDR 15 to 0 and WDATA 1 to 0 write a 0 over the 1 of word 0, RADDR 15 to 0
+*   edge 6: WE falls while WADDR 15 and WDATA 0 would overwrite the 1 of word 15
+*   edge 7: WE rises and writes that 0
+vraddr raddr_source 0 pwl(0 0 {45n-lead_address-50p} 0 {45n-lead_address+50p} {vdd}
++ {55n-lead_address-50p} {vdd} {55n-lead_address+50p} 0)
+vwaddr waddr_source 0 pwl(0 {vdd} 35.95n {vdd} 36.05n 0 {45n-lead_address-50p} 0 {45n-lead_address+50p} {vdd}
++ {55n-lead_address-50p} {vdd} {55n-lead_address+50p} 0 55.95n 0 56.05n {vdd})
+vwdata wdata_source 0 pwl(0 0 {15n-lead_masked-50p} 0 {15n-lead_masked+50p} {vdd}
++ {25n-lead_masked-50p} {vdd} {25n-lead_masked+50p} 0 {45n-lead_address-50p} 0 {45n-lead_address+50p} {vdd}
++ {55n-lead_address-50p} {vdd} {55n-lead_address+50p} 0)
+vwe we_source 0 pwl(0 {vdd} {65n-lead_we-50p} {vdd} {65n-lead_we+50p} 0 {75n-lead_we-50p} 0 {75n-lead_we+50p} {vdd})
+vzws zws_source 0 pwl(0 0 5.95n 0 6.05n {vdd} {35n-lead_zws-50p} {vdd} {35n-lead_zws+50p} 0)
 
 * word 0 of the column starts at 1, every other cell is cleared through its nullify line
 .ic v(xcolumn.x0.q)={vdd} v(xcolumn.x0.qb)=0
@@ -313,40 +319,107 @@ cw_open open 0 60f
 .control
 set num_threads=1
 option seed=1
-save v(vpwr) v(clk) v(raddr0_0) v(waddr_0) v(wdata_0) v(we) v(zero) v(wr_en) v(xcolumn.x0.q) v(xcolumn.x15.q)
+
+* Results are kept in the constants plot, which the plot of every run can see.
+* Checks are numbered 0 RADDR, 1 WADDR, 2 WDATA at the address edges, 3 WE, 4 ZWS and
+* 5 WDATA with ZWS high. Groups are numbered 0 masked WDATA (edges 1 and 2), 1 ZWS (edge 3),
+* 2 address (edges 4 and 5) and 3 WE (edges 6 and 7). Edge n is at 10n + 5 ns.
+setplot const
+
+* per edge from 1: whether the read port is checked, the read and write wordlines that fire (99
+* for none), the data written, the check charged with a wrong wordline or a disturbed word, the
+* check charged with a word left unwritten and the group; per check from 0: the group
+compose read_checked values 0 0 0 0 1 1 0 0
+compose read_line values 99 99 99 99 15 0 99 99
+compose write_line values 99 15 99 15 15 0 99 15
+compose write_data values 0 1 0 0 1 0 0 0
+compose line_check values 0 5 5 4 1 1 3 3
+compose data_check values 0 5 5 4 2 2 3 3
+compose edge_group values 0 0 0 1 2 2 3 3
+compose check_group values 2 2 2 3 1 0
+* a run ends 7 ns after the last edge of the last group it tries
+compose group_stop values 32e-9 42e-9 62e-9 82e-9
+
+* The masked WDATA group is tried at 0.15 ns first, the others at 0.1 ns, nearest to where
+* their figures lie at most corners.
+compose first_probe values 5 6 6 6
+* The leads of the fixed list, earliest first, the first being the reference of the wordline
+* delays. Outcomes are kept per check and lead: -1 not run, 0 failed, 1 passed.
+compose leads values 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9
+let outcome = vector(42) * 0 - 1
+let arrived = vector(42) * 0
+let read_reference = vector(8) * 0
+let write_reference = vector(8) * 0
+let clock_buffer_lag_ns = 0
+* A new wordline may reach 90 % of VDD up to 50 ps later than with the earliest arrival.
+let push = 50e-12
+* the reference run and at most eight runs of the search
+let most_runs = 9
+let run_index = 0
+let open_checks = 6
+let first_failing = vector(6) * 0 + 7
+let last_passing = vector(6) * 0 - 1
+
+while open_checks > 0 and run_index < most_runs
+  * the reference run tries every group at 1.0 ns
+  let group_probe = vector(4) * 0
+  let stop_at = 82e-9
+
+  * After it, each open check lies between its latest pass P and its first failure F (7 for
+  * none yet). A group starts at its first lead. While F is 7 or 6 (0.1 ns), the lead just
+  * before F is tried, otherwise the middle of the gap, rounded toward 0.1 ns.
+  if run_index > 0
+    let group_probe = vector(4) * 0 - 1
+    let stop_at = 0
+    let check = 0
+    while check < 6
+      let group = check_group[check]
+      let last_pass = last_passing[check]
+      let first_fail = first_failing[check]
+      if first_fail - last_pass > 1 and group_probe[group] < 0
+        if last_pass = 0 and first_fail = 7
+          let group_probe[group] = first_probe[group]
+        else
+          if first_fail > 5
+            let group_probe[group] = first_fail - 1
+          else
+            let group_probe[group] = ceil((last_pass + first_fail) / 2)
+          end
+        end
+        if group_stop[group] > stop_at
+          let stop_at = group_stop[group]
+        end
+      end
+      let check = check + 1
+    end
+  end
+
+  let group_lead = vector(4) * 0 + 1e-9
+  let group = 0
+  while group < 4
+    if group_probe[group] > -1
+      let probe = group_probe[group]
+      let group_lead[group] = leads[probe]
+    end
+    let group = group + 1
+  end
+  let lead_masked_now = group_lead[0]
+  let lead_zws_now = group_lead[1]
+  let lead_address_now = group_lead[2]
+  let lead_we_now = group_lead[3]
+  alterparam lead_masked=$&lead_masked_now
+  alterparam lead_zws=$&lead_zws_now
+  alterparam lead_address=$&lead_address_now
+  alterparam lead_we=$&lead_we_now
+  reset
+  * A reset drops the save list, and every node (some 6000 vectors) would be kept, which makes
+  * the run and each command after it slower.
+  save v(vpwr) v(clk) v(raddr0_0) v(waddr_0) v(wdata_0) v(we) v(zws) v(zero) v(wr_en) v(xcolumn.x0.q) v(xcolumn.x15.q)
 + v(rwl0_0) v(rwl0_1) v(rwl0_2) v(rwl0_3) v(rwl0_4) v(rwl0_5) v(rwl0_6) v(rwl0_7)
 + v(rwl0_8) v(rwl0_9) v(rwl0_10) v(rwl0_11) v(rwl0_12) v(rwl0_13) v(rwl0_14) v(rwl0_15)
 + v(wwl_0) v(wwl_1) v(wwl_2) v(wwl_3) v(wwl_4) v(wwl_5) v(wwl_6) v(wwl_7)
 + v(wwl_8) v(wwl_9) v(wwl_10) v(wwl_11) v(wwl_12) v(wwl_13) v(wwl_14) v(wwl_15)
-
-* Results are kept in the constants plot, which the plot of every run can see.
-* Inputs are numbered 0 RADDR, 1 WADDR, 2 WDATA, 3 WE, 4 ZWS.
-setplot const
-
-* per edge: the wordline that fires (99 for none), the data written, the input charged
-* with a wrong wordline or a disturbed word, and the input charged with a word left unwritten
-compose read_line values 99 15 0
-compose write_line values 99 15 0 99 15 15 99 15
-compose write_data values 0 1 0 0 0 1 0 0
-compose line_input values 0 1 1 3 3 2 2 4
-compose data_input values 0 2 2 3 3 2 2 4
-let read_reference = vector(3) * 0
-let write_reference = vector(8) * 0
-let unbroken = vector(5) * 0 + 1
-let setup = vector(5) * 0 + 10e-9
-let failing_points = 0
-let first_run = 1
-let clock_buffer_lag_ns = 0
-* A new wordline may reach 90 % of VDD up to 50 ps later than with the earliest arrival.
-let push = 50e-12
-let run_index = 0
-let zws_delay_ns = -1
-
-* arrivals, earliest first, the first being the reference of the wordline delays
-foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9
-  alterparam lead=$lead
-  reset
-  tran 20p 73n 0 100p
+  tran 20p $&stop_at 0 100p
 
   * thresholds from the supply
   let supply = 0
@@ -357,237 +430,311 @@ foreach lead 1e-9 0.4e-9 0.3e-9 0.25e-9 0.2e-9 0.15e-9 0.1e-9
 
   * Each measure is preset to a failing value, so one that finds nothing fails the point.
   * A wordline that never rises can still be given a time past the end of the run.
-  let passed = vector(5) * 0 + 1
-  let arrival = vector(5) * 0 - 10e-9
-
-  * read port 0
-  let cycle = 1
-  while cycle < 3
-    let edge_at = cycle * 10e-9 - 5e-9
-    let window_from = edge_at - 1e-9
-    let window_to = edge_at + 7e-9
-    let pin_from = edge_at - 4.5e-9
-    let clk_at = -1
-    let pin_at = -1
-    meas tran clk_at when v(clk)=$&half rise=1 from=$&window_from
-    meas tran pin_at when v(raddr0_0)=$&half cross=1 from=$&pin_from
-    if clk_at < 0 or pin_at < 0
-      let passed[0] = 0
-    else
-      if clk_at - pin_at > arrival[0]
-        let arrival[0] = clk_at - pin_at
-      end
+  let passed = vector(6) * 0 - 1
+  let arrival = vector(6) * 0 - 10e-9
+  let check = 0
+  while check < 6
+    let group = check_group[check]
+    if group_probe[group] > -1
+      let passed[check] = 1
     end
-    let expected = read_line[cycle]
-    let line = 0
-    while line < 16
-      if line = expected
-        let wordline_at = -1
-        meas tran wordline_at when v(rwl0_$&line)=$&high rise=1 from=$&window_from
-        if wordline_at < 0 or wordline_at > window_to or clk_at < 0
-          let passed[0] = 0
-        else
-          if first_run > 0
-            let read_reference[cycle] = wordline_at - clk_at
-          end
-          if wordline_at - clk_at > read_reference[cycle] + push
-            let passed[0] = 0
-          end
-        end
-      else
-        let peak = supply
-        meas tran peak max v(rwl0_$&line) from=$&window_from to=$&window_to
-        if peak > low
-          let passed[0] = 0
-        end
-      end
-      let line = line + 1
-    end
-    let cycle = cycle + 1
+    let check = check + 1
   end
 
-  * write port
-  let cycle = 1
-  while cycle < 8
-    let edge_at = cycle * 10e-9 - 5e-9
-    let window_from = edge_at - 1e-9
-    let window_to = edge_at + 7e-9
-    let pin_from = edge_at - 4.5e-9
-    let line_fails = line_input[cycle]
-    let data_fails = data_input[cycle]
-    let clk_at = -1
-    meas tran clk_at when v(clk)=$&half rise=1 from=$&window_from
-    if clk_at < 0
-      let passed[line_fails] = 0
-      let passed[data_fails] = 0
-    end
+  let edge = 1
+  while edge < 8
+    let group = edge_group[edge]
+    if group_probe[group] > -1
+      let edge_at = edge * 10e-9 + 5e-9
+      let window_from = edge_at - 1e-9
+      let window_to = edge_at + 7e-9
+      let pin_from = edge_at - 4.5e-9
+      let line_fails = line_check[edge]
+      let data_fails = data_check[edge]
+      let clk_at = -1
+      meas tran clk_at when v(clk)=$&half rise=1 from=$&window_from
+      if clk_at < 0
+        let passed[line_fails] = 0
+        let passed[data_fails] = 0
+      end
 
-    * arrivals of the stepped pins
-    if cycle < 3
-      let pin_at = -1
-      meas tran pin_at when v(waddr_0)=$&half cross=1 from=$&pin_from
-      if clk_at < 0 or pin_at < 0
-        let passed[1] = 0
-      else
-        if clk_at - pin_at > arrival[1]
-          let arrival[1] = clk_at - pin_at
-        end
-      end
-      let pin_at = -1
-      meas tran pin_at when v(wdata_0)=$&half cross=1 from=$&pin_from
-      if clk_at < 0 or pin_at < 0
-        let passed[2] = 0
-      else
-        if clk_at - pin_at > arrival[2]
-          let arrival[2] = clk_at - pin_at
-        end
-      end
-    end
-    if cycle > 2 and cycle < 5
-      let pin_at = -1
-      meas tran pin_at when v(we)=$&half cross=1 from=$&pin_from
-      if clk_at < 0 or pin_at < 0
-        let passed[3] = 0
-      else
-        if clk_at - pin_at > arrival[3]
-          let arrival[3] = clk_at - pin_at
-        end
-      end
-    end
-    if cycle > 4 and cycle < 7
-      let pin_at = -1
-      meas tran pin_at when v(wdata_0)=$&half cross=1 from=$&pin_from
-      if clk_at < 0 or pin_at < 0
-        let passed[2] = 0
-      else
-        if clk_at - pin_at > arrival[2]
-          let arrival[2] = clk_at - pin_at
-        end
-      end
-    end
-    if cycle = 7
-      let pin_at = -1
-      meas tran pin_at when v(zws)=$&half cross=1 from=$&pin_from
-      if clk_at < 0 or pin_at < 0
-        let passed[4] = 0
-      else
-        if clk_at - pin_at > arrival[4]
-          let arrival[4] = clk_at - pin_at
-        end
-      end
-    end
-
-    * the selected write wordline rises in time, every other one stays low
-    let expected = write_line[cycle]
-    let line = 0
-    while line < 16
-      if line = expected
-        let wordline_at = -1
-        meas tran wordline_at when v(wwl_$&line)=$&high rise=1 from=$&window_from
-        if wordline_at < 0 or wordline_at > window_to or clk_at < 0
-          let passed[line_fails] = 0
+      * arrivals of the stepped pins
+      if group = 0
+        let pin_at = -1
+        meas tran pin_at when v(wdata_0)=$&half cross=1 from=$&pin_from
+        if clk_at < 0 or pin_at < 0
+          let passed[5] = 0
         else
-          if first_run > 0
-            let write_reference[cycle] = wordline_at - clk_at
+          if clk_at - pin_at > arrival[5]
+            let arrival[5] = clk_at - pin_at
           end
-          if wordline_at - clk_at > write_reference[cycle] + push
+        end
+      end
+      if group = 1
+        let pin_at = -1
+        meas tran pin_at when v(zws)=$&half cross=1 from=$&pin_from
+        if clk_at < 0 or pin_at < 0
+          let passed[4] = 0
+        else
+          if clk_at - pin_at > arrival[4]
+            let arrival[4] = clk_at - pin_at
+          end
+        end
+      end
+      if group = 2
+        let pin_at = -1
+        meas tran pin_at when v(raddr0_0)=$&half cross=1 from=$&pin_from
+        if clk_at < 0 or pin_at < 0
+          let passed[0] = 0
+        else
+          if clk_at - pin_at > arrival[0]
+            let arrival[0] = clk_at - pin_at
+          end
+        end
+        let pin_at = -1
+        meas tran pin_at when v(waddr_0)=$&half cross=1 from=$&pin_from
+        if clk_at < 0 or pin_at < 0
+          let passed[1] = 0
+        else
+          if clk_at - pin_at > arrival[1]
+            let arrival[1] = clk_at - pin_at
+          end
+        end
+        let pin_at = -1
+        meas tran pin_at when v(wdata_0)=$&half cross=1 from=$&pin_from
+        if clk_at < 0 or pin_at < 0
+          let passed[2] = 0
+        else
+          if clk_at - pin_at > arrival[2]
+            let arrival[2] = clk_at - pin_at
+          end
+        end
+      end
+      if group = 3
+        let pin_at = -1
+        meas tran pin_at when v(we)=$&half cross=1 from=$&pin_from
+        if clk_at < 0 or pin_at < 0
+          let passed[3] = 0
+        else
+          if clk_at - pin_at > arrival[3]
+            let arrival[3] = clk_at - pin_at
+          end
+        end
+      end
+
+      * read port 0 at the address edges
+      if read_checked[edge] > 0
+        let expected = read_line[edge]
+        let line = 0
+        while line < 16
+          if line = expected
+            let wordline_at = -1
+            meas tran wordline_at when v(rwl0_$&line)=$&high rise=1 from=$&window_from
+            if wordline_at < 0 or wordline_at > window_to or clk_at < 0
+              let passed[0] = 0
+            else
+              if run_index = 0
+                let read_reference[edge] = wordline_at - clk_at
+              end
+              if wordline_at - clk_at > read_reference[edge] + push
+                let passed[0] = 0
+              end
+            end
+          else
+            let peak = supply
+            meas tran peak max v(rwl0_$&line) from=$&window_from to=$&window_to
+            if peak > low
+              let passed[0] = 0
+            end
+          end
+          let line = line + 1
+        end
+      end
+
+      * the selected write wordline rises in time, every other one stays low
+      let expected = write_line[edge]
+      let line = 0
+      while line < 16
+        if line = expected
+          let wordline_at = -1
+          meas tran wordline_at when v(wwl_$&line)=$&high rise=1 from=$&window_from
+          if wordline_at < 0 or wordline_at > window_to or clk_at < 0
+            let passed[line_fails] = 0
+          else
+            if run_index = 0
+              let write_reference[edge] = wordline_at - clk_at
+            end
+            if wordline_at - clk_at > write_reference[edge] + push
+              let passed[line_fails] = 0
+            end
+          end
+        else
+          let peak = supply
+          meas tran peak max v(wwl_$&line) from=$&window_from to=$&window_to
+          if peak > low
             let passed[line_fails] = 0
           end
-          if cycle = 5 and run_index = 1
-            let zws_delay_ns = (wordline_at - clk_at - write_reference[cycle]) * 1e9
-          end
+        end
+        let line = line + 1
+      end
+
+      * The written word takes the data, the other keeps what it held a cycle before.
+      let sample = edge_at + 7e-9
+      let previous = sample - 10e-9
+      let q0_before = -1
+      let q15_before = -1
+      let q0_after = -1
+      let q15_after = -1
+      meas tran q0_before find v(xcolumn.x0.q) at=$&previous
+      meas tran q15_before find v(xcolumn.x15.q) at=$&previous
+      meas tran q0_after find v(xcolumn.x0.q) at=$&sample
+      meas tran q15_after find v(xcolumn.x15.q) at=$&sample
+      let target0 = 0
+      let target15 = 0
+      let word0_fails = line_fails
+      let word15_fails = line_fails
+      if q0_before > half
+        let target0 = 1
+      end
+      if q15_before > half
+        let target15 = 1
+      end
+      if expected = 0
+        let target0 = write_data[edge]
+        let word0_fails = data_fails
+      end
+      if expected = 15
+        let target15 = write_data[edge]
+        let word15_fails = data_fails
+      end
+      if target0 > 0.5
+        if q0_after < high
+          let passed[word0_fails] = 0
         end
       else
-        let peak = supply
-        meas tran peak max v(wwl_$&line) from=$&window_from to=$&window_to
-        if peak > low
-          let passed[line_fails] = 0
+        if q0_after > low or q0_after < 0 - low
+          let passed[word0_fails] = 0
         end
       end
-      let line = line + 1
-    end
-
-    * The written word takes the data, the other keeps what it held a cycle before.
-    let sample = edge_at + 7e-9
-    let previous = sample - 10e-9
-    let q0_before = -1
-    let q15_before = -1
-    let q0_after = -1
-    let q15_after = -1
-    meas tran q0_before find v(xcolumn.x0.q) at=$&previous
-    meas tran q15_before find v(xcolumn.x15.q) at=$&previous
-    meas tran q0_after find v(xcolumn.x0.q) at=$&sample
-    meas tran q15_after find v(xcolumn.x15.q) at=$&sample
-    let target0 = 0
-    let target15 = 0
-    let word0_fails = line_fails
-    let word15_fails = line_fails
-    if q0_before > half
-      let target0 = 1
-    end
-    if q15_before > half
-      let target15 = 1
-    end
-    if expected = 0
-      let target0 = write_data[cycle]
-      let word0_fails = data_fails
-    end
-    if expected = 15
-      let target15 = write_data[cycle]
-      let word15_fails = data_fails
-    end
-    if target0 > 0.5
-      if q0_after < high
-        let passed[word0_fails] = 0
-      end
-    else
-      if q0_after > low or q0_after < 0 - low
-        let passed[word0_fails] = 0
+      if target15 > 0.5
+        if q15_after < high
+          let passed[word15_fails] = 0
+        end
+      else
+        if q15_after > low or q15_after < 0 - low
+          let passed[word15_fails] = 0
+        end
       end
     end
-    if target15 > 0.5
-      if q15_after < high
-        let passed[word15_fails] = 0
-      end
-    else
-      if q15_after > low or q15_after < 0 - low
-        let passed[word15_fails] = 0
-      end
-    end
-    let cycle = cycle + 1
+    let edge = edge + 1
   end
 
-  * setup as the latest arrival of an unbroken run of passing points from the earliest
-  let stepped = 0
-  while stepped < 5
-    if passed[stepped] < 0.5
-      let failing_points = failing_points + 1
-      let unbroken[stepped] = 0
-    else
-      if unbroken[stepped] > 0.5
-        let setup[stepped] = arrival[stepped]
-      end
+  * outcomes of the groups tried, each check's P and F, and how many checks are still open
+  let check = 0
+  while check < 6
+    let group = check_group[check]
+    if group_probe[group] > -1
+      let cell = check * 7 + group_probe[group]
+      let outcome[cell] = passed[check]
+      let arrived[cell] = arrival[check]
     end
-    let stepped = stepped + 1
+    let check = check + 1
   end
+  let open_checks = 0
+  let check = 0
+  while check < 6
+    let first_fail = 7
+    let last_pass = -1
+    let index = 0
+    while index < 7
+      let cell = check * 7 + index
+      if outcome[cell] = 0 and first_fail > 6
+        let first_fail = index
+      end
+      if outcome[cell] = 1 and first_fail > 6
+        let last_pass = index
+      end
+      let index = index + 1
+    end
+    let first_failing[check] = first_fail
+    let last_passing[check] = last_pass
+    if first_fail - last_pass > 1
+      let open_checks = open_checks + 1
+    end
+    let check = check + 1
+  end
+
   * how much later the clock buffer switches than the input buffers, for the setup launch
-  if first_run > 0
-    let clock_buffer_lag_ns = (vecmax(arrival) - $lead) * 1e9
+  if run_index = 0
+    let clock_buffer_lag_ns = (vecmax(arrival) - 1e-9) * 1e9
   end
-  let first_run = 0
+
   let run_index = run_index + 1
-  let raddr_at = arrival[0] * 1e9
-  let waddr_at = arrival[1] * 1e9
-  let wdata_at = arrival[2] * 1e9
-  let we_at = arrival[3] * 1e9
+  let masked_ns = lead_masked_now * 1e9
+  let zws_ns = lead_zws_now * 1e9
+  let address_ns = lead_address_now * 1e9
+  let we_ns = lead_we_now * 1e9
   let raddr_ok = passed[0]
   let waddr_ok = passed[1]
   let wdata_ok = passed[2]
   let we_ok = passed[3]
-  let zws_at = arrival[4] * 1e9
   let zws_ok = passed[4]
-  echo "lead $lead s, arrival in ns and pass: RADDR $&raddr_at $&raddr_ok, WADDR $&waddr_at $&waddr_ok, WDATA $&wdata_at $&wdata_ok, WE $&we_at $&we_ok, ZWS $&zws_at $&zws_ok"
+  let masked_ok = passed[5]
+  echo "run $&run_index to $&stop_at s, leads in ns and pass (-1 not tried): masked WDATA $&masked_ns $&masked_ok, ZWS $&zws_ns $&zws_ok, address $&address_ns RADDR $&raddr_ok WADDR $&waddr_ok WDATA $&wdata_ok, WE $&we_ns $&we_ok"
 end
+
+* the write wordline's delay after a zero word, with ZWS high, at the published setup
+* Edge 1 is run again on its own at 0.4 ns and compared with its own reference. The same masked
+* write placed after edge 7 gave -14 ps at ss, where edge 1 gives -2 ps.
+alterparam lead_masked=0.4e-9
+alterparam lead_zws=1e-9
+alterparam lead_address=1e-9
+alterparam lead_we=1e-9
+reset
+save v(vpwr) v(clk) v(wwl_15)
+tran 20p 22n 0 100p
+let zws_delay_ns = -1
+let supply = 0
+meas tran supply find v(vpwr) at=1n
+let half = 0.5 * supply
+let high = 0.9 * supply
+let clk_at = -1
+let wordline_at = -1
+meas tran clk_at when v(clk)=$&half rise=1 from=14n
+meas tran wordline_at when v(wwl_15)=$&high rise=1 from=14n
+if clk_at > 0 and wordline_at > 0 and wordline_at < 22e-9
+  let zws_delay_ns = (wordline_at - clk_at - write_reference[1]) * 1e9
+end
+
+* setup as the latest arrival of the run of passing leads from the earliest, and the leads
+* failing from there on; a check still open after the last run fails
+let setup = vector(6) * 0 + 10e-9
+let check = 0
+while check < 6
+  let last_pass = last_passing[check]
+  if first_failing[check] - last_pass > 1
+    let first_failing[check] = 0
+  else
+    if last_pass > -1
+      let cell = check * 7 + last_pass
+      let setup[check] = arrived[cell]
+    end
+  end
+  let check = check + 1
+end
+
+* WDATA fails where either of its groups fails first.
+let wdata_setup = setup[2]
+let wdata_fail = first_failing[2]
+if first_failing[5] < wdata_fail
+  let wdata_setup = setup[5]
+  let wdata_fail = first_failing[5]
+else
+  if first_failing[5] = wdata_fail and setup[5] > wdata_setup
+    let wdata_setup = setup[5]
+  end
+end
+let failing_points = 35 - first_failing[0] - first_failing[1] - wdata_fail - first_failing[3] - first_failing[4]
 
 * figures in ns before the rising edge at the CLK pin
 let setup_raddr_ns = setup[0] * 1e9
@@ -596,10 +743,9 @@ let setup_addr_ns = setup_raddr_ns
 if setup_waddr_ns > setup_addr_ns
   let setup_addr_ns = setup_waddr_ns
 end
-let setup_wdata_ns = setup[2] * 1e9
+let setup_wdata_ns = wdata_setup * 1e9
 let setup_we_ns = setup[3] * 1e9
 let setup_zws_ns = setup[4] * 1e9
-* the write wordline's delay after a zero word, with ZWS high, at the published setup
 print setup_raddr_ns setup_waddr_ns setup_addr_ns setup_wdata_ns setup_we_ns setup_zws_ns failing_points clock_buffer_lag_ns
 print zws_delay_ns
 .endc

@@ -33,8 +33,11 @@ alone. The four RADDR1 latches load OPEN with their clock inverters. The loads o
 CLK comes through the harness's clkbuf_16 and clkinv_4, and every input through a buf_2 from a PWL
 source with 100 ps edges.
 
-Each run has seven rising edges. The stepped inputs move the same time ahead of their edge, and
-every other move comes 1 ns after an edge, as from a flip-flop. ZWS rises 1 ns after edge 4.
+Each run starts with a rising edge at 5 ns that writes a 0 into word 15 with ZWS low, and ZWS
+rises 1 ns after it. The seven test edges follow every 10 ns from 15 ns, in four groups that each
+have their own lead: masked WDATA (edges 1 and 2), ZWS (edge 3), address (edges 4 and 5) and WE
+(edges 6 and 7). A stepped input moves its group's lead ahead of its edge, and every other move
+comes 1 ns after an edge, as from a flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -44,25 +47,25 @@ every other move comes 1 ns after an edge, as from a flip-flop. ZWS rises 1 ns a
      - Stepped inputs
      - The cycle is right when
    * - 1
-     - WADDR 0 to 15, WDATA 0 to 1, RADDR0 0 to 15
-     - word 15 takes the 1 and word 0 keeps its 1, read wordline 15 fires
-   * - 2
-     - WADDR 15 to 0, WDATA 1 to 0, RADDR0 15 to 0
-     - word 0 takes the 0 and word 15 keeps its 1, read wordline 0 fires
-   * - 3
-     - WE 1 to 0, with WADDR 15 and WDATA 0 set early
-     - no write wordline opens and word 15 keeps its 1
-   * - 4
-     - WE 0 to 1
-     - write wordline 15 fires and word 15 takes the 0
-   * - 5
      - WDATA 0 to 1, with ZWS high
      - write wordline 15 fires and word 15 takes the 1
-   * - 6
+   * - 2
      - WDATA 1 to 0, with ZWS high
      - no write wordline opens and word 15 keeps its 1
-   * - 7
+   * - 3
      - ZWS 1 to 0, with WDATA 0 set early
+     - write wordline 15 fires and word 15 takes the 0
+   * - 4
+     - WADDR 0 to 15, WDATA 0 to 1, RADDR0 0 to 15
+     - word 15 takes the 1 and word 0 keeps its 1, read wordline 15 fires
+   * - 5
+     - WADDR 15 to 0, WDATA 1 to 0, RADDR0 15 to 0
+     - word 0 takes the 0 and word 15 keeps its 1, read wordline 0 fires
+   * - 6
+     - WE 1 to 0, with WADDR 15 and WDATA 0 set early
+     - no write wordline opens and word 15 keeps its 1
+   * - 7
+     - WE 0 to 1
      - write wordline 15 fires and word 15 takes the 0
 
 All four address bits flip at once, so both the slow output of each predecoder (through the
@@ -70,25 +73,56 @@ inverted input) and the cross terms (words 3 and 12) are exercised. At every edg
 wordline must reach 90 % of VDD no more than 50 ps later than with the earliest arrival, and every
 other wordline of that decoder must stay below 10 % of VDD from 1 ns before the edge to 7 ns after
 it. The cells are sampled 7 ns after the edge, once the write wordline has closed, and must sit
-within 10 % of a rail. A wrong wordline or a disturbed word counts against the address (edges 1
-and 2), WE (edges 3 and 4), WDATA (edges 5 and 6) or ZWS (edge 7). A written word that misses its data counts against WDATA, and so a
-late address also fails WDATA. A measure that finds nothing fails its point.
+within 10 % of a rail. A wrong wordline or a disturbed word counts against WDATA (edges 1 and 2),
+ZWS (edge 3), the address (edges 4 and 5) or WE (edges 6 and 7). A written word that misses its
+data counts against WDATA, and so a late address also fails WDATA. A measure that finds nothing
+fails its point.
 
-A ``.control`` loop steps the source ahead of the edge through a fixed list of seven values: 1.0 ns
-(the reference of the wordline delays), 0.4, 0.3, 0.25, 0.2, 0.15 and 0.1 ns. Until zero-write
+The masked WDATA edges need a written word in the cycle before them, since a late WDATA delays
+WR_EN by an amount that depends on that cycle. At ss_1v62_0C, with the source of WDATA 0.25 ns
+ahead, the write wordline of edge 1 rose 48 ps later than at 1.0 ns after the written word, but 65
+ps later (a failure) when edge 1 was the first edge of its run. After a suppressed zero write it
+rose 50.3 ps late already at 0.35 ns, so a masked nonzero write right after a suppressed one would
+have a WDATA setup of about 0.45 ns at the pin at ss and 0.28 ns at tt. That order is not among
+the bench's edges, and it was not in the earlier bench with its fixed list of leads either. These
+figures are from plain ngspice runs of the deck that ``signoff sim`` wrote at the corner (extracted
+column), with the stimulus cut down to the edges named.
+
+The ``.control`` loop first runs all seven edges with every source 1.0 ns ahead, the reference of
+the wordline delays. It then searches each group's lead over the list 0.4, 0.3, 0.25, 0.2, 0.15
+and 0.1 ns. A group is tried at 0.1 ns first, or at 0.15 ns for masked WDATA, whose setup lies
+above 0.1 ns at four corners of five. While a group has found no failure, or its only failure is at
+0.1 ns, the lead just before its first failure is tried next, and otherwise the middle of the gap
+between its latest pass and its first failure, rounded toward 0.1 ns. Each run holds every group
+that still has an open check, at its own lead, with the groups already settled at 1.0 ns, and it
+ends 7 ns after the last edge of the last open group (32, 42, 62 or 82 ns). A check still open
+after eight runs of the search fails. The search assumes that an input passing at some lead also
+passes at every earlier one, which holds while the latch decides: a late input either misses the
+latch or passes it so late that the decoder settles after the enable. Until zero-write
 suppression the list went on to 0.05 and 0 ns. Those two were dropped to save sign-off time, so an
-input that passes every point is now given the arrival of 0.1 ns, an upper bound. The arrival
-is taken at the pins, from the input crossing half of VDD to CLK crossing it. The clock buffer
-switches 28 ps (ff) to 48 ps (ss) later than the input buffers, so the pins see that much more than
-the sources. An input's setup is the latest arrival of the run of passing points that starts at the
-earliest, and the bench prints it as ``setup_raddr_ns``, ``setup_waddr_ns``, ``setup_addr_ns`` (the
-larger of the two), ``setup_wdata_ns``, ``setup_we_ns`` and ``setup_zws_ns``, with the count of
-failing points over the five inputs. It also prints ``zws_delay_ns``, how much later the write
-wordline of edge 5 rises at 0.4 ns than at 1.0 ns. The deck runs with device bypass, which took
-30 % off its CPU time at tt and ss and moved no setup there by more than 0.3 ps. At fs_1v62_0C,
-which was not compared before bypass went in, ``.ci/run`` gave WDATA 0.191 ns against the 0.234 ns
-of a ``signoff sim`` run without it: the point at a lead of 0.15 ns passed with bypass and failed
-without, so near the 50 ps bound bypass can move a setup by one lead.
+input that passes every point is given the arrival of 0.1 ns, an upper bound.
+
+At tt the bench makes three runs (82, 82 and 32 ns) and at ss four (82, 82, 82 and 32 ns), with one
+of 22 ns for the ZWS delay below, where the fixed list made seven runs of 73 ns with every input
+stepped together. Stepped together, the WE edge just before the masked WDATA edges came late by
+the same lead. At ss and 0.25 ns that made the masked write wordline 43.6 ps late, against 49.5 ps
+with the earlier edges at 1.0 ns, so the pass there now holds by less than 2 ps.
+
+The arrival is taken at the pins, from the input crossing half of VDD to CLK crossing it. The clock
+buffer switches 28 ps (ff) to 48 ps (ss) later than the input buffers, so the pins see that much
+more than the sources. An input's setup is the latest arrival of the run of passing points that
+starts at the earliest, and the bench prints it as ``setup_raddr_ns``, ``setup_waddr_ns``,
+``setup_addr_ns`` (the larger of the two), ``setup_wdata_ns``, ``setup_we_ns`` and
+``setup_zws_ns``. WDATA fails at the first lead where either of its groups fails. The bench also
+prints ``failing_points``, the leads from each input's first failure on, summed over the five
+inputs, and ``clock_buffer_lag_ns``. It prints ``zws_delay_ns``, how much later the write wordline
+of edge 1 rises at 0.4 ns than at 1.0 ns, from a run of the first two edges alone. The same masked
+write placed after edge 7 gave -14 ps at ss, where edge 1 gives -2 ps, so the delay is taken only
+against edge 1's own reference. The deck runs with device bypass, which took 30 % off its CPU time
+at tt and ss and moved no setup there by more than 0.3 ps. At fs_1v62_0C, which was not compared
+before bypass went in, ``.ci/run`` gave WDATA 0.191 ns against the 0.234 ns of a ``signoff sim``
+run without it: the point at a lead of 0.15 ns passed with bypass and failed without, so near the
+50 ps bound bypass can move a setup by one lead.
 
 Results
 -------
@@ -131,8 +165,100 @@ schematic periphery):
      - 0.080
      - 0.000
 
-WDATA is set by edge 5, where the zero detect's flag must fall before WR_EN rises. The figures
-below are from the bench before the mode, with four edges.
+WDATA is set by the masked write (edge 5 of that bench, edge 1 now), where the zero detect's flag
+must fall before WR_EN rises.
+
+The search of the leads against the fixed list of seven, both with bypass, gave the figures below
+(``signoff sim`` of the setup bench, extracted column, schematic periphery). Each pair ran back to
+back, one run at a time on the 8-core machine with nothing else running. The CPU time is the user
+and system time of the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 10 10 10 10 12 12
+
+   * - Corner
+     - Leads
+     - RADDR0 and WADDR (ns)
+     - WDATA (ns)
+     - WE (ns)
+     - ZWS (ns)
+     - Failing points
+     - ZWS delay (ps)
+     - CPU time (s)
+   * - tt_1v80_27C
+     - fixed
+     - 0.134
+     - 0.184
+     - 0.134
+     - 0.107
+     - 1
+     - -6.0
+     - 222
+   * - tt_1v80_27C
+     - search
+     - 0.134
+     - 0.184
+     - 0.134
+     - 0.107
+     - 1
+     - -5.1
+     - 81
+   * - ss_1v62_0C
+     - fixed
+     - 0.204
+     - 0.297
+     - 0.204
+     - 0.097
+     - 6
+     - -4.4
+     - 206
+   * - ss_1v62_0C
+     - search
+     - 0.204
+     - 0.297
+     - 0.204
+     - 0.099
+     - 6
+     - -2.0
+     - 108
+   * - ff_1v98_100C
+     - search
+     - 0.129
+     - 0.129
+     - 0.129
+     - 0.109
+     - 0
+     - 2.3
+     - 91
+   * - fs_1v62_0C
+     - search
+     - 0.137
+     - 0.189
+     - 0.137
+     - 0.113
+     - 1
+     - 8.5
+     - 107
+   * - sf_1v98_100C
+     - search
+     - 0.131
+     - 0.183
+     - 0.131
+     - 0.099
+     - 1
+     - 6.4
+     - 78
+
+At tt and ss the two agree to 2 ps. At ff, fs and sf the search agrees with the first table within
+one lead. The address, WE and ZWS figures that the nine leads put below 0.1 ns read as the 0.1 ns
+bound, and WDATA at fs is the 0.191 ns that bypass gives. The same command varied by up to 25 %
+from run to run (the fixed list took 162 to 222 s at tt). Plain ngspice on the two ss decks, run
+alternately, took 222 and 217 s for the fixed list and 112 and 103 s for the search. The fixed
+list with its save list restored after each reset (see Problems met) took 175 s, so about 40 % of
+the saving comes from that and the rest from the search.
+
+The figures below are from the bench before the mode, with four edges.
 
 ``signoff sim signoff/brinz.toml setup --corner C --out /tmp/runs/setup/C`` at each corner, on the
 schematic.
@@ -215,6 +341,13 @@ flops.
 
 Problems met
 ------------
+
+An ngspice ``reset`` drops the deck's ``save`` list, so each run of the fixed list after its
+reset kept every node, some 6000 vectors, and each control command after it ran about 25 times
+slower (the check of the sixteen write wordlines of one edge took 0.2 s instead of 0.008 s). That
+cost 3 to 4.5 s of evaluation a run at ss. The bench gives its save list again after
+each reset. The fixed list also measured ZWS at its pin without saving it, and only the lost save
+list made that work.
 
 When a write wordline never rose again before the end of the run, ngspice's ``meas ... when``
 gave it a time past the end (46.3 ns in a 42 ns run) instead of failing. The bench now counts a

@@ -103,7 +103,7 @@ time-out.
 |---|---|---|---|---|---|---|
 | patterns | 16.8 min | 15.8 min | 15.4 min | 16.6 min | 16.6 min | 25 |
 | nullify, with the zero-write cycles | 16.9 min | 15.8 min | 19.4 min | 15.6 min | 17.5 min | 30 |
-| setup, with bypass | 5.5 min | 4.7 min | 5.0 min | 4.8 min | 5.1 min | 8 |
+| setup, with bypass, fixed list of leads | 5.5 min | 4.7 min | 5.0 min | 4.8 min | 5.1 min | 5 |
 | powerdown, writing its checkerboard | 18.4 min | | 11.7 min | | | 25 |
 | wake | | 2.6 min | | | | 4 |
 | model | 77 s | 79 s | 74 s | 74 s | 77 s | 2 |
@@ -117,7 +117,10 @@ These are from the run folders of `.ci/run` on a clean clone of commit 711ae81. 
 40 to 80 % longer there than in the run of 097c59c just before it (patterns 11.0 to 12.0 minutes
 a corner), with no change to most of them, so the machine itself was slower in that run. The
 nullify time-out of 30 minutes was set after it, from its 19.4 minutes at ff, and has not been
-through `.ci/run`.
+through `.ci/run`. The setup bench has searched its leads since then. `signoff sim`
+took 1.3 minutes at tt_1v80_27C and 1.8 minutes at ss_1v62_0C, against 3.7 and 3.4 minutes for
+the fixed list run back to back on this machine (design note on input setup, Results), and its
+time-out is 5 minutes.
 
 `.ci/run` on a clean clone of commit 711ae81, with an empty HOME and nothing else running on this
 8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 63.9
