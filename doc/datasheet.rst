@@ -161,9 +161,10 @@ Zero-write suppression
     the cycle, and neither the write wordline nor its driver switches. Any other write with ZWS
     high is made as usual, and with ZWS low the macro writes exactly as without the mode. An out
     of order core that nullifies every register it frees can hold ZWS high. At tt_1v80_27C a
-    suppressed zero write draws 174.2 fJ less than the same cycle with ZWS low, which also reads
-    a word of ones on both ports (nullify bench, extracted column). That is the 397 fJ of WR_EN
-    and the write wordline, less 224 fJ for raising and lowering ZWS and the detect's flag. With
+    suppressed zero write drew 121.2 fJ less than the same cycle with ZWS low, which also reads
+    a word of ones on both ports (nullify bench, extracted column), with about 50 fJ of step
+    error. An earlier run split its 174.2 fJ into the 397 fJ of WR_EN and the write wordline,
+    less 224 fJ for raising and lowering ZWS and the detect's flag. With
     a share p of zero writes into nullified words, each write saves p times that on average
     (``model/zero_write.py``).
 
@@ -179,11 +180,11 @@ Wake
 Results
 -------
 
-The figures are from ``.ci/run`` on a clean clone of commit 711ae81, with the breakeven attempts and the margin benches, which ended SIGNOFF PASS with
-every row met at every corner that it names, unless a line names another run. The same run of
-commit a17ba2c gave every row figure and every figure of the tables by corner to the digits
-printed here. Its bitline_hold_sf, 0.992508 VDD, is given as 0.993, where 0.992 was printed
-before. brz_column is
+The figures are from ``.ci/run`` on a clean clone of commit 6c12c77, with the margin benches and
+the macro benches' inputs launched from sources at a flip-flop's clock-to-output, which ended
+SIGNOFF PASS with every row met at every corner that it names, unless a line names another run.
+The figures of the patterns, nullify, wake and powerdown benches moved against the run of 711ae81
+before the flip-flops were left out, by the amounts in the design note on sign-off time. brz_column is
 simulated from the extraction of its layout (parasitics "c") in every bench that holds it, marked
 "extracted". The other blocks, the input latches and the bench's kit cells are schematics with
 estimated wire loads, marked "schematic". A row's figure is its worst over the corners that the
@@ -215,12 +216,12 @@ passes every point is given that arrival, an upper bound.
      - at least 1536
      - patterns, extracted
    * - read_access
-     - 2.485 ns
+     - 2.489 ns
      - ss_1v62_0C
      - 4.0 ns
      - patterns, extracted
    * - supply_current
-     - 0.501 mA
+     - 0.495 mA
      - tt_1v80_27C
      - 1.5 mA
      - patterns, extracted
@@ -250,7 +251,7 @@ passes every point is given that arrival, an upper bound.
      - 0.35
      - leakage, extracted
    * - wake_time
-     - 4.344 ns
+     - 4.398 ns
      - ss_1v62_0C
      - 6.0 ns
      - wake, extracted
@@ -300,7 +301,7 @@ passes every point is given that arrival, an upper bound.
      - 1000 cycles
      - model bench, model
    * - powerdown_current (stretch)
-     - 0.0063 uA
+     - 0.0046 uA
      - tt_1v80_27C
      - 1.0 uA
      - powerdown, extracted
@@ -330,7 +331,7 @@ passes every point is given that arrival, an upper bound.
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
-     - 1.051 ns after clk_n rises
+     - 1.027 ns after clk_n rises
      - ff_1v98_100C
      - at least 0.1 ns
      - patterns, extracted
@@ -345,7 +346,7 @@ passes every point is given that arrival, an upper bound.
      - at most 0.35
      - model bench, brz_array with the extracted column
    * - powerdown_current_ff (own stretch row)
-     - 0.071 uA
+     - 0.072 uA
      - ff_1v98_100C
      - 1.0 uA
      - powerdown, extracted
@@ -360,12 +361,12 @@ passes every point is given that arrival, an upper bound.
      - at least 5
      - nullify, extracted
    * - zero_write_saving (own row)
-     - 112.9 fJ, within about 30 fJ of step error
+     - 121.2 fJ, within about 50 fJ of step error
      - tt_1v80_27C
      - at least 1 fJ
      - nullify, extracted
    * - zero_write_share (own stretch row)
-     - 0.99 %, unmet
+     - 1.06 %, unmet
      - tt_1v80_27C
      - at least 10 %
      - nullify, extracted
@@ -390,7 +391,7 @@ passes every point is given that arrival, an upper bound.
      - at most 0.6 ns
      - nullify_mismatch, schematic cells and driver
    * - idle_current (own stretch row)
-     - 0.0095 uA at tt, 0.127 uA at ff
+     - 0.0067 uA at tt, 0.127 uA at ff
      - tt_1v80_27C, ff_1v98_100C
      - none
      - powerdown, extracted
@@ -414,45 +415,45 @@ capture latch would close.
      - RDATA hold after CLK
      - after the capture gate
    * - tt_1v80_27C
-     - 1.445 ns
-     - 0.577 ns
-     - 0.227 ns
-     - 0.294 ns
-     - 0.501 mA
-     - 1.407 ns
-     - 1.303 ns
+     - 1.450 ns
+     - 0.585 ns
+     - 0.214 ns
+     - 0.296 ns
+     - 0.495 mA
+     - 1.415 ns
+     - 1.309 ns
    * - ss_1v62_0C
-     - 2.485 ns
-     - 0.892 ns
-     - 0.338 ns
-     - 0.387 ns
-     - 0.462 mA
-     - 2.143 ns
-     - 1.971 ns
+     - 2.489 ns
+     - 0.900 ns
+     - 0.341 ns
+     - 0.396 ns
+     - 0.460 mA
+     - 2.158 ns
+     - 1.979 ns
    * - ff_1v98_100C
-     - 1.169 ns
-     - 0.495 ns
-     - 0.188 ns
-     - 0.270 ns
-     - 0.599 mA
-     - 1.134 ns
-     - 1.051 ns
+     - 1.165 ns
+     - 0.496 ns
+     - 0.192 ns
+     - 0.273 ns
+     - 0.597 mA
+     - 1.111 ns
+     - 1.027 ns
    * - fs_1v62_0C
-     - 1.797 ns
-     - 0.701 ns
-     - 0.266 ns
-     - 0.343 ns
-     - 0.445 mA
-     - 1.701 ns
-     - 1.587 ns
+     - 1.786 ns
+     - 0.693 ns
+     - 0.265 ns
+     - 0.341 ns
+     - 0.446 mA
+     - 1.688 ns
+     - 1.574 ns
    * - sf_1v98_100C
-     - 1.252 ns
-     - 0.515 ns
-     - 0.197 ns
-     - 0.280 ns
-     - 0.584 mA
-     - 1.249 ns
-     - 1.155 ns
+     - 1.248 ns
+     - 0.510 ns
+     - 0.182 ns
+     - 0.279 ns
+     - 0.586 mA
+     - 1.255 ns
+     - 1.159 ns
 
 .. list-table::
    :header-rows: 1
@@ -467,13 +468,13 @@ capture latch would close.
      - 0.134 ns
      - 0.184 ns
      - 0.319 ns
-     - 0.539 ns
+     - 0.540 ns
      - 0 of 640 bits, 0
    * - ss_1v62_0C
      - 0.204 ns
      - 0.297 ns
      - 0.479 ns
-     - 0.520 ns
+     - 0.518 ns
      - 0 of 640 bits, 0
    * - ff_1v98_100C
      - 0.129 ns
@@ -483,9 +484,9 @@ capture latch would close.
      - 0 of 640 bits, 0
    * - fs_1v62_0C
      - 0.137 ns
-     - 0.191 ns
-     - 0.418 ns
-     - 0.531 ns
+     - 0.189 ns
+     - 0.443 ns
+     - 0.535 ns
      - 0 of 640 bits, 0
    * - sf_1v98_100C
      - 0.131 ns

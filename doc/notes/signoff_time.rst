@@ -351,3 +351,48 @@ about 50 fJ at tt. The powerdown bench at ff_1v98_100C took 491 s and gave 0.126
 0.0715 uA powered down, against 0.127 and 0.071 uA before. At tt the nanoampere figures moved by up
 to 18 %, as they did for every change of the harness, and the two halves of the power-down window
 differed by 47 % (2.39 against 4.48 nA), so at tt they say little beyond their order.
+
+These runs used launch delays 1 to 2 ps shorter than those of the table, which the bench gave
+afterwards. ``.ci/run`` on a clean clone of commit 6c12c77, which has the table's delays and the
+setup bench's search, gave at every corner, against the run of 711ae81 before the flip-flops were
+left out (read access, supply current, the three read stages, RDATA hold after CLK and after
+clk_n, nullify time, shortest pulse, zero-write saving):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 711ae81
+     - 6c12c77
+   * - tt_1v80_27C
+     - 1.445, 0.501, 0.577, 0.227, 0.294, 1.407, 1.303, 0.319, 0.539, 112.9
+     - 1.450, 0.495, 0.585, 0.214, 0.296, 1.415, 1.309, 0.319, 0.540, 121.2
+   * - ss_1v62_0C
+     - 2.485, 0.462, 0.892, 0.338, 0.387, 2.143, 1.971, 0.479, 0.520
+     - 2.489, 0.460, 0.900, 0.341, 0.396, 2.158, 1.979, 0.479, 0.518, 118.9
+   * - ff_1v98_100C
+     - 1.169, 0.599, 0.495, 0.188, 0.270, 1.134, 1.051, 0.283, 0.533
+     - 1.165, 0.597, 0.496, 0.192, 0.273, 1.111, 1.027, 0.283, 0.533, 154.8
+   * - fs_1v62_0C
+     - 1.797, 0.445, 0.701, 0.266, 0.343, 1.701, 1.587, 0.418, 0.531
+     - 1.786, 0.446, 0.693, 0.265, 0.341, 1.688, 1.574, 0.443, 0.535, 112.7
+   * - sf_1v98_100C
+     - 1.252, 0.584, 0.515, 0.197, 0.280, 1.249, 1.155, 0.300, 0.546
+     - 1.248, 0.586, 0.510, 0.182, 0.279, 1.255, 1.159, 0.300, 0.546, 32.5
+
+Times are in ns, the supply current in mA and the saving in fJ. The zero-write savings of 711ae81
+away from tt were not kept. Every read, nullify and zero-write case was right at every corner in
+both runs. Access, supply, the holds, the nullify time and the shortest pulse moved by 2.3 % at
+most, except the nullify time at fs, which rose by 6 % to 0.443 ns, still far under its 5 ns
+limit. The short read stages moved by up to 8 %, as before. The wake time at ss went from 4.372
+to 4.398 ns, and the powerdown bench gave 0.0067 and 0.0046 uA at tt and 0.1266 and 0.0715 uA at
+ff for idle and power-down. The zero-write saving at tt was 121.2 fJ here against 158.1 fJ in the
+``signoff sim`` run above, whose inputs moved by 1 to 2 ps, so its step error is nearer 50 fJ
+than 30. The setup figures are those of the setup bench's search (design note on input setup).
+
+``make signoff`` in that run took 186.7 core-minutes (10,998 s user and 207 s system) and 47.0
+minutes of wall time at ``-j 5``, against 265.9 for 711ae81, and ended SIGNOFF PASS for both
+configurations. By the run folders patterns took 65.2 minutes over its five corners against 81.2,
+nullify 59.8 against 85.2, setup 7.1 against 25.1, powerdown 17.1 against 30.1 and wake 1.9
+against 2.6. The run of 711ae81 was on a slower machine, so these differences are not all the
+harness's. The sign-off is within its ceiling of 200 and over the aim of 170.

@@ -22,25 +22,25 @@ power-down state with clamped bitlines and a defined wake-up.
 ## Headline results
 
 Each figure is the worst over the corners that its row names, from `.ci/run` on a clean clone of
-commit 711ae81 with the drawn column extracted, unless the line says otherwise.
+commit 6c12c77 with the drawn column extracted, unless the line says otherwise.
 The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
 the rules of use.
 
 | Figure | Result | Corner | Limit |
 |---|---|---|---|
 | Pattern and nullify read-back errors, both ports | 0 of 1632 and 0 of 640 bits | all five | 0 |
-| Read access, CLK to RDATA | 2.485 ns | ss_1v62_0C | 4.0 ns |
-| Supply current at 100 MHz, two reads and a write | 0.501 mA | tt_1v80_27C | 1.5 mA |
+| Read access, CLK to RDATA | 2.489 ns | ss_1v62_0C | 4.0 ns |
+| Supply current at 100 MHz, two reads and a write | 0.495 mA | tt_1v80_27C | 1.5 mA |
 | Nullify time, word of ones to zero | 0.479 ns | ss_1v62_0C | 5.0 ns |
-| Wake time, power-down release to first read | 4.372 ns | ss_1v62_0C | 6.0 ns |
+| Wake time, power-down release to first read | 4.398 ns | ss_1v62_0C | 6.0 ns |
 | Read bitline leakage, column of zeros over ones | 0.127 | ff_1v98_100C | 0.35 |
 | Array idle current, every word dead over every word at ones | 0.234 | ff_1v98_100C | 0.35 (own row) |
-| Power-down current | 0.0063 uA at tt, 0.071 uA at ff | tt, ff | 1.0 uA (stretch) |
+| Power-down current | 0.0046 uA at tt, 0.072 uA at ff | tt, ff | 1.0 uA (stretch) |
 | Hold noise margin, mean less 3 sigma at 1.62 V | 416 mV | sf_1v98_100C | at least 150 mV |
 | Static write trip, mean less 3 sigma | 0.238 VDD | fs_1v62_0C | at least 0.1 VDD (own row) |
 | Shortest clearing NULLIFY pulse of one cell, mean plus 3 sigma | 0.300 ns | ss_1v62_0C | 0.6 ns (own row) |
 | Zero-write cases, bits and wordlines wrong | 0 of 256 bits, 0 wordlines | all five | 0 (own row) |
-| Energy saved by a suppressed zero write, two reads of ones | 112.9 fJ, 0.99 % of the cycle, about 30 fJ of step error | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
+| Energy saved by a suppressed zero write, two reads of ones | 121.2 fJ, 1.06 % of the cycle, about 50 fJ of step error | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
 | WDATA setup with ZWS high | 0.297 ns | ss_1v62_0C | 0.4 ns (own row) |
 | Area of the drawn column (`signoff run signoff/brz_column.toml`) | 488.3 um2 | | none |
 | Nullify breakeven of a word of ones, model | 3659 cycles, unmet after three attempts | ff_1v98_100C | 1000 cycles (stretch) |
@@ -59,20 +59,20 @@ covers each finding is in `doc/design_review.rst`.
 
 Pins, timing, the rules of use, the operating modes and the results of every row, each figure
 with the run that made it, are in the datasheet, `doc/datasheet.rst`. In `.ci/run` on a clean
-clone of commit 711ae81, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
+clone of commit 6c12c77, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
 corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. Its row figures are the
 datasheet's to the last digit printed. brz_column is simulated from the extraction of its layout
 in every bench that holds it. The stretch row breakeven is unmet at 3659 cycles against 1000 at
 ff_1v98_100C and stands in `signoff/pending` with its cause, as does the stretch row
-zero_write_share at 0.99 % against 10 %.
+zero_write_share at 1.06 % against 10 %.
 
 Five planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
 
 | Fault | Patch | Row | Caught |
 |---|---|---|---|
-| Q-side pull-down of the bit cell with its gate on Q | `tests/cases/bitcell_pulldown_gate.patch` | hold_snm | -48 mV at ff_1v98_100C against at least 150 mV |
-| nullify lines of every column rotated by one word in brz_array | `tests/cases/rotated_nullify_lines.patch` | model_agreement | 64.5 % at tt_1v80_27C against at most 20 %, and over 20 % at two more corners |
+| Q-side pull-down of the bit cell with its gate on Q | `tests/cases/bitcell_pulldown_gate.patch` | hold_snm | -67.8 mV at ff_1v98_100C against at least 150 mV |
+| nullify lines of every column rotated by one word in brz_array | `tests/cases/rotated_nullify_lines.patch` | model_agreement | 64.9 % at tt_1v80_27C against at most 20 %, and over 20 % at two more corners |
 | sequencer's clamp register clocked on the falling edge | `tests/cases/clamp_on_falling_edge.patch` | logic_bench | 402 failed checks |
 | one WDATA input of the zero detect tied to VGND | `tests/cases/zero_detect_input_tied_low.patch` | zero_detect_function | 1 wrong vector at each of the five corners |
 | via1 of the read stacks left out of the drawn column | `tests/cases/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
@@ -101,34 +101,30 @@ time-out.
 
 | Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | fs_1v62_0C | sf_1v98_100C | `minutes` |
 |---|---|---|---|---|---|---|
-| patterns | 16.8 min | 15.8 min | 15.4 min | 16.6 min | 16.6 min | 25 |
-| nullify, with the zero-write cycles | 16.9 min | 15.8 min | 19.4 min | 15.6 min | 17.5 min | 30 |
-| setup, with bypass, fixed list of leads | 5.5 min | 4.7 min | 5.0 min | 4.8 min | 5.1 min | 5 |
-| powerdown, writing its checkerboard | 18.4 min | | 11.7 min | | | 25 |
-| wake | | 2.6 min | | | | 4 |
-| model | 77 s | 79 s | 74 s | 74 s | 77 s | 2 |
-| nullify_mismatch, 30 samples | 2.7 min | 2.6 min | 2.7 min | 2.4 min | 2.8 min | 1 a sample |
-| write_margin, 30 samples | 40 s | 38 s | 40 s | 36 s | 41 s | 1 a sample |
-| hold_snm, 30 samples | 37 s | 39 s | 34 s | 38 s | 37 s | 1 a sample |
-| zero_detect | 18 s | 42 s | 32 s | 25 s | 21 s | 1 |
-| flow | 1.2 min | | | | | 2 |
+| patterns | 13.1 min | 12.8 min | 12.8 min | 13.5 min | 13.1 min | 25 |
+| nullify, with the zero-write cycles | 12.1 min | 12.1 min | 11.6 min | 11.7 min | 12.3 min | 30 |
+| setup, with bypass, leads searched | 1.5 min | 1.6 min | 1.3 min | 1.2 min | 1.4 min | 5 |
+| powerdown, writing its checkerboard | 7.5 min | | 9.5 min | | | 25 |
+| wake | | 1.9 min | | | | 4 |
+| model | 62 s | 61 s | 59 s | 61 s | 61 s | 2 |
+| nullify_mismatch, 30 samples | 2.6 min | 2.3 min | 2.3 min | 2.2 min | 2.2 min | 1 a sample |
+| write_margin, 30 samples | 33 s | 43 s | 42 s | 44 s | 37 s | 1 a sample |
+| hold_snm, 30 samples | 35 s | 34 s | 29 s | 30 s | 34 s | 1 a sample |
+| zero_detect | 16 s | 14 s | 17 s | 16 s | 16 s | 1 |
+| flow | 1.1 min | | | | | 2 |
 
-These are from the run folders of `.ci/run` on a clean clone of commit 711ae81. Every bench ran
-40 to 80 % longer there than in the run of 097c59c just before it (patterns 11.0 to 12.0 minutes
-a corner), with no change to most of them, so the machine itself was slower in that run. The
-nullify time-out of 30 minutes was set after it, from its 19.4 minutes at ff, and has not been
-through `.ci/run`. The setup bench has searched its leads since then. `signoff sim`
-took 1.3 minutes at tt_1v80_27C and 1.8 minutes at ss_1v62_0C, against 3.7 and 3.4 minutes for
-the fixed list run back to back on this machine (design note on input setup, Results), and its
-time-out is 5 minutes.
+These are from the run folders of `.ci/run` on a clean clone of commit 6c12c77. The macro benches
+launch their synchronous inputs from sources at a flip-flop's clock-to-output instead of from
+flip-flops, and the setup bench searches its leads instead of running a fixed list
+(`doc/notes/signoff_time.rst`, `doc/notes/input_setup.rst`).
 
-`.ci/run` on a clean clone of commit 711ae81, with an empty HOME and nothing else running on this
-8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 63.9
-minutes of wall time and 265.9 core-minutes (15,717 s user and 235 s system), over the ceiling of
-200 and the aim of 170, which stands in `signoff/pending`. The earlier clean run of a17ba2c took
-193.4 core-minutes, and the slower machine, the powerdown bench's written checkerboard (30.0
-against 5.5 minutes) and the two margin benches (16.4 minutes) make up the difference
-(`doc/notes/signoff_time.rst`). `-j` is the smaller of the cores and the free memory over 4.5 GB.
+`.ci/run` on a clean clone of commit 6c12c77, with an empty HOME and nothing else running on this
+8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 47.0
+minutes of wall time and 186.7 core-minutes (10,998 s user and 207 s system), within the ceiling
+of 200 and over the aim of 170, which stands in `signoff/pending`. The clean run of 711ae81 before
+these cuts took 265.9 core-minutes on a machine that ran every bench 40 to 80 % slower than the
+run of 097c59c before it, so that figure and this one are not a measure of the cuts alone.
+`-j` is the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
 
