@@ -177,6 +177,17 @@ Wake
     PD low removes the clamp and turns the precharge back on at once. The first read at a rising
     edge t_wake or more after the release is valid, and READY rises after that edge.
 
+Simulation model
+----------------
+
+``views/brz_macro.sv`` is a behavioural SystemVerilog model of the macro for a core's RTL
+simulation, with the pins above (VPWR and VGND under ``USE_POWER_PINS``). It follows the
+operating modes cycle by cycle with the timing of this datasheet as parameters, and a late input
+makes unknown the words or the read port that it could disturb. The hold that it checks is
+0.05 ns. It does not model analog timing inside the cycle beyond the published figures, and
+every word powers up unknown until it is nullified or written (design note on the Verilog
+model).
+
 Results
 -------
 

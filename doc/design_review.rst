@@ -476,10 +476,12 @@ at tt, ss and ff.
      - minor
      - Every core-minute figure in the README and ``signoff/pending`` comes from ``.ci/run`` on a
        clean clone with nothing else running, and says so.
-     - ``.ci/run`` on a clean clone of commit a17ba2c with nothing else running.
-     - 193.4 core-minutes and 43.5 minutes of wall time at ``-j 5``, both configurations SIGNOFF
-       PASS, within the ceiling of 200 and over the aim of 170 (design note on the sign-off
-       time).
+     - ``.ci/run`` on clean clones of commits a17ba2c and 6c12c77, each with nothing else
+       running.
+     - 193.4 core-minutes and 43.5 minutes of wall time at ``-j 5`` for a17ba2c, and 186.7
+       core-minutes and 47.0 minutes for 6c12c77, both configurations SIGNOFF PASS in each,
+       within the ceiling of 200 and over the aim of 170 (design note on the sign-off time). The
+       README and ``signoff/pending`` give the second run and say that nothing else was running.
    * - W3
      - The breakeven stands unmet at 4245 cycles with no design change tried.
      - minor
@@ -524,7 +526,12 @@ and the others concern parts not built yet.
      - The baseline is a clean-clone run with nothing else running, the drawn core enters the
        macro benches only through brz_row's parasitics, and each new bench lands with its cost.
      - ``.ci/run`` on a clean clone with nothing else running.
-     - Baseline 193.4 core-minutes on commit a17ba2c. The cuts are not made yet.
+     - Baseline 193.4 core-minutes on commit a17ba2c. The margin benches then took the run over
+       the ceiling. With the capture latches and the input flip-flops left out of the macro
+       benches and the setup leads searched, commit 6c12c77 took 186.7 core-minutes, with
+       patterns at 65.2 and nullify at 59.8 minutes over five corners. That is within the
+       ceiling and over the aim of 170, which stands in ``signoff/pending``. The zero-write
+       cases are not yet folded into the nullify cycles.
    * - C3
      - nullify_mismatch as a flip time would fail a working cell, and write_margin took its
        open time from another bench.
@@ -542,8 +549,13 @@ and the others concern parts not built yet.
      - Icarus ignores specify blocks, so $setup and $hold in a Verilog model never fire.
      - serious
      - Procedural checks on $realtime, with unknowns on the predicted words.
-     - Model bench cases 0.1 ns inside the setup and at 0.4 ns for each synchronous input.
-     - Not run yet.
+     - Model bench cases 0.1 ns inside the setup and at 0.4 ns for each synchronous input
+       (``signoff sim signoff/brinz.toml macro_model``, and the planted zero setup run outside
+       signoff).
+     - 448 checks and no failure, with the unknowns on exactly the predicted words and ports in
+       the six late cases and data in the six cases at 0.4 ns, and no unknown in the reset
+       test. With the setup at zero nine checks failed, every late case among them (design note
+       on the Verilog model).
    * - C5
      - Columns placed at their bounding box leave gaps in the word lines and the nwells.
      - minor

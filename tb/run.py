@@ -44,7 +44,7 @@ def read_counts(output, names):
     return found
 
 
-def simulate(top, rtl, folder):
+def simulate(top, rtl, folder, plusargs=()):
     """Compile and run one testbench, and return what vvp printed."""
     iverilog = os.environ.get("IVERILOG", "iverilog")
     vvp = os.environ.get("VVP", "vvp")
@@ -60,7 +60,7 @@ def simulate(top, rtl, folder):
     if compiled.returncode != 0 or not image.is_file():
         raise BenchError(f"{top} did not compile:\n{compiled.stdout}{compiled.stderr}")
 
-    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
+    run = subprocess.run([vvp, "-n", str(image), *plusargs], capture_output=True, text=True)
     with log.open("a") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:

@@ -77,6 +77,16 @@ that run:
 | one WDATA input of the zero detect tied to VGND | `tests/cases/zero_detect_input_tied_low.patch` | zero_detect_function | 1 wrong vector at each of the five corners |
 | via1 of the read stacks left out of the drawn column | `tests/cases/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
 
+A core simulates the macro in RTL with the behavioural SystemVerilog model `views/brz_macro.sv`,
+which has brz_macro's pins (VPWR and VGND under `USE_POWER_PINS`) and follows the datasheet's
+operating modes cycle by cycle, with the published setup, hold, access, RDATA hold, NULLIFY
+width, DEAD setup and t_wake. Inputs that arrive late make unknown what the circuit could
+disturb. It does not model analog timing inside the cycle beyond those figures
+(`doc/notes/verilog_model.rst`). Its bench, `macro_model` (`tb/run_macro.py`), replays the cycle
+lists of the patterns, nullify and wake benches and the late-input cases in Icarus Verilog, with
+a reset test, and the planted patch `tests/cases/model_without_setup.patch`, which sets its
+setup to zero, is caught by its failed checks.
+
 The logic bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking testbench of
 the sequencer RTL against a reference of its table, and a reset test, in Icarus Verilog
 (`doc/notes/sequencer_bench.rst`). The flow bench (`make flow` outside signoff) takes
