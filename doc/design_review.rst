@@ -482,6 +482,7 @@ at tt, ss and ff.
        core-minutes and 47.0 minutes for 6c12c77, both configurations SIGNOFF PASS in each,
        within the ceiling of 200 and over the aim of 170 (design note on the sign-off time). The
        README and ``signoff/pending`` give the second run and say that nothing else was running.
+       ``.ci/run`` of fe2e0f6, with the model bench, took 182.5 core-minutes the same way.
    * - W3
      - The breakeven stands unmet at 4245 cycles with no design change tried.
      - minor
@@ -550,12 +551,12 @@ and the others concern parts not built yet.
      - serious
      - Procedural checks on $realtime, with unknowns on the predicted words.
      - Model bench cases 0.1 ns inside the setup and at 0.4 ns for each synchronous input
-       (``signoff sim signoff/brinz.toml macro_model``, and the planted zero setup run outside
-       signoff).
+       (``signoff sim signoff/brinz.toml macro_model``, and ``.ci/run`` on a clean clone of
+       commit fe2e0f6 with the planted zero setup as a fault).
      - 448 checks and no failure, with the unknowns on exactly the predicted words and ports in
        the six late cases and data in the six cases at 0.4 ns, and no unknown in the reset
-       test. With the setup at zero nine checks failed, every late case among them (design note
-       on the Verilog model).
+       test. With the setup at zero nine checks failed, every late case among them, and the fault
+       was caught in ``.ci/run`` by macro_model_failures at 9 (design note on the Verilog model).
    * - C5
      - Columns placed at their bounding box leave gaps in the word lines and the nwells.
      - minor

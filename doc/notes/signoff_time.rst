@@ -396,3 +396,9 @@ configurations. By the run folders patterns took 65.2 minutes over its five corn
 nullify 59.8 against 85.2, setup 7.1 against 25.1, powerdown 17.1 against 30.1 and wake 1.9
 against 2.6. The run of 711ae81 was on a slower machine, so these differences are not all the
 harness's. The sign-off is within its ceiling of 200 and over the aim of 170.
+
+``.ci/run`` on a clean clone of commit fe2e0f6, which adds the macro model's Icarus bench and its
+planted fault, took 182.5 core-minutes (10,763 s user and 190 s system) and 46.0 minutes of wall
+time, with nothing else running. The bench itself takes about a second, so the 4 core-minutes
+less than 6c12c77 are the run-to-run spread of the machine. Folding the zero-write cases into
+the nullify cycles, about 10 core-minutes over five corners, is the cut not yet made.

@@ -105,4 +105,5 @@ The rows macro_model_failures, macro_model_checks (448, the count that the event
 macro_model_reset judge the bench. A planted patch, ``tests/cases/model_without_setup.patch``,
 sets the setup to zero, and the late-input cases catch it: in a run of the bench on the patched
 model outside signoff, nine checks failed (both late reads and the late WADDR, WDATA, WE and ZWS
-words).
+words). In ``.ci/run`` on a clean clone of commit fe2e0f6 the fault was caught the
+same way, with 9 failed checks.

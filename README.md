@@ -85,7 +85,7 @@ disturb. It does not model analog timing inside the cycle beyond those figures
 (`doc/notes/verilog_model.rst`). Its bench, `macro_model` (`tb/run_macro.py`), replays the cycle
 lists of the patterns, nullify and wake benches and the late-input cases in Icarus Verilog, with
 a reset test, and the planted patch `tests/cases/model_without_setup.patch`, which sets its
-setup to zero, is caught by its failed checks.
+setup to zero, is caught by its failed checks (9 in `.ci/run` of fe2e0f6).
 
 The logic bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking testbench of
 the sequencer RTL against a reference of its table, and a reset test, in Icarus Verilog
@@ -122,6 +122,7 @@ time-out.
 | hold_snm, 30 samples | 35 s | 34 s | 29 s | 30 s | 34 s | 1 a sample |
 | zero_detect | 16 s | 14 s | 17 s | 16 s | 16 s | 1 |
 | flow | 1.1 min | | | | | 2 |
+| macro_model | under 1 s | | | | | 1 |
 
 These are from the run folders of `.ci/run` on a clean clone of commit 6c12c77. The macro benches
 launch their synchronous inputs from sources at a flip-flop's clock-to-output instead of from
@@ -131,7 +132,10 @@ flip-flops, and the setup bench searches its leads instead of running a fixed li
 `.ci/run` on a clean clone of commit 6c12c77, with an empty HOME and nothing else running on this
 8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 47.0
 minutes of wall time and 186.7 core-minutes (10,998 s user and 207 s system), within the ceiling
-of 200 and over the aim of 170, which stands in `signoff/pending`. The clean run of 711ae81 before
+of 200 and over the aim of 170, which stands in `signoff/pending`. The same run of commit
+fe2e0f6, which adds the macro model's bench and its planted fault, took 46.0 minutes and 182.5
+core-minutes (10,763 s user and 190 s system), again SIGNOFF PASS for both, with nothing else
+running. The model bench's run folder holds files of one second. The clean run of 711ae81 before
 these cuts took 265.9 core-minutes on a machine that ran every bench 40 to 80 % slower than the
 run of 097c59c before it, so that figure and this one are not a measure of the cuts alone.
 `-j` is the smaller of the cores and the free memory over 4.5 GB.
