@@ -352,6 +352,10 @@ about 50 fJ at tt. The powerdown bench at ff_1v98_100C took 491 s and gave 0.126
 to 18 %, as they did for every change of the harness, and the two halves of the power-down window
 differed by 47 % (2.39 against 4.48 nA), so at tt they say little beyond their order.
 
+The powerdown bench was also tried with the trapezoidal damping of the nullify bench
+(``xmu=0.45``) at tt. It was slower: the run had used 10.8 CPU-minutes, against 6.4 for the whole
+run without it, when it was stopped, so powerdown keeps the plain rule.
+
 These runs used launch delays 1 to 2 ps shorter than those of the table, which the bench gave
 afterwards. ``.ci/run`` on a clean clone of commit 6c12c77, which has the table's delays and the
 setup bench's search, gave at every corner, against the run of 711ae81 before the flip-flops were
