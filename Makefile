@@ -152,9 +152,13 @@ endef
 $(eval $(call variant,falling-edge,patterns,pattern_deck,patterns_falling,patterns --launch falling))
 
 # Every synchronous input arrives the published setup before the rising edge,
-# at the slow corner unless CORNER is given.
+# at the slow corner unless CORNER is given. The patterns are followed by writes
+# with ZWS high right after suppressed zero writes, which patterns.py checks too.
+# Without bypass: with it the operating point of this harness at ss_1v62_0C left
+# CLK and the input pins near mid-rail (design note on sign-off time).
 setup-patterns: CORNER = ss_1v62_0C
-$(eval $(call variant,setup-patterns,patterns,pattern_deck,patterns_setup,patterns --launch setup))
+setup-patterns: export PATTERN_SEQUENCE = patterns_zero_writes
+$(eval $(call variant,setup-patterns,patterns,pattern_deck,patterns_setup,patterns_zero_writes --launch setup --no-bypass))
 
 # The clock stops low before PD rises, with no rising edge after it, which the
 # interface forbids. The clamp never engages, so the keepers feed the read

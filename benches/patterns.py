@@ -43,7 +43,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves = read_raw(folder / "patterns.raw")
-    sequence = seq.patterns()
+    # A variant outside the sign-off names its sequence (make setup-patterns).
+    sequence = seq.SEQUENCES[os.environ.get("PATTERN_SEQUENCE", "patterns")]()
 
     errors, bits, access, misses = reads.check(waves, sequence, vdd)
     for miss in misses:

@@ -171,6 +171,33 @@ def patterns(period=PERIOD_NS):
     return sequence
 
 
+def patterns_zero_writes(period=PERIOD_NS):
+    """The patterns, then writes with ZWS high right after suppressed zero writes.
+
+    After the walking one every word holds a non-zero word.  With ZWS high a zero
+    write into word 3 is suppressed, and the next cycle writes a one-hot word into
+    word 7 with ZWS still high: its WR_EN opens from the state that the suppressed
+    write left, while ZERO falls only with WDATA's arrival.  A second pair writes
+    bit 15 into word 12, then a zero goes into word 3 with ZWS low, and every word
+    is read on both ports in the cycle after it is written or kept.
+    """
+    sequence = patterns(period)
+    cycles = sequence.cycles
+
+    def add(label, **pins):
+        cycles.append(Cycle(edge_ns=period * (len(cycles) + 1), label=label, check0=True,
+                            check1=True, **pins))
+
+    add("suppressed_first", we=True, zws=True, waddr=3, wdata=0, raddr0=7, raddr1=7)
+    add("after_first", we=True, zws=True, waddr=7, wdata=1, raddr0=3, raddr1=3)
+    add("suppressed_second", we=True, zws=True, waddr=3, wdata=0, raddr0=7, raddr1=7)
+    add("after_second", we=True, zws=True, waddr=12, wdata=1 << (BITS - 1), raddr0=3, raddr1=3)
+    add("zero_written", we=True, waddr=3, wdata=0, raddr0=12, raddr1=12)
+    add("zero_read", raddr0=3, raddr1=3)
+    sequence.stop_ns = cycles[-1].edge_ns + period
+    return sequence
+
+
 def nullify(period=PERIOD_NS, rewritten=6, other=9):
     """All ones everywhere, then every word nullified alone in address order, then zero writes.
 
@@ -325,4 +352,4 @@ def release_ns(sequence):
 
 
 SEQUENCES = {"patterns": patterns, "nullify": nullify, "wake": wake, "powerdown": powerdown,
-             "powerdown_stopped": powerdown_stopped}
+             "powerdown_stopped": powerdown_stopped, "patterns_zero_writes": patterns_zero_writes}

@@ -59,11 +59,12 @@ xclkbuf clk_source 0 0 vpwr vpwr clk sky130_fd_sc_hd__clkbuf_16
 xclkinv clk 0 0 vpwr vpwr clk_n sky130_fd_sc_hd__clkinv_4
 cclk_n clk_n 0 60f
 
-* The edge at 5 ns writes a 0 into word 15 with ZWS low. The masked WDATA edges must follow a
-* written word: after an idle or a suppressed cycle WR_EN rises later and their setup moves by
-* one lead or more. Test edges 1 to 7 follow at 15 to 75 ns, in four groups that each have their
-* own lead. A stepped input moves its group's lead before its edge, every other move comes 1 ns
-* after an edge, as from a flip-flop.
+* ZWS is high from the start, so the edge at 5 ns is a suppressed zero write and word 15 keeps
+* the 0 of its clearing. The masked write of edge 1 follows it: ZERO falls only when the late
+* WDATA arrives, and WR_EN's pull-up must open from the state that the suppressed write left,
+* the order in which its wordline rises latest. Test edges 1 to 7 follow at 15 to 75 ns, in four
+* groups that each have their own lead. A stepped input moves its group's lead before its edge,
+* every other move comes 1 ns after an edge, as from a flip-flop.
 *   edge 1: ZWS high, WDATA 0 to 1 writes a 1 over the 0 of word 15
 *   edge 2: ZWS high, WDATA 1 to 0 is suppressed and word 15 keeps its 1
 *   edge 3: ZWS falls and the 0 is written over that 1
@@ -79,7 +80,7 @@ vwdata wdata_source 0 pwl(0 0 {15n-lead_masked-50p} 0 {15n-lead_masked+50p} {vdd
 + {25n-lead_masked-50p} {vdd} {25n-lead_masked+50p} 0 {45n-lead_address-50p} 0 {45n-lead_address+50p} {vdd}
 + {55n-lead_address-50p} {vdd} {55n-lead_address+50p} 0)
 vwe we_source 0 pwl(0 {vdd} {65n-lead_we-50p} {vdd} {65n-lead_we+50p} 0 {75n-lead_we-50p} 0 {75n-lead_we+50p} {vdd})
-vzws zws_source 0 pwl(0 0 5.95n 0 6.05n {vdd} {35n-lead_zws-50p} {vdd} {35n-lead_zws+50p} 0)
+vzws zws_source 0 pwl(0 {vdd} {35n-lead_zws-50p} {vdd} {35n-lead_zws+50p} 0)
 
 * word 0 of the column starts at 1, every other cell is cleared through its nullify line
 .ic v(xcolumn.x0.q)={vdd} v(xcolumn.x0.qb)=0
@@ -683,9 +684,8 @@ while open_checks > 0 and run_index < most_runs
   echo "run $&run_index to $&stop_at s, leads in ns and pass (-1 not tried): masked WDATA $&masked_ns $&masked_ok, ZWS $&zws_ns $&zws_ok, address $&address_ns RADDR $&raddr_ok WADDR $&waddr_ok WDATA $&wdata_ok, WE $&we_ns $&we_ok"
 end
 
-* the write wordline's delay after a zero word, with ZWS high, at the published setup
-* Edge 1 is run again on its own at 0.4 ns and compared with its own reference. The same masked
-* write placed after edge 7 gave -14 ps at ss, where edge 1 gives -2 ps.
+* the write wordline's delay after a suppressed zero write, with ZWS high, at the published setup
+* Edge 1 is run again on its own at 0.4 ns and compared with its own reference.
 alterparam lead_masked=0.4e-9
 alterparam lead_zws=1e-9
 alterparam lead_address=1e-9

@@ -154,6 +154,11 @@ Nullify
     every true node of the word to 0, so the word reads as zero and leaks little. The word keeps
     its zeros after NULLIFY falls, and it is used again by writing it. Reads and writes of other
     words go on as usual. Nullify reaches every bit within 0.62 ns of NULLIFY rising at ss.
+    NULLIFY may be held high. Holding it costs the sixteen nullify drivers 1.62 nA more than
+    NULLIFY low at ff_1v98_100C with eight words dead, against the 48 nA that those eight words
+    save, and at most 0.31 nA at the other corners. A dead word's driver draws 0.28 nA with
+    NULLIFY high and 0.13 nA with it low, a live word's 0.12 nA and 0.07 nA (nullify_held bench,
+    schematic drivers, design note on NULLIFY held high).
 
 Zero-write suppression
     A nullified word already holds zero, so a zero write to it can be dropped. With ZWS high at

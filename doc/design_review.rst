@@ -563,3 +563,117 @@ and the others concern parts not built yet.
      - Columns at the drawn 5.2 um pitch with their edge tracks shared.
      - DRC and LVS of the core, its area printed.
      - Not run yet.
+
+Review of the fifth landing
+---------------------------
+
+The landed tree at f2876c7 was run at review: a whole ``.ci/run`` on a clean clone, a one-driver
+transient of brz_nullify_driver at ff_1v98_100C in its four input states, held-out random mixes
+with zero-write suppression, and held-out replays through the Verilog model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - V1
+     - With DEAD and NULLIFY held high, M2 of brz_nullify_driver (pfet_01v8, L 0.15, gate on
+       NULLIFY) is off with VDD across it, and a dead word's driver draws 32.2 nA at ff, five
+       times what the dead word saves.
+     - serious
+     - M2 as pfet_01v8_hvt, so every pfet of the driver is high-threshold and none of L 0.15 is
+       left off with VDD across it in any state of DEAD and NULLIFY.
+     - The block bench nullify_held at five corners (``signoff sim signoff/brinz.toml
+       nullify_held``, schematic driver) before and after, own row nullify_held_current; the
+       planted patch that puts the pfet_01v8 back, in ``.ci/run``; nullify_driver, nullify_width,
+       dead_setup and nullify_mismatch at five corners before and after (design note on NULLIFY
+       held high).
+     - Per dead driver at ff 32.19 nA before, 0.282 nA after. nullify_held_current at ff
+       256.9 nA before, 1.622 nA after against at most 4.8 nA, and at most 0.310 nA at the other
+       four corners. Every nullify figure kept or improved: the shortest clearing pulse at ss
+       0.260 to 0.238 ns, nullify_mismatch at ss 0.300 to 0.275 ns. The planted patch and the
+       whole-macro figures: not yet run in ``.ci/run``.
+   * - V2
+     - A masked write with ZWS high right after a suppressed zero write opens its wordline late,
+       which put WDATA's setup near 0.45 ns at ss against the published 0.4 ns, and no bench held
+       that order.
+     - serious
+     - The setup bench's masked write follows a suppressed zero write at every corner. Two hvt
+       pfets on CLK restore WR_EN's inner nodes wr_t and wr_s in the low phase, which the
+       suppressed write had left near |Vtp|.
+     - The setup bench at five corners before and after (``signoff sim signoff/brinz.toml
+       setup``, extracted column); ``make setup-patterns`` at ss_1v62_0C with writes right after
+       suppressed zero writes (design note on a write right after a suppressed zero write).
+     - In the new order with the landed circuit, input_setup_wdata missed at 0.448 ns at ss.
+       With the fix it is met at every corner, 0.352 ns at ss (0.297 ns in the landed order),
+       0.135 to 0.190 ns elsewhere. ``make setup-patterns`` at ss_1v62_0C read 1824 bits with 0 errors, two of the writes right
+       after suppressed zero writes, without bypass (extracted column).
+   * - V3
+     - The breakeven had three recorded attempts and an analysis, but the lock did not mark it
+       out of reach.
+     - minor
+     - The lock is copied with its out_of_reach record, and the pending row keeps the best
+       figure.
+     - ``signoff lock`` and ``signoff run`` in ``.ci/run``.
+     - Not yet run in ``.ci/run``.
+
+Review of the plan for nullify held high, the sign-off budget and the drawn periphery
+--------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - P1
+     - The budget counted cuts from holding stored words by ``.nodeset`` or ``.ic``, which had
+       already failed.
+     - blocker
+     - Count only cuts that a run has shown; each drawn block lands with its measured cost.
+     - ``.ci/run`` on a clean clone after each drawn block.
+     - Not run yet: no block was drawn in this step. The cost of the step is in the README.
+   * - P2
+     - The sequencer's routed layout holds buffers that its simulated netlist lacks, and its
+       delay cells would break the wake budget.
+     - blocker
+     - The control block's script places the synthesised cells that the benches simulate.
+     - LVS of brz_control; the wake bench at ss.
+     - Not run yet: brz_control is not drawn.
+   * - P3
+     - Removing the estimated wire of the nets between drawn blocks would leave the macro benches
+       without it.
+     - serious
+     - Those nets keep their wire as capacitors outside the netlist that LVS reads, from the
+       macro's extraction and never below it.
+     - The macro benches and the setup bench with the wire.
+     - Not run yet: the periphery is not drawn.
+   * - P4
+     - A held cost taken from idle windows after a NULLIFY pulse measures the read stacks'
+       recharge, not the drivers.
+     - serious
+     - The sixteen drivers' own supply current, eight words dead, each state held from its own
+       operating point.
+     - The block bench nullify_held at five corners, own row nullify_held_current.
+     - Each state's two windows agreed within 2 % at every corner (no unsettled state). With
+       NULLIFY high and DEAD low a driver drew 0.119 nA at ff held, where a transient after DEAD
+       fell had shown 2.75 nA. Figures as in V1.
+   * - P5
+     - A longer published WDATA setup is barred, and the drawn zero detect lengthens ZERO.
+     - serious
+     - Meet 0.4 ns in the circuit after a suppressed write, with ZERO's wire from the drawn write
+       row.
+     - The setup bench at five corners with the order held; the same bench at ss with 30 fF on
+       ZERO in place of 10 fF.
+     - Met at every corner, 0.352 ns at worst (ss). With 30 fF on ZERO the same figures. ZERO's
+       wire from the drawn write row is not in the bench yet: the write row is not drawn, and
+       the estimate of 10 fF stands until its extraction.

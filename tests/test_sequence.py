@@ -151,3 +151,28 @@ def test_powerdown_clears_then_writes_its_checkerboard():
     writes = sequence.cycles[1:1 + seq.WORDS]
     assert [cycle.waddr for cycle in writes] == list(range(seq.WORDS))
     assert all(cycle.we and cycle.wdata == seq.checkerboard(cycle.waddr) for cycle in writes)
+
+def test_setup_patterns_write_with_zws_high_right_after_suppressed_zero_writes():
+    sequence = seq.patterns_zero_writes()
+    cycles = sequence.cycles
+    after = [index for index, cycle in enumerate(cycles)
+             if cycle.we and cycle.zws and not cycle.suppressed()]
+    assert len(after) == 2
+    for index in after:
+        assert cycles[index - 1].suppressed()
+        assert bin(cycles[index].wdata).count("1") == 1
+    reads = seq.expected_reads(sequence)
+    for index in after:
+        written = cycles[index].waddr
+        kept = cycles[index - 1].waddr
+        assert [word for i, _, address, word in reads if i == index + 1 and address == written] \
+            == [cycles[index].wdata] * 2
+        assert [word for i, _, address, word in reads if i == index and address == kept] \
+            == [seq.walking_one(kept)] * 2
+
+
+def test_setup_patterns_begin_with_the_sign_off_patterns():
+    plain = seq.patterns()
+    longer = seq.patterns_zero_writes()
+    assert longer.cycles[:len(plain.cycles)] == plain.cycles
+    assert longer.window == plain.window

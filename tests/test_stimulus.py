@@ -109,6 +109,14 @@ def test_device_bypass_only_where_it_was_compared(name, options):
     assert sum(line.startswith(".options") for line in lines) == 1
 
 
+def test_setup_variant_runs_without_bypass(tmp_path):
+    out = tmp_path / "stim.spice"
+    stimulus.main(["patterns_zero_writes", "--launch", "setup", "--no-bypass", "-o", str(out)])
+    lines = out.read_text().splitlines()
+    assert ".options klu" in lines
+    assert not any("bypass" in line for line in lines if line.startswith(".options"))
+
+
 @pytest.mark.parametrize("name, cap", [("patterns", "200p"), ("nullify", "200p"), ("wake", "200p"),
                                        ("powerdown", "1000p")])
 def test_step_cap_of_each_sequence(name, cap):

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=DEAD}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VPWR}
 T {0.65 hvt, off while DEAD is high} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=M2
 W=0.65
 L=0.15
 nf=1
@@ -40,14 +40,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=NULLIFY}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=clear_n}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VPWR}
-T {0.65: NULLIFY fans out to 16} 340 50 0 0 0.2 0.2 {}
+T {0.65 hvt: NULLIFY fans out to 16, off with VDD across while NULLIFY is held high} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M3
 W=0.84
 L=0.15

@@ -33,8 +33,8 @@ alone. The four RADDR1 latches load OPEN with their clock inverters. The loads o
 CLK comes through the harness's clkbuf_16 and clkinv_4, and every input through a buf_2 from a PWL
 source with 100 ps edges.
 
-Each run starts with a rising edge at 5 ns that writes a 0 into word 15 with ZWS low, and ZWS
-rises 1 ns after it. The seven test edges follow every 10 ns from 15 ns, in four groups that each
+Each run starts with a rising edge at 5 ns, a zero write into word 15 with ZWS high from the
+start, so it is suppressed and word 15 keeps the 0 of its clearing. The seven test edges follow every 10 ns from 15 ns, in four groups that each
 have their own lead: masked WDATA (edges 1 and 2), ZWS (edge 3), address (edges 4 and 5) and WE
 (edges 6 and 7). A stepped input moves its group's lead ahead of its edge, and every other move
 comes 1 ns after an edge, as from a flip-flop.
@@ -78,15 +78,15 @@ ZWS (edge 3), the address (edges 4 and 5) or WE (edges 6 and 7). A written word 
 data counts against WDATA, and so a late address also fails WDATA. A measure that finds nothing
 fails its point.
 
-The masked WDATA edges need a written word in the cycle before them, since a late WDATA delays
-WR_EN by an amount that depends on that cycle. At ss_1v62_0C, with the source of WDATA 0.25 ns
-ahead, the write wordline of edge 1 rose 48 ps later than at 1.0 ns after the written word, but 65
-ps later (a failure) when edge 1 was the first edge of its run. After a suppressed zero write it
-rose 50.3 ps late already at 0.35 ns, so a masked nonzero write right after a suppressed one would
-have a WDATA setup of about 0.45 ns at the pin at ss and 0.28 ns at tt. That order is not among
-the bench's edges, and it was not in the earlier bench with its fixed list of leads either. These
-figures are from plain ngspice runs of the deck that ``signoff sim`` wrote at the corner (extracted
-column), with the stimulus cut down to the edges named.
+A late WDATA delays WR_EN by an amount that depends on the cycle before, so the masked write of
+edge 1 follows the suppressed zero write at 5 ns, the order in which it rose latest. Until the
+fix of WR_EN's pull-up the bench's masked edges followed a written word: at ss_1v62_0C, with the
+source of WDATA 0.25 ns ahead, the write wordline of edge 1 then rose 48 ps later than at 1.0 ns,
+but 65 ps later (a failure) when edge 1 was the first edge of its run, and after a suppressed
+zero write it rose 50.3 ps late already at 0.35 ns. These figures are from plain ngspice runs of
+the deck that ``signoff sim`` wrote at the corner (extracted column), with the stimulus cut down
+to the edges named. The cause, the fix and the figures in the new order are in the design note
+on a write right after a suppressed zero write.
 
 The ``.control`` loop first runs all seven edges with every source 1.0 ns ahead, the reference of
 the wordline delays. It then searches each group's lead over the list 0.4, 0.3, 0.25, 0.2, 0.15
@@ -129,7 +129,9 @@ Results
 
 With zero-write suppression, the seven edges and the sixteen WDATA latches, ``signoff sim`` of
 the setup bench at each corner, without bypass and with all nine leads, gave (extracted column,
-schematic periphery):
+schematic periphery) the figures below, with edge 1 after a written word. The figures with edge
+1 after a suppressed zero write, and the fix that they needed, are in the design note on a write
+right after a suppressed zero write; WDATA is 0.352 ns at ss there.
 
 .. list-table::
    :header-rows: 1

@@ -406,3 +406,19 @@ planted fault, took 182.5 core-minutes (10,763 s user and 190 s system) and 46.0
 time, with nothing else running. The bench itself takes about a second, so the 4 core-minutes
 less than 6c12c77 are the run-to-run spread of the machine. Folding the zero-write cases into
 the nullify cycles, about 10 core-minutes over five corners, is the cut not yet made.
+
+The operating point at ss with bypass
+-------------------------------------
+
+``make setup-patterns`` at ss_1v62_0C failed its post script with CLK rising 59 times for 58
+edges: the run began with CLK at 0.796 V, just under half of VDD, which then crossed it. The
+operating point had ended in true gmin stepping after dynamic gmin stepping failed, with every
+kit buffer's output near mid-rail although every source is at 0. Plain ngspice runs of the
+decks that ``signoff sim`` wrote, cut to 1 ns, gave the same state for the sign-off's patterns
+and nullify harnesses at ss_1v62_0C, both with bypass=1, and a clean one (CLK at a few nV)
+without bypass, and with bypass at tt_1v80_27C, ff_1v98_100C and fs_1v62_0C. The transient
+leaves that state within the first cycle, which holds PD high and clears every word, so no read,
+energy window or figure of the sign-off falls in it, and the flop-launched patterns harness
+never crossed half of VDD on CLK at the start. The variant ``make setup-patterns`` now runs
+without bypass (``--no-bypass`` of ``benches/stimulus.py``). For the sign-off the clean start is
+left to the trial of ``uic`` with PD high for a few cycles, and it stands in ``signoff/pending``.

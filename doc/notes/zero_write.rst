@@ -101,7 +101,9 @@ The release ran through a 0.42 um nfet, a 0.65 um hvt pfet and a 1 um nfet into 
 block bench showed 1.0 ns at ss for the worst bit. The fix was the tree above, whose every
 release transition passes a single device, sized up along the release path, with MWRP3 at 8 um to
 lighten ZERO. The worst release at ss fell to 0.50 ns, and the setup bench then passed WDATA down
-to an arrival of 0.297 ns before CLK at ss.
+to an arrival of 0.297 ns before CLK at ss. A masked write right after a suppressed zero write
+needed WR_EN's inner nodes restored in the low phase, and passes down to 0.352 ns there (design
+note on a write right after a suppressed zero write).
 
 Zero-write cases
 ----------------
