@@ -108,16 +108,19 @@ write wordline are open. RDATA rises within the access time for a bit that reads
    * - NULLIFY pulse width, high
      - 0.6 ns at least
 
-The setup is the worst measured at any corner (0.204 ns at ss_1v62_0C) with 0.1 ns of margin,
+The setup is the worst measured at any corner (0.205 ns at ss_1v62_0C) with 0.1 ns of margin,
 rounded up. The measurement is described in the design note on input setup. With ZWS high, the
-setup of WDATA is set by the zero detect instead of the latch, 0.297 ns at ss_1v62_0C for a zero
-word followed by a non-zero one, and the published 0.4 ns still holds. ZWS passed at every lead
-of the setup bench down to its last, so its setup is 0.113 ns at most (``.ci/run``, design note
-on zero-write suppression). The access and hold
+setup of WDATA is set by the zero detect instead of the latch, 0.352 ns at ss_1v62_0C for a
+non-zero write right after a suppressed zero write, and the published 0.4 ns still holds, with
+48 ps to spare there (design note on a write right after a suppressed zero write). ZWS passed at
+every lead of the setup bench down to its last, so its setup is 0.114 ns at most (``.ci/run``,
+design note on zero-write suppression). The access and hold
 are the worst of the five corners in the results below. The shortest NULLIFY pulse that cleared
-a word of ones was 0.260 ns at ss_1v62_0C (design note on the shortest NULLIFY pulse, 0.415 ns
-before the breakeven attempts), and over mismatch one cell needs 0.255 ns on average and 0.300 ns
-at mean plus three sigma there (row nullify_mismatch), so 0.6 ns is published.
+a word of ones was 0.238 ns at ss_1v62_0C with the driver's NULLIFY pull-up on the high
+threshold (design note on NULLIFY held high; 0.260 ns before it and 0.415 ns before the breakeven
+attempts, design note on the shortest NULLIFY pulse), and over mismatch one cell needs 0.227 ns
+on average and 0.275 ns at mean plus three sigma there (row nullify_mismatch), so 0.6 ns is
+published.
 
 Rules of use:
 
@@ -166,7 +169,7 @@ Zero-write suppression
     the cycle, and neither the write wordline nor its driver switches. Any other write with ZWS
     high is made as usual, and with ZWS low the macro writes exactly as without the mode. An out
     of order core that nullifies every register it frees can hold ZWS high. At tt_1v80_27C a
-    suppressed zero write drew 121.2 fJ less than the same cycle with ZWS low, which also reads
+    suppressed zero write drew 144.4 fJ less than the same cycle with ZWS low, which also reads
     a word of ones on both ports (nullify bench, extracted column), with about 50 fJ of step
     error. An earlier run split its 174.2 fJ into the 397 fJ of WR_EN and the write wordline,
     less 224 fJ for raising and lowering ZWS and the detect's flag. With
@@ -196,7 +199,7 @@ model).
 Results
 -------
 
-The figures are from ``.ci/run`` on a clean clone of commit 6c12c77, with the margin benches and
+The figures are from ``.ci/run`` on a clean clone of commit 72a570d, with the margin benches and
 the macro benches' inputs launched from sources at a flip-flop's clock-to-output, which ended
 SIGNOFF PASS with every row met at every corner that it names, unless a line names another run.
 The figures of the patterns, nullify, wake and powerdown benches moved against the run of 711ae81
@@ -237,12 +240,12 @@ passes every point is given that arrival, an upper bound.
      - 4.0 ns
      - patterns, extracted
    * - supply_current
-     - 0.495 mA
+     - 0.497 mA
      - tt_1v80_27C
      - 1.5 mA
      - patterns, extracted
    * - nullify_time
-     - 0.479 ns
+     - 0.458 ns
      - ss_1v62_0C
      - 5.0 ns
      - nullify, extracted
@@ -267,7 +270,7 @@ passes every point is given that arrival, an upper bound.
      - 0.35
      - leakage, extracted
    * - wake_time
-     - 4.398 ns
+     - 4.405 ns
      - ss_1v62_0C
      - 6.0 ns
      - wake, extracted
@@ -312,12 +315,12 @@ passes every point is given that arrival, an upper bound.
      - 0
      - flow bench
    * - breakeven (stretch)
-     - 3659 cycles, unmet
+     - 3655 cycles, unmet
      - ff_1v98_100C
      - 1000 cycles
      - model bench, model
    * - powerdown_current (stretch)
-     - 0.0046 uA
+     - 0.0047 uA
      - tt_1v80_27C
      - 1.0 uA
      - powerdown, extracted
@@ -332,22 +335,22 @@ passes every point is given that arrival, an upper bound.
      - at least 0.70 VDD
      - bitline_hold, extracted
    * - input_setup_addr, _we (own rows)
-     - 0.204 ns
+     - 0.205 ns
      - ss_1v62_0C
      - at most 0.4 ns
      - setup, extracted
    * - input_setup_wdata (own row)
-     - 0.297 ns, with ZWS high
+     - 0.352 ns, with ZWS high, right after a suppressed zero write
      - ss_1v62_0C
      - at most 0.4 ns
      - setup, extracted
    * - input_setup_zws (own row)
-     - 0.113 ns, every lead passed
+     - 0.114 ns, every lead passed
      - fs_1v62_0C
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
-     - 1.027 ns after clk_n rises
+     - 1.014 ns after clk_n rises
      - ff_1v98_100C
      - at least 0.1 ns
      - patterns, extracted
@@ -377,12 +380,12 @@ passes every point is given that arrival, an upper bound.
      - at least 5
      - nullify, extracted
    * - zero_write_saving (own row)
-     - 121.2 fJ, within about 50 fJ of step error
+     - 144.4 fJ, within about 50 fJ of step error
      - tt_1v80_27C
      - at least 1 fJ
      - nullify, extracted
    * - zero_write_share (own stretch row)
-     - 1.06 %, unmet
+     - 1.27 %, unmet
      - tt_1v80_27C
      - at least 10 %
      - nullify, extracted
@@ -402,15 +405,25 @@ passes every point is given that arrival, an upper bound.
      - at least 0.1 VDD
      - write_margin, schematic bit cell
    * - nullify_mismatch (own row)
-     - 0.300 ns, mean plus 3 sigma of 30 samples
+     - 0.275 ns, mean plus 3 sigma of 30 samples
      - ss_1v62_0C
      - at most 0.6 ns
      - nullify_mismatch, schematic cells and driver
    * - idle_current (own stretch row)
-     - 0.0067 uA at tt, 0.127 uA at ff
+     - 0.0078 uA at tt, 0.126 uA at ff
      - tt_1v80_27C, ff_1v98_100C
      - none
      - powerdown, extracted
+   * - nullify_held_current (own row)
+     - 1.62 nA, sixteen drivers with eight words dead, NULLIFY held high less held low
+     - ff_1v98_100C
+     - at most 4.8 nA
+     - nullify_held, schematic drivers
+   * - nullify_held_current_corners (own stretch row)
+     - 0.052, 0.035, 0.036 and 0.310 nA at tt, ss, fs and sf
+     - the four others
+     - none
+     - nullify_held, schematic drivers
 
 Results by corner
 ~~~~~~~~~~~~~~~~~
@@ -431,45 +444,45 @@ capture latch would close.
      - RDATA hold after CLK
      - after the capture gate
    * - tt_1v80_27C
-     - 1.450 ns
+     - 1.430 ns
      - 0.585 ns
      - 0.214 ns
      - 0.296 ns
-     - 0.495 mA
-     - 1.415 ns
-     - 1.309 ns
+     - 0.497 mA
+     - 1.410 ns
+     - 1.303 ns
    * - ss_1v62_0C
      - 2.489 ns
-     - 0.900 ns
+     - 0.901 ns
      - 0.341 ns
-     - 0.396 ns
-     - 0.460 mA
-     - 2.158 ns
-     - 1.979 ns
+     - 0.390 ns
+     - 0.461 mA
+     - 2.167 ns
+     - 1.988 ns
    * - ff_1v98_100C
-     - 1.165 ns
+     - 1.166 ns
      - 0.496 ns
      - 0.192 ns
      - 0.273 ns
      - 0.597 mA
-     - 1.111 ns
-     - 1.027 ns
+     - 1.098 ns
+     - 1.014 ns
    * - fs_1v62_0C
-     - 1.786 ns
-     - 0.693 ns
-     - 0.265 ns
-     - 0.341 ns
+     - 1.800 ns
+     - 0.694 ns
+     - 0.261 ns
+     - 0.339 ns
      - 0.446 mA
      - 1.688 ns
      - 1.574 ns
    * - sf_1v98_100C
-     - 1.248 ns
+     - 1.243 ns
      - 0.510 ns
      - 0.182 ns
      - 0.279 ns
      - 0.586 mA
-     - 1.255 ns
-     - 1.159 ns
+     - 1.250 ns
+     - 1.154 ns
 
 .. list-table::
    :header-rows: 1
@@ -481,33 +494,33 @@ capture latch would close.
      - Shortest NULLIFY pulse at the pin
      - Nullify and zero-write errors
    * - tt_1v80_27C
-     - 0.134 ns
-     - 0.184 ns
-     - 0.319 ns
-     - 0.540 ns
+     - 0.135 ns
+     - 0.135 ns
+     - 0.318 ns
+     - 0.539 ns
      - 0 of 640 bits, 0
    * - ss_1v62_0C
-     - 0.204 ns
-     - 0.297 ns
-     - 0.479 ns
-     - 0.518 ns
+     - 0.205 ns
+     - 0.352 ns
+     - 0.458 ns
+     - 0.520 ns
      - 0 of 640 bits, 0
    * - ff_1v98_100C
      - 0.129 ns
      - 0.129 ns
-     - 0.283 ns
-     - 0.533 ns
+     - 0.280 ns
+     - 0.531 ns
      - 0 of 640 bits, 0
    * - fs_1v62_0C
-     - 0.137 ns
-     - 0.189 ns
-     - 0.443 ns
-     - 0.535 ns
+     - 0.138 ns
+     - 0.190 ns
+     - 0.429 ns
+     - 0.533 ns
      - 0 of 640 bits, 0
    * - sf_1v98_100C
-     - 0.131 ns
+     - 0.132 ns
      - 0.183 ns
-     - 0.300 ns
+     - 0.296 ns
      - 0.546 ns
      - 0 of 640 bits, 0
 
@@ -646,7 +659,7 @@ currents are picoamperes, mostly the simulator's gmin, and the ratio there says 
      - 0.249 (0.250)
      - 0.067 nA
      - 348 fJ
-     - 416,680 cycles
+     - 416,530 cycles
    * - ss_1v62_0C
      - 4.66 %
      - 0.152 nA
@@ -662,7 +675,7 @@ currents are picoamperes, mostly the simulator's gmin, and the ratio there says 
      - 0.231 (0.235)
      - 16.7 nA
      - 442 fJ
-     - 3,659 cycles
+     - 3,655 cycles
    * - fs_1v62_0C
      - 1.40 %
      - 0.133 nA
@@ -677,13 +690,14 @@ currents are picoamperes, mostly the simulator's gmin, and the ratio there says 
      - 31.9 nA
      - 0.138 (0.141)
      - 30.7 nA
-     - 425 fJ
-     - 1,726 cycles
+     - 424 fJ
+     - 1,725 cycles
 
-At ff_1v98_100C a nullify of a word of ones draws 442 fJ: 74 fJ for the wire of the nullify line
-(18.9 fF), 81 fJ for the driver and the gates of the sixteen discharge devices, and 288 fJ in the
-cells, where the pull-up of Q fights the discharge gate until QB has risen. A dead word saves
-12.1 nW, so the nullify pays for itself after 3659 cycles of 10 ns, against the stretch limit of
+At ff_1v98_100C a nullify of a word of ones draws 441.6 fJ: 74 fJ for the wire of the nullify
+line (18.9 fF), 80 fJ for the driver and the gates of the sixteen discharge devices, and 288 fJ in
+the cells, where the pull-up of Q fights the discharge gate until QB has risen (442.1 fJ and
+80.6 fJ before the driver's NULLIFY pull-up went to the high threshold). A dead word saves
+12.1 nW, so the nullify pays for itself after 3655 cycles of 10 ns, against the stretch limit of
 1000. Three design changes took it there from 4245 cycles: the pull-up of QB at L 0.35, a nullify
 driver with a 3.0 um output pfet and a 0.5 um pull-down, and the nullify line at 0.14 um (design
 note on the leakage model). The cells' flip alone needs about 2400 cycles.
@@ -711,31 +725,31 @@ which the cell stays under 10 % of VDD, with the driver and the word's load on i
      - 0.815 / 0.059 V
      - 0.785 / 0.053 V
      - 0.356 VDD
-     - 0.152 / 0.176 ns
+     - 0.139 / 0.164 ns
    * - ss_1v62_0C
      - 552 mV
      - 0.623 / 0.052 V
      - 0.597 / 0.055 V
      - 0.278 VDD
-     - 0.255 / 0.300 ns
+     - 0.227 / 0.275 ns
    * - ff_1v98_100C
      - 470 mV
      - 1.035 / 0.081 V
      - 1.001 / 0.065 V
      - 0.414 VDD
-     - 0.125 / 0.145 ns
+     - 0.113 / 0.132 ns
    * - fs_1v62_0C
      - 617 mV
      - 0.566 / 0.052 V
      - 0.537 / 0.057 V
      - 0.238 VDD
-     - 0.209 / 0.251 ns
+     - 0.194 / 0.239 ns
    * - sf_1v98_100C
      - 416 mV
      - 1.120 / 0.185 V
      - 1.070 / 0.075 V
      - 0.428 VDD
-     - 0.118 / 0.135 ns
+     - 0.106 / 0.124 ns
 
 At sf one sample in 30 does not hold a 1 with its write wordline open and both write bitlines
 high, a state that the write drivers never apply. Its write of 0 counts as a trip at VDD, which
@@ -744,9 +758,11 @@ widens that column's sigma there.
 Other runs
 ~~~~~~~~~~
 
-Outside CI, ``make setup-patterns`` at ss_1v62_0C read 1632 bits with 0 errors with every input
-arriving 0.4 ns before the edge, and ``make falling-edge`` read 1632 bits with 0 errors at tt and
-ss, both on the schematic column before it was drawn. ``make crossings`` ran each block's shortest
+Outside CI, ``make setup-patterns`` at ss_1v62_0C read 1824 bits with 0 errors with every input
+arriving 0.4 ns before the edge, the patterns followed by two writes with ZWS high right after
+suppressed zero writes, on the extracted column with the sources of commit 72a570d. Before it,
+``make setup-patterns`` without those writes read 1632 bits with 0 errors, and ``make falling-edge``
+read 1632 bits with 0 errors at tt and ss, both on the schematic column before it was drawn. ``make crossings`` ran each block's shortest
 bench at six crossings of process, supply, temperature and passives, with every block working
 (design note on the crossings), before the leakage pass. None of these was run again after it.
 ``make model-sweep-dead`` ran the model beside brz_array over the number of dead words at
@@ -759,9 +775,10 @@ with SIGNOFF PASS (``signoff run`` on the sources of commit 7ec6674).
 Plots
 -----
 
-``make plots`` makes the first three from the last sign-off run and the dead-word sweep. Those
-below come from the clean-clone run of commit 5a9c177 and from ``make model-sweep-dead`` on the
-sources of commit 607f0dc, both after the leakage pass.
+``make plots`` makes the first three from the last sign-off run and the dead-word sweep. The
+first two below come from the clean-clone run of commit 72a570d, made by the functions of
+``benches/plots.py`` that ``make plots`` calls, and the third from ``make model-sweep-dead`` on
+the sources of commit 607f0dc, after the leakage pass.
 
 .. figure:: read_ss.png
 

@@ -596,8 +596,10 @@ with zero-write suppression, and held-out replays through the Verilog model.
      - Per dead driver at ff 32.19 nA before, 0.282 nA after. nullify_held_current at ff
        256.9 nA before, 1.622 nA after against at most 4.8 nA, and at most 0.310 nA at the other
        four corners. Every nullify figure kept or improved: the shortest clearing pulse at ss
-       0.260 to 0.238 ns, nullify_mismatch at ss 0.300 to 0.275 ns. The planted patch and the
-       whole-macro figures: not yet run in ``.ci/run``.
+       0.260 to 0.238 ns, nullify_mismatch at ss 0.300 to 0.275 ns. In ``.ci/run`` on a clean
+       clone of 72a570d the planted patch was caught by nullify_held_current at 256.9 nA,
+       nullify_time went from 0.479 to 0.458 ns at ss and the nullify of a word of ones from
+       442.1 to 441.6 fJ at ff.
    * - V2
      - A masked write with ZWS high right after a suppressed zero write opens its wordline late,
        which put WDATA's setup near 0.45 ns at ss against the published 0.4 ns, and no bench held
@@ -620,7 +622,9 @@ with zero-write suppression, and held-out replays through the Verilog model.
      - The lock is copied with its out_of_reach record, and the pending row keeps the best
        figure.
      - ``signoff lock`` and ``signoff run`` in ``.ci/run``.
-     - Not yet run in ``.ci/run``.
+     - ``signoff lock`` passed on the copied lock, and in ``.ci/run`` on a clean clone of
+       72a570d the breakeven row printed 3655 cycles, unmet and out of reach, with SIGNOFF PASS;
+       the pending row keeps the figure and the attempts.
 
 Review of the plan for nullify held high, the sign-off budget and the drawn periphery
 --------------------------------------------------------------------------------------

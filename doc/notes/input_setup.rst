@@ -341,6 +341,13 @@ arrives at most 0.4 ns before CLK. At ss_1v62_0C (schematic, ``build/setup-patte
 bits with 0 errors, and the read access was 1.514 ns, against 1.527 ns with the inputs from flip-
 flops.
 
+The patterns are now followed by six cycles with ZWS high: a zero write into word 3, suppressed,
+then a one-hot write into word 7, a second suppressed zero write into word 3, then bit 15 into
+word 12, a zero into word 3 with ZWS low, and reads of each word on both ports after it
+(``patterns_zero_writes`` in ``benches/sequence.py``). The variant runs without bypass (design
+note on sign-off time). At ss_1v62_0C with the extracted column it read 1824 bits with 0 errors,
+the read access was 2.469 ns, and the run took 14.9 CPU-minutes.
+
 Problems met
 ------------
 

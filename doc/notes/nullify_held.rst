@@ -150,7 +150,39 @@ includes it:
      - 1.87 mV
      - 1.93 mV
 
-dead_setup kept every cell at every corner before and after. nullify_time, nullify_short_pulse
-and the breakeven's energy come from the whole macro and are given in the datasheet from the
-clean-clone run: before, nullify_time 0.62 ns at ss and a nullify of a word of ones 442.1 fJ
-(3659 cycles) at ff_1v98_100C.
+dead_setup kept every cell at every corner before and after. The figures of the whole macro
+come from ``.ci/run`` on clean clones, before of commit 6c12c77 (the datasheet of that commit)
+and after of commit 72a570d, which also holds the restored WR_EN stack of brz_clock (design
+note on a write right after a suppressed zero write), all on the extracted column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Corner
+     - Before
+     - After
+   * - nullify_time (nullify)
+     - ss_1v62_0C
+     - 0.479 ns
+     - 0.458 ns
+   * - the same
+     - fs_1v62_0C
+     - 0.443 ns
+     - 0.429 ns
+   * - nullify_short_pulse, the word reads zero after it (nullify)
+     - sf_1v98_100C
+     - 0.546 ns
+     - 0.546 ns
+   * - nullify of a word of ones (model)
+     - ff_1v98_100C
+     - 442.1 fJ
+     - 441.6 fJ
+   * - of it, the driver and the discharge gates
+     - ff_1v98_100C
+     - 80.6 fJ
+     - 80.1 fJ
+   * - breakeven (model)
+     - ff_1v98_100C
+     - 3659 cycles
+     - 3655 cycles

@@ -122,8 +122,16 @@ and failed 0.25 ns by 0.4 ps over the 50 ps bound, so its figure is the arrival 
 down to the last: the reference run follows a suppressed write too, and the bench compares each
 lead with it.
 
-The clock block bench (``signoff sim benches/crossings.toml clock``) moved by at most 1.2 ps at
-tt, ss, ff and fs: CLK to RD_EN 762.3 to 762.6 ps at ss, CLK to OPEN 99.3 to 100.5 ps.
+The clock block bench (``signoff sim benches/crossings.toml clock``, schematic) moved by at most
+1.2 ps at the five corners, from the 1 um of gate that the two pfets add to CLK: CLK to RD_EN
+762.3 to 762.6 ps at ss, CLK to OPEN 99.3 to 100.5 ps, and the replica and precharge delays by
+under 0.3 ps.
+
+In ``.ci/run`` on a clean clone of commit 72a570d, with this fix and the nullify driver's
+change, the setup bench printed the figures above and took 1.5 to 1.8 minutes a corner (1.2 to
+1.6 in the run of 6c12c77). The zero-write saving at tt_1v80_27C moved from 121.2 to 144.4 fJ,
+within the bench's step error of about 50 fJ, and the patterns supply current at tt from 0.495
+to 0.497 mA.
 
 ZERO's wire
 -----------

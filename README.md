@@ -22,7 +22,7 @@ power-down state with clamped bitlines and a defined wake-up.
 ## Headline results
 
 Each figure is the worst over the corners that its row names, from `.ci/run` on a clean clone of
-commit 6c12c77 with the drawn column extracted, unless the line says otherwise.
+commit 72a570d with the drawn column extracted, unless the line says otherwise.
 The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
 the rules of use.
 
@@ -30,20 +30,21 @@ the rules of use.
 |---|---|---|---|
 | Pattern and nullify read-back errors, both ports | 0 of 1632 and 0 of 640 bits | all five | 0 |
 | Read access, CLK to RDATA | 2.489 ns | ss_1v62_0C | 4.0 ns |
-| Supply current at 100 MHz, two reads and a write | 0.495 mA | tt_1v80_27C | 1.5 mA |
-| Nullify time, word of ones to zero | 0.479 ns | ss_1v62_0C | 5.0 ns |
-| Wake time, power-down release to first read | 4.398 ns | ss_1v62_0C | 6.0 ns |
+| Supply current at 100 MHz, two reads and a write | 0.497 mA | tt_1v80_27C | 1.5 mA |
+| Nullify time, word of ones to zero | 0.458 ns | ss_1v62_0C | 5.0 ns |
+| Wake time, power-down release to first read | 4.405 ns | ss_1v62_0C | 6.0 ns |
 | Read bitline leakage, column of zeros over ones | 0.127 | ff_1v98_100C | 0.35 |
-| Array idle current, every word dead over every word at ones | 0.234 | ff_1v98_100C | 0.35 (own row) |
-| Power-down current | 0.0046 uA at tt, 0.072 uA at ff | tt, ff | 1.0 uA (stretch) |
+| Array idle current, every word dead over every word at ones | 0.231 | ff_1v98_100C | 0.35 (own row) |
+| Power-down current | 0.0047 uA at tt, 0.072 uA at ff | tt, ff | 1.0 uA (stretch) |
 | Hold noise margin, mean less 3 sigma at 1.62 V | 416 mV | sf_1v98_100C | at least 150 mV |
 | Static write trip, mean less 3 sigma | 0.238 VDD | fs_1v62_0C | at least 0.1 VDD (own row) |
-| Shortest clearing NULLIFY pulse of one cell, mean plus 3 sigma | 0.300 ns | ss_1v62_0C | 0.6 ns (own row) |
+| Shortest clearing NULLIFY pulse of one cell, mean plus 3 sigma | 0.275 ns | ss_1v62_0C | 0.6 ns (own row) |
 | Zero-write cases, bits and wordlines wrong | 0 of 256 bits, 0 wordlines | all five | 0 (own row) |
-| Energy saved by a suppressed zero write, two reads of ones | 121.2 fJ, 1.06 % of the cycle, about 50 fJ of step error | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
-| WDATA setup with ZWS high | 0.297 ns | ss_1v62_0C | 0.4 ns (own row) |
+| Energy saved by a suppressed zero write, two reads of ones | 144.4 fJ, 1.27 % of the cycle, about 50 fJ of step error | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
+| WDATA setup with ZWS high, right after a suppressed zero write | 0.352 ns | ss_1v62_0C | 0.4 ns (own row) |
+| Nullify drivers' current with NULLIFY held high, over held low, eight words dead | 1.62 nA | ff_1v98_100C | 4.8 nA (own row) |
 | Area of the drawn column (`signoff run signoff/brz_column.toml`) | 488.3 um2 | | none |
-| Nullify breakeven of a word of ones, model | 3659 cycles, unmet after three attempts | ff_1v98_100C | 1000 cycles (stretch) |
+| Nullify breakeven of a word of ones, model | 3655 cycles, unmet after three attempts, out of reach by the lock | ff_1v98_100C | 1000 cycles (stretch) |
 
 ## Sources
 
@@ -59,14 +60,14 @@ covers each finding is in `doc/design_review.rst`.
 
 Pins, timing, the rules of use, the operating modes and the results of every row, each figure
 with the run that made it, are in the datasheet, `doc/datasheet.rst`. In `.ci/run` on a clean
-clone of commit 6c12c77, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
+clone of commit 72a570d, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
 corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. Its row figures are the
 datasheet's to the last digit printed. brz_column is simulated from the extraction of its layout
-in every bench that holds it. The stretch row breakeven is unmet at 3659 cycles against 1000 at
-ff_1v98_100C and stands in `signoff/pending` with its cause, as does the stretch row
-zero_write_share at 1.06 % against 10 %.
+in every bench that holds it. The stretch row breakeven is unmet at 3655 cycles against 1000 at
+ff_1v98_100C, which the lock marks out of reach, and stands in `signoff/pending` with its cause,
+as does the stretch row zero_write_share at 1.27 % against 10 %.
 
-Five planted faults, each a patch that signoff applies to a copy of the project, were caught in
+Six planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
 
 | Fault | Patch | Row | Caught |
@@ -75,6 +76,7 @@ that run:
 | nullify lines of every column rotated by one word in brz_array | `tests/cases/rotated_nullify_lines.patch` | model_agreement | 64.9 % at tt_1v80_27C against at most 20 %, and over 20 % at two more corners |
 | sequencer's clamp register clocked on the falling edge | `tests/cases/clamp_on_falling_edge.patch` | logic_bench | 402 failed checks |
 | one WDATA input of the zero detect tied to VGND | `tests/cases/zero_detect_input_tied_low.patch` | zero_detect_function | 1 wrong vector at each of the five corners |
+| pull-up on NULLIFY of the nullify driver back to pfet_01v8 | `tests/cases/nullify_driver_standard_pfet.patch` | nullify_held_current | 256.9 nA at ff_1v98_100C against at most 4.8 nA |
 | via1 of the read stacks left out of the drawn column | `tests/cases/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
 
 A core simulates the macro in RTL with the behavioural SystemVerilog model `views/brz_macro.sv`,
@@ -85,7 +87,7 @@ disturb. It does not model analog timing inside the cycle beyond those figures
 (`doc/notes/verilog_model.rst`). Its bench, `macro_model` (`tb/run_macro.py`), replays the cycle
 lists of the patterns, nullify and wake benches and the late-input cases in Icarus Verilog, with
 a reset test, and the planted patch `tests/cases/model_without_setup.patch`, which sets its
-setup to zero, is caught by its failed checks (9 in `.ci/run` of fe2e0f6).
+setup to zero, is caught by its failed checks (9 in `.ci/run` of fe2e0f6 and of 72a570d).
 
 The logic bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking testbench of
 the sequencer RTL against a reference of its table, and a reset test, in Icarus Verilog
@@ -93,7 +95,11 @@ the sequencer RTL against a reference of its table, and a reset test, in Icarus 
 brz_sequencer through the stock OpenROAD-flow-scripts on sky130hd (`doc/notes/sequencer_flow.rst`).
 The model bench compares the leakage model of `model/` with brz_array at every corner
 (`doc/notes/leakage_model.rst`). The powerdown bench measures the idle and powered-down current
-of every block at tt and ff (`doc/notes/idle_leakage.rst`). The hold_snm, write_margin and
+of every block at tt and ff (`doc/notes/idle_leakage.rst`). The nullify_held bench holds the
+sixteen nullify drivers with eight words dead, NULLIFY high and low each from its own operating
+point, and takes the difference of their supply current (`doc/notes/nullify_held.rst`). The
+setup bench's masked write follows a suppressed zero write (`doc/notes/write_after_suppressed.rst`).
+The hold_snm, write_margin and
 nullify_mismatch benches take the bit cell's margins over 30 fixed-seed mismatch samples at every
 corner (`doc/notes/margins.rst`). The macro benches load RDATA with a capture latch's input and
 check it where the latch would close, without simulating the 32 latches
@@ -111,20 +117,21 @@ time-out.
 
 | Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | fs_1v62_0C | sf_1v98_100C | `minutes` |
 |---|---|---|---|---|---|---|
-| patterns | 13.1 min | 12.8 min | 12.8 min | 13.5 min | 13.1 min | 25 |
-| nullify, with the zero-write cycles | 12.1 min | 12.1 min | 11.6 min | 11.7 min | 12.3 min | 30 |
-| setup, with bypass, leads searched | 1.5 min | 1.6 min | 1.3 min | 1.2 min | 1.4 min | 5 |
-| powerdown, writing its checkerboard | 7.5 min | | 9.5 min | | | 25 |
-| wake | | 1.9 min | | | | 4 |
-| model | 62 s | 61 s | 59 s | 61 s | 61 s | 2 |
-| nullify_mismatch, 30 samples | 2.6 min | 2.3 min | 2.3 min | 2.2 min | 2.2 min | 1 a sample |
-| write_margin, 30 samples | 33 s | 43 s | 42 s | 44 s | 37 s | 1 a sample |
-| hold_snm, 30 samples | 35 s | 34 s | 29 s | 30 s | 34 s | 1 a sample |
-| zero_detect | 16 s | 14 s | 17 s | 16 s | 16 s | 1 |
-| flow | 1.1 min | | | | | 2 |
+| patterns | 13.6 min | 13.7 min | 13.0 min | 13.9 min | 13.9 min | 25 |
+| nullify, with the zero-write cycles | 13.5 min | 12.8 min | 13.1 min | 12.6 min | 13.6 min | 30 |
+| setup, with bypass, leads searched | 1.5 min | 1.8 min | 1.7 min | 1.5 min | 1.5 min | 5 |
+| powerdown, writing its checkerboard | 9.9 min | | 8.6 min | | | 25 |
+| wake | | 2.3 min | | | | 4 |
+| model | 68 s | 77 s | 72 s | 73 s | 73 s | 2 |
+| nullify_mismatch, 30 samples | 3.1 min | 3.2 min | 3.3 min | 3.0 min | 3.2 min | 1 a sample |
+| write_margin, 30 samples | 40 s | 40 s | 41 s | 34 s | 36 s | 1 a sample |
+| hold_snm, 30 samples | 41 s | 34 s | 36 s | 37 s | 39 s | 1 a sample |
+| zero_detect | 27 s | 19 s | 24 s | 17 s | 19 s | 1 |
+| nullify_held | 4 s | 4 s | 4 s | 3 s | 3 s | 1 |
+| flow | 1.2 min | | | | | 2 |
 | macro_model | under 1 s | | | | | 1 |
 
-These are from the run folders of `.ci/run` on a clean clone of commit 6c12c77. The macro benches
+These are from the run folders of `.ci/run` on a clean clone of commit 72a570d. The macro benches
 launch their synchronous inputs from sources at a flip-flop's clock-to-output instead of from
 flip-flops, and the setup bench searches its leads instead of running a fixed list
 (`doc/notes/signoff_time.rst`, `doc/notes/input_setup.rst`).
@@ -157,9 +164,10 @@ make test               # build from source, then the unit tests of the measurem
 Outside CI, `make sim BENCH=NAME CORNER=NAME` runs one bench at one corner,
 `make falling-edge CORNER=NAME` runs the patterns bench with its synchronous inputs changing
 exactly at the falling edge of CLK instead of at a flip-flop's clock-to-output, and `make setup-patterns` runs it
-with every synchronous input arriving the published setup (0.4 ns) before the rising edge, at
-ss_1v62_0C unless CORNER is given. The input setup and that run are described in
-`doc/notes/input_setup.rst`. `make crossings` runs each block's
+with every synchronous input arriving the published setup (0.4 ns) before the rising edge, and
+with writes of ZWS high right after suppressed zero writes after the patterns, at ss_1v62_0C
+unless CORNER is given. The input setup and that run are described in
+`doc/notes/input_setup.rst` and `doc/notes/write_after_suppressed.rst`. `make crossings` runs each block's
 shortest bench, with bitline_hold, leakage and hold_snm, at the locked corners and at the
 crossings of process, supply, temperature and passives in `benches/crossings.toml`. Its results
 are in the crossings note under `doc/notes`. `make model-sweeps` runs the leakage model beside brz_array
