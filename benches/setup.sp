@@ -62,7 +62,7 @@ cclk_n clk_n 0 60f
 * ZWS is high from the start, so the edge at 5 ns is a suppressed zero write and word 15 keeps
 * the 0 of its clearing. The masked write of edge 1 follows it: ZERO falls only when the late
 * WDATA arrives, and WR_EN's pull-up must open from the state that the suppressed write left,
-* the order in which its wordline rises latest. Test edges 1 to 7 follow at 15 to 75 ns, in four
+* the order in which its wordline rose latest before brz_clock restored that state while CLK is low. Test edges 1 to 7 follow at 15 to 75 ns, in four
 * groups that each have their own lead. A stepped input moves its group's lead before its edge,
 * every other move comes 1 ns after an edge, as from a flip-flop.
 *   edge 1: ZWS high, WDATA 0 to 1 writes a 1 over the 0 of word 15

@@ -152,6 +152,7 @@ def test_powerdown_clears_then_writes_its_checkerboard():
     assert [cycle.waddr for cycle in writes] == list(range(seq.WORDS))
     assert all(cycle.we and cycle.wdata == seq.checkerboard(cycle.waddr) for cycle in writes)
 
+
 def test_setup_patterns_write_with_zws_high_right_after_suppressed_zero_writes():
     sequence = seq.patterns_zero_writes()
     cycles = sequence.cycles

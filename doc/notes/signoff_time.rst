@@ -422,3 +422,43 @@ energy window or figure of the sign-off falls in it, and the flop-launched patte
 never crossed half of VDD on CLK at the start. The variant ``make setup-patterns`` now runs
 without bypass (``--no-bypass`` of ``benches/stimulus.py``). For the sign-off the clean start is
 left to the trial of ``uic`` with PD high for a few cycles, and it stands in ``signoff/pending``.
+
+NULLIFY held high and the write after a suppressed zero write
+-------------------------------------------------------------
+
+The nullify_held bench and its planted patch, and the restored WR_EN stack of brz_clock, were
+measured with ``.ci/run`` on clean clones, each with nothing else running on the 8-core machine
+at ``-j 5``, on the same day and machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - make signoff, wall
+     - user + system
+     - core-minutes
+   * - f2876c7, the landed tree, lock copied
+     - 46.9 min
+     - 11,138 + 194 s
+     - 188.9
+   * - 72a570d, this design
+     - 49.5 min
+     - 12,045 + 219 s
+     - 204.4
+   * - 1375e12, the same circuits, benches and configurations, new documents
+     - 45.1 min
+     - 10,716 + 194 s
+     - 181.8
+
+Both runs scheduled the benches in the same order and side by side in the same way. By the run
+folders the nullify bench took 13.6 % longer in the run of 72a570d at every corner (3928 s
+against 3458 s over its five corners), nullify_mismatch 15 % and setup 20 %, while the patterns
+bench, which ran first, took the same time (4077 s against 4093 s). The new bench, nullify_held,
+took 18 s over its five corners and its planted patch 4 s. To tell the design from the machine,
+the nullify bench at tt_1v80_27C of both commits then ran side by side, two ngspice runs alone
+on the machine (``signoff sim``): 741 s of CPU time for f2876c7 and 765 s for 72a570d, 3.3 %
+more, about 2 core-minutes over the five corners. The rest of the difference between the two
+whole runs is the machine's speed during the run: the run of 1375e12, the same design an hour and
+a half later, took 181.8 core-minutes with every figure the same to the last digit, and its
+nullify bench 3505 s over the five corners. The sign-off is within the ceiling of 200 on that run
+and over it on the first, so one clean run on a busy host can cross it; the aim of 170 stays open.

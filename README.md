@@ -117,34 +117,40 @@ time-out.
 
 | Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | fs_1v62_0C | sf_1v98_100C | `minutes` |
 |---|---|---|---|---|---|---|
-| patterns | 13.6 min | 13.7 min | 13.0 min | 13.9 min | 13.9 min | 25 |
-| nullify, with the zero-write cycles | 13.5 min | 12.8 min | 13.1 min | 12.6 min | 13.6 min | 30 |
-| setup, with bypass, leads searched | 1.5 min | 1.8 min | 1.7 min | 1.5 min | 1.5 min | 5 |
-| powerdown, writing its checkerboard | 9.9 min | | 8.6 min | | | 25 |
-| wake | | 2.3 min | | | | 4 |
-| model | 68 s | 77 s | 72 s | 73 s | 73 s | 2 |
-| nullify_mismatch, 30 samples | 3.1 min | 3.2 min | 3.3 min | 3.0 min | 3.2 min | 1 a sample |
-| write_margin, 30 samples | 40 s | 40 s | 41 s | 34 s | 36 s | 1 a sample |
-| hold_snm, 30 samples | 41 s | 34 s | 36 s | 37 s | 39 s | 1 a sample |
-| zero_detect | 27 s | 19 s | 24 s | 17 s | 19 s | 1 |
-| nullify_held | 4 s | 4 s | 4 s | 3 s | 3 s | 1 |
-| flow | 1.2 min | | | | | 2 |
+| patterns | 12.7 min | 13.2 min | 12.8 min | 13.3 min | 13.1 min | 25 |
+| nullify, with the zero-write cycles | 11.9 min | 11.5 min | 11.4 min | 11.5 min | 12.1 min | 30 |
+| setup, with bypass, leads searched | 1.4 min | 1.5 min | 1.2 min | 1.1 min | 1.2 min | 5 |
+| powerdown, writing its checkerboard | 8.0 min | | 7.8 min | | | 25 |
+| wake | | 1.9 min | | | | 4 |
+| model | 57 s | 55 s | 60 s | 55 s | 61 s | 2 |
+| nullify_mismatch, 30 samples | 2.3 min | 2.0 min | 2.2 min | 2.2 min | 2.2 min | 1 a sample |
+| write_margin, 30 samples | 29 s | 27 s | 28 s | 25 s | 27 s | 1 a sample |
+| hold_snm, 30 samples | 31 s | 28 s | 30 s | 32 s | 27 s | 1 a sample |
+| zero_detect | 16 s | 13 s | 17 s | 16 s | 14 s | 1 |
+| nullify_held | 3 s | 2 s | 2 s | 3 s | 2 s | 1 |
+| flow | 1.1 min | | | | | 2 |
 | macro_model | under 1 s | | | | | 1 |
 
-These are from the run folders of `.ci/run` on a clean clone of commit 72a570d. The macro benches
+These are from the run folders of `.ci/run` on a clean clone of commit 1375e12. The macro benches
 launch their synchronous inputs from sources at a flip-flop's clock-to-output instead of from
 flip-flops, and the setup bench searches its leads instead of running a fixed list
 (`doc/notes/signoff_time.rst`, `doc/notes/input_setup.rst`).
 
-`.ci/run` on a clean clone of commit 6c12c77, with an empty HOME and nothing else running on this
-8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 47.0
-minutes of wall time and 186.7 core-minutes (10,998 s user and 207 s system), within the ceiling
+`.ci/run` on a clean clone of commit 1375e12, with an empty HOME and nothing else running on this
+8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 45.1
+minutes of wall time and 181.8 core-minutes (10,716 s user and 194 s system), within the ceiling
 of 200 and over the aim of 170, which stands in `signoff/pending`. The same run of commit
-fe2e0f6, which adds the macro model's bench and its planted fault, took 46.0 minutes and 182.5
-core-minutes (10,763 s user and 190 s system), again SIGNOFF PASS for both, with nothing else
-running. The model bench's run folder holds files of one second. The clean run of 711ae81 before
-these cuts took 265.9 core-minutes on a machine that ran every bench 40 to 80 % slower than the
-run of 097c59c before it, so that figure and this one are not a measure of the cuts alone.
+72a570d, whose circuits, benches and configurations 1375e12 keeps (it changed only documents,
+plots and the pending list), took 49.5 minutes and
+204.4 core-minutes (12,045 s user and 219 s system) on the same machine an hour and a half
+earlier, with every figure the same to the last digit, and commit f2876c7 before this design
+took 188.9 core-minutes (11,138 s user and 194 s system) between the two. Run side by side and
+alone, the nullify bench at tt took 3.3 % more CPU time with this design (design note on
+sign-off time), so most of that spread is the machine's speed. The new bench nullify_held takes
+12 to 18 s over its five corners and its planted patch about 4 s. Earlier clean runs: 186.7
+core-minutes for 6c12c77 and 182.5 for fe2e0f6. The clean run of 711ae81 before the cuts of the
+design note on sign-off time took 265.9 core-minutes on a machine that ran every bench 40 to 80 %
+slower than the run of 097c59c before it.
 `-j` is the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
