@@ -128,8 +128,8 @@ The clock block bench (``signoff sim benches/crossings.toml clock``, schematic) 
 under 0.3 ps.
 
 In ``.ci/run`` on a clean clone of commit 72a570d, with this fix and the nullify driver's
-change, the setup bench printed the figures above and took 1.5 to 1.8 minutes a corner (1.2 to
-1.6 in the run of 6c12c77). The zero-write saving at tt_1v80_27C moved from 121.2 to 144.4 fJ,
+change, the setup bench printed the figures above and took 1.5 to 1.8 minutes a corner, and 1.1 to
+1.5 in the run of 1375e12 with the same figures (1.2 to 1.6 in the run of 6c12c77). The zero-write saving at tt_1v80_27C moved from 121.2 to 144.4 fJ,
 within the bench's step error of about 50 fJ, and the patterns supply current at tt from 0.495
 to 0.497 mA.
 
