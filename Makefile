@@ -52,7 +52,7 @@ flow:
 stimuli: $(STIMULI) $(BUILD)/benches/brz_macro_supplies.spice
 
 # the macro with an ammeter in each block's supply, for the idle and power-down bench
-$(BUILD)/benches/brz_macro_supplies.spice: benches/supply_split.py spice/brz_macro.spice spice/brz_decoder.spice
+$(BUILD)/benches/brz_macro_supplies.spice: benches/supply_split.py spice/brz_macro.spice spice/brz_core.spice
 	@mkdir -p $(dir $@)
 	$(PYTHON) benches/supply_split.py -o $@
 
@@ -95,19 +95,34 @@ logic:
 # tested for.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 .PHONY: layout
-layout: $(BUILD)/layout/brz_column.gds
+layout: $(BUILD)/layout/brz_column.gds $(BUILD)/layout/brz_row.gds $(BUILD)/layout/brz_core.gds
 
-$(BUILD)/layout/brz_column.gds: layout/brz_column.tcl
+$(BUILD)/layout/brz_column.gds: layout/brz_column.tcl layout/shapes.tcl
 	@mkdir -p $(dir $@)
 	LAYOUT_DIR=$(abspath $(dir $@)) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
 	  < /dev/null > $(dir $@)magic.log 2>&1 || { cat $(dir $@)magic.log; exit 1; }
 	@test -s $@ || { cat $(dir $@)magic.log; echo "magic wrote no $@"; exit 1; }
 
-# the committed pictures of the column and of its cells, remade by hand after a layout change
+# Drawn row slice, beside the column in the same folder, with its own log
+$(BUILD)/layout/brz_row.gds: layout/brz_row.tcl layout/shapes.tcl
+	@mkdir -p $(dir $@)
+	LAYOUT_DIR=$(abspath $(dir $@)) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > $(dir $@)magic_row.log 2>&1 || { cat $(dir $@)magic_row.log; exit 1; }
+	@test -s $@ || { cat $(dir $@)magic_row.log; echo "magic wrote no $@"; exit 1; }
+
+# Drawn core, which places the column and the slice from their saved cells
+$(BUILD)/layout/brz_core.gds: layout/brz_core.tcl layout/shapes.tcl $(BUILD)/layout/brz_column.gds \
+  $(BUILD)/layout/brz_row.gds
+	LAYOUT_DIR=$(abspath $(dir $@)) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > $(dir $@)magic_core.log 2>&1 || { cat $(dir $@)magic_core.log; exit 1; }
+	@test -s $@ || { cat $(dir $@)magic_core.log; echo "magic wrote no $@"; exit 1; }
+
+# the committed pictures of the column, the core and close-ups, remade by hand after a layout change
 PYTHON_EXE ?= python3
 .PHONY: picture
-picture: $(BUILD)/layout/brz_column.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< doc/brz_column.png doc/brz_column_cells.png
+picture: $(BUILD)/layout/brz_column.gds $(BUILD)/layout/brz_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/brz_column.gds doc/brz_column.png doc/brz_column_cells.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/brz_core.gds doc/brz_core.png doc/brz_core_slices.png
 
 # Outside CI: each block's shortest bench at the locked corners and at the
 # crossings of benches/crossings.toml, two runs side by side. summary.log holds

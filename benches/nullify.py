@@ -38,7 +38,7 @@ def nullify_time(waves, sequence, vdd):
     asserted = asserted[asserted > start][0]
     latest = 0.0
     for column in range(seq.BITS):
-        node = signal(waves, f"v(xmacro.xarray.xcol{column}.x{word}_q)")
+        node = signal(waves, f"v(xmacro.xcore.xarray.xcol{column}.x{word}_q)")
         falls = crossings(time, node, ZERO * vdd, rising=False)
         falls = falls[falls > asserted]
         if len(falls) == 0:
@@ -75,7 +75,7 @@ def wordline_misses(waves, sequence, vdd, cycles):
     """Write wordlines of the zero-write cycles: the written word's opens unless suppressed, no other."""
     time = signal(waves, "time") * 1e9
     rising, falling = reads.clock_edges(time, signal(waves, "v(clk)"), vdd, len(sequence.cycles))
-    lines = [signal(waves, f"v(xmacro.wwl_{word})") / vdd for word in range(seq.WORDS)]
+    lines = [signal(waves, f"v(xmacro.xcore.wwl_{word})") / vdd for word in range(seq.WORDS)]
     misses = []
     for index in sorted(cycles):
         cycle = sequence.cycles[index]

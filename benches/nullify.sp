@@ -2,6 +2,8 @@
 
 .include ../spice/brz_column.spice
 .include ../spice/brz_array.spice
+.include ../spice/brz_row.spice
+.include ../spice/brz_decoder.spice
 .include ../build/benches/brz_macro_supplies.spice
 .include ../build/seq/brz_sequencer.spice
 .include ../build/benches/nullify_stim.spice
@@ -18,20 +20,19 @@ save v(clk) v(clk_n) i(vmacro)
 + v(nullify)
 + v.xmacro.vsupply_sequencer#branch v.xmacro.vsupply_clock#branch v.xmacro.vsupply_latches#branch
 + v.xmacro.vsupply_zero_detect#branch v.xmacro.vsupply_write_predecoders#branch
-+ v.xmacro.vsupply_write_wordline_drivers#branch v.xmacro.vsupply_read_predecoders#branch
-+ v.xmacro.vsupply_read_wordline_drivers#branch v.xmacro.vsupply_write_drivers#branch
-+ v.xmacro.vsupply_nullify_drivers#branch v.xmacro.vsupply_array_vpre#branch
++ v.xmacro.vsupply_read_predecoders#branch v.xmacro.vsupply_row_drivers#branch
++ v.xmacro.vsupply_write_drivers#branch v.xmacro.vsupply_array_vpre#branch
 + v.xmacro.vsupply_array_vpwr#branch
-+ v(xmacro.wr_en) v(xmacro.zero) v(xmacro.wwl_0) v(xmacro.wwl_1) v(xmacro.wwl_2) v(xmacro.wwl_3)
-+ v(xmacro.wwl_4) v(xmacro.wwl_5) v(xmacro.wwl_6) v(xmacro.wwl_7) v(xmacro.wwl_8) v(xmacro.wwl_9)
-+ v(xmacro.wwl_10) v(xmacro.wwl_11) v(xmacro.wwl_12) v(xmacro.wwl_13) v(xmacro.wwl_14)
-+ v(xmacro.wwl_15)
-+ v(xmacro.xarray.xcol0.x0_q) v(xmacro.xarray.xcol1.x0_q) v(xmacro.xarray.xcol2.x0_q)
-+ v(xmacro.xarray.xcol3.x0_q) v(xmacro.xarray.xcol4.x0_q) v(xmacro.xarray.xcol5.x0_q)
-+ v(xmacro.xarray.xcol6.x0_q) v(xmacro.xarray.xcol7.x0_q) v(xmacro.xarray.xcol8.x0_q)
-+ v(xmacro.xarray.xcol9.x0_q) v(xmacro.xarray.xcol10.x0_q) v(xmacro.xarray.xcol11.x0_q)
-+ v(xmacro.xarray.xcol12.x0_q) v(xmacro.xarray.xcol13.x0_q) v(xmacro.xarray.xcol14.x0_q)
-+ v(xmacro.xarray.xcol15.x0_q)
++ v(xmacro.wr_en) v(xmacro.zero) v(xmacro.xcore.wwl_0) v(xmacro.xcore.wwl_1) v(xmacro.xcore.wwl_2) v(xmacro.xcore.wwl_3)
++ v(xmacro.xcore.wwl_4) v(xmacro.xcore.wwl_5) v(xmacro.xcore.wwl_6) v(xmacro.xcore.wwl_7) v(xmacro.xcore.wwl_8) v(xmacro.xcore.wwl_9)
++ v(xmacro.xcore.wwl_10) v(xmacro.xcore.wwl_11) v(xmacro.xcore.wwl_12) v(xmacro.xcore.wwl_13) v(xmacro.xcore.wwl_14)
++ v(xmacro.xcore.wwl_15)
++ v(xmacro.xcore.xarray.xcol0.x0_q) v(xmacro.xcore.xarray.xcol1.x0_q) v(xmacro.xcore.xarray.xcol2.x0_q)
++ v(xmacro.xcore.xarray.xcol3.x0_q) v(xmacro.xcore.xarray.xcol4.x0_q) v(xmacro.xcore.xarray.xcol5.x0_q)
++ v(xmacro.xcore.xarray.xcol6.x0_q) v(xmacro.xcore.xarray.xcol7.x0_q) v(xmacro.xcore.xarray.xcol8.x0_q)
++ v(xmacro.xcore.xarray.xcol9.x0_q) v(xmacro.xcore.xarray.xcol10.x0_q) v(xmacro.xcore.xarray.xcol11.x0_q)
++ v(xmacro.xcore.xarray.xcol12.x0_q) v(xmacro.xcore.xarray.xcol13.x0_q) v(xmacro.xcore.xarray.xcol14.x0_q)
++ v(xmacro.xcore.xarray.xcol15.x0_q)
 run
 set filetype=binary
 write nullify.raw

@@ -20,7 +20,7 @@ def stage_delays(waves, sequence, vdd, rising):
     half = vdd / 2
     edge = rising[PROBE_CYCLE]
     word = sequence.cycles[PROBE_CYCLE].raddr0
-    wordline = signal(waves, f"v(xmacro.rwl0_{word})")
+    wordline = signal(waves, f"v(xmacro.xcore.rwl0_{word})")
     enable_up = crossings(time, signal(waves, "v(xmacro.rd_en)"), half, rising=True)
     enable_up = enable_up[enable_up > edge][0]
     line_up = crossings(time, wordline, half, rising=True)

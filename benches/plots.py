@@ -61,7 +61,7 @@ def read_waves(raw, png):
     half = SLOW_VDD / 2
 
     # The first read of word 9 on port 0 holds the checkerboard: bit 0 reads 1, bit 1 reads 0.
-    wordline = first_rise(time, waves["v(xmacro.rwl0_9)"], half)
+    wordline = first_rise(time, waves["v(xmacro.xcore.rwl0_9)"], half)
     edge = first_rise(time, waves["v(clk)"], half, after=wordline - 10e-9)
     start, stop = edge - 2e-9, edge + 9e-9
     span = (time >= start) & (time <= stop)
@@ -69,9 +69,9 @@ def read_waves(raw, png):
 
     traces = (
         ("CLK", ("v(clk)",)),
-        ("read wordline 9, port 0", ("v(xmacro.rwl0_9)",)),
+        ("read wordline 9, port 0", ("v(xmacro.xcore.rwl0_9)",)),
         ("PRE_N", ("v(xmacro.pre_n)",)),
-        ("read bitlines 0 and 1, port 0", ("v(xmacro.xarray.rbl0_0)", "v(xmacro.xarray.rbl0_1)")),
+        ("read bitlines 0 and 1, port 0", ("v(xmacro.xcore.xarray.rbl0_0)", "v(xmacro.xcore.xarray.rbl0_1)")),
         ("RDATA0[0] (1), RDATA0[1] (0)", ("v(rdata0_0)", "v(rdata0_1)")),
     )
     figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(SIZE[0], 6.4), dpi=DPI)

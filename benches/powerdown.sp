@@ -2,6 +2,8 @@
 
 .include ../spice/brz_column.spice
 .include ../spice/brz_array.spice
+.include ../spice/brz_row.spice
+.include ../spice/brz_decoder.spice
 .include ../build/benches/brz_macro_supplies.spice
 .include ../build/seq/brz_sequencer.spice
 .include ../build/benches/powerdown_stim.spice
@@ -10,9 +12,8 @@
 save i(vmacro) v(clk) v(pd) v(xmacro.clamp)
 + v.xmacro.vsupply_sequencer#branch v.xmacro.vsupply_clock#branch v.xmacro.vsupply_latches#branch
 + v.xmacro.vsupply_zero_detect#branch
-+ v.xmacro.vsupply_read_predecoders#branch v.xmacro.vsupply_read_wordline_drivers#branch
-+ v.xmacro.vsupply_write_predecoders#branch v.xmacro.vsupply_write_wordline_drivers#branch
-+ v.xmacro.vsupply_write_drivers#branch v.xmacro.vsupply_nullify_drivers#branch
++ v.xmacro.vsupply_read_predecoders#branch v.xmacro.vsupply_write_predecoders#branch
++ v.xmacro.vsupply_row_drivers#branch v.xmacro.vsupply_write_drivers#branch
 + v.xmacro.vsupply_array_vpre#branch v.xmacro.vsupply_array_vpwr#branch
 run
 
@@ -39,7 +40,7 @@ foreach window idle down
   let from = {$window}_mid
   let to = {$window}_to
   let blocks = 0
-  foreach block sequencer clock latches zero_detect read_predecoders read_wordline_drivers write_predecoders write_wordline_drivers write_drivers nullify_drivers array_vpre array_vpwr
+  foreach block sequencer clock latches zero_detect read_predecoders write_predecoders row_drivers write_drivers array_vpre array_vpwr
     meas tran block_current avg i(v.xmacro.vsupply_$block) from=$&from to=$&to
     let block_na = block_current * 1e9
     let blocks = blocks + block_current

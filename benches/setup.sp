@@ -1,6 +1,7 @@
 Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK, with ZWS low and high
 
 .include ../spice/brz_column.spice
+.include ../spice/brz_row.spice
 .include ../spice/brz_decoder.spice
 .include ../build/seq/brz_sequencer.spice
 
@@ -11,10 +12,6 @@ Brinz input setup: addresses, WDATA and WE stepped toward the rising edge of CLK
 .options klu bypass=1
 
 * loads
-.subckt enable_input EN VPWR VGND
-xn VGND EN VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ NAND3 enable nfet of a wordline driver
-xp VPWR EN VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ and its pfet
-.ends enable_input
 .subckt precharge_gate G VPWR
 xp VPWR G VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' $ precharge pfet of brz_sense
 .ends precharge_gate
@@ -146,36 +143,53 @@ xlatch_gate2 open vpwr 0 latch_gate
 xlatch_gate3 open vpwr 0 latch_gate
 xlatch_gate4 open vpwr 0 latch_gate
 
-* read port 0 and write decoders
-xdec_read0 ra0_0 ra0_1 ra0_2 ra0_3 rd_en rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7
-+ rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15 vpwr 0 brz_decoder
-xdec_write wa_0 wa_1 wa_2 wa_3 wr_en wwl_0 wwl_1 wwl_2 wwl_3 wwl_4 wwl_5 wwl_6 wwl_7
-+ wwl_8 wwl_9 wwl_10 wwl_11 wwl_12 wwl_13 wwl_14 wwl_15 vpwr 0 brz_decoder
+* read port 0 and write predecoders
+xdec_read0 ra0_0 ra0_1 ra0_2 ra0_3 r0_pa_0 r0_pa_1 r0_pa_2 r0_pa_3 r0_pb_0 r0_pb_1 r0_pb_2 r0_pb_3
++ vpwr 0 brz_decoder
+xdec_write wa_0 wa_1 wa_2 wa_3 w_pa_0 w_pa_1 w_pa_2 w_pa_3 w_pb_0 w_pb_1 w_pb_2 w_pb_3 vpwr 0
++ brz_decoder
 
-* read port 1 decoder as enable load
-xread1_enable1 rd_en vpwr 0 enable_input
-xread1_enable2 rd_en vpwr 0 enable_input
-xread1_enable3 rd_en vpwr 0 enable_input
-xread1_enable4 rd_en vpwr 0 enable_input
-xread1_enable5 rd_en vpwr 0 enable_input
-xread1_enable6 rd_en vpwr 0 enable_input
-xread1_enable7 rd_en vpwr 0 enable_input
-xread1_enable8 rd_en vpwr 0 enable_input
-xread1_enable9 rd_en vpwr 0 enable_input
-xread1_enable10 rd_en vpwr 0 enable_input
-xread1_enable11 rd_en vpwr 0 enable_input
-xread1_enable12 rd_en vpwr 0 enable_input
-xread1_enable13 rd_en vpwr 0 enable_input
-xread1_enable14 rd_en vpwr 0 enable_input
-xread1_enable15 rd_en vpwr 0 enable_input
-xread1_enable16 rd_en vpwr 0 enable_input
+* Row slices. Port 1 is idle, so its drivers load RD_EN alone. Word 0 keeps its 1 and every
+* other word's nullify driver clears it.
+xrow0 r0_pa_0 r0_pb_0 0 0 w_pa_0 w_pb_0 rd_en wr_en 0 clear
++ rwl0_0 rwl1_0 wwl_0 nl_0 vpwr 0 brz_row
+xrow1 r0_pa_1 r0_pb_0 0 0 w_pa_1 w_pb_0 rd_en wr_en vpwr clear
++ rwl0_1 rwl1_1 wwl_1 nl_1 vpwr 0 brz_row
+xrow2 r0_pa_2 r0_pb_0 0 0 w_pa_2 w_pb_0 rd_en wr_en vpwr clear
++ rwl0_2 rwl1_2 wwl_2 nl_2 vpwr 0 brz_row
+xrow3 r0_pa_3 r0_pb_0 0 0 w_pa_3 w_pb_0 rd_en wr_en vpwr clear
++ rwl0_3 rwl1_3 wwl_3 nl_3 vpwr 0 brz_row
+xrow4 r0_pa_0 r0_pb_1 0 0 w_pa_0 w_pb_1 rd_en wr_en vpwr clear
++ rwl0_4 rwl1_4 wwl_4 nl_4 vpwr 0 brz_row
+xrow5 r0_pa_1 r0_pb_1 0 0 w_pa_1 w_pb_1 rd_en wr_en vpwr clear
++ rwl0_5 rwl1_5 wwl_5 nl_5 vpwr 0 brz_row
+xrow6 r0_pa_2 r0_pb_1 0 0 w_pa_2 w_pb_1 rd_en wr_en vpwr clear
++ rwl0_6 rwl1_6 wwl_6 nl_6 vpwr 0 brz_row
+xrow7 r0_pa_3 r0_pb_1 0 0 w_pa_3 w_pb_1 rd_en wr_en vpwr clear
++ rwl0_7 rwl1_7 wwl_7 nl_7 vpwr 0 brz_row
+xrow8 r0_pa_0 r0_pb_2 0 0 w_pa_0 w_pb_2 rd_en wr_en vpwr clear
++ rwl0_8 rwl1_8 wwl_8 nl_8 vpwr 0 brz_row
+xrow9 r0_pa_1 r0_pb_2 0 0 w_pa_1 w_pb_2 rd_en wr_en vpwr clear
++ rwl0_9 rwl1_9 wwl_9 nl_9 vpwr 0 brz_row
+xrow10 r0_pa_2 r0_pb_2 0 0 w_pa_2 w_pb_2 rd_en wr_en vpwr clear
++ rwl0_10 rwl1_10 wwl_10 nl_10 vpwr 0 brz_row
+xrow11 r0_pa_3 r0_pb_2 0 0 w_pa_3 w_pb_2 rd_en wr_en vpwr clear
++ rwl0_11 rwl1_11 wwl_11 nl_11 vpwr 0 brz_row
+xrow12 r0_pa_0 r0_pb_3 0 0 w_pa_0 w_pb_3 rd_en wr_en vpwr clear
++ rwl0_12 rwl1_12 wwl_12 nl_12 vpwr 0 brz_row
+xrow13 r0_pa_1 r0_pb_3 0 0 w_pa_1 w_pb_3 rd_en wr_en vpwr clear
++ rwl0_13 rwl1_13 wwl_13 nl_13 vpwr 0 brz_row
+xrow14 r0_pa_2 r0_pb_3 0 0 w_pa_2 w_pb_3 rd_en wr_en vpwr clear
++ rwl0_14 rwl1_14 wwl_14 nl_14 vpwr 0 brz_row
+xrow15 r0_pa_3 r0_pb_3 0 0 w_pa_3 w_pb_3 rd_en wr_en vpwr clear
++ rwl0_15 rwl1_15 wwl_15 nl_15 vpwr 0 brz_row
 
-* write driver and one column, read port 1 idle, VPRE tied to VPWR as in the macro
+* write driver and one column, VPRE tied to VPWR as in the macro
 xwrite0 wd_0 wbl_0 wblb_0 vpwr 0 brz_write_driver
 xcolumn wwl_0 wwl_1 wwl_2 wwl_3 wwl_4 wwl_5 wwl_6 wwl_7 wwl_8 wwl_9 wwl_10 wwl_11 wwl_12 wwl_13 wwl_14 wwl_15
 + rwl0_0 rwl0_1 rwl0_2 rwl0_3 rwl0_4 rwl0_5 rwl0_6 rwl0_7 rwl0_8 rwl0_9 rwl0_10 rwl0_11 rwl0_12 rwl0_13 rwl0_14 rwl0_15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 clear clear clear clear clear clear clear clear clear clear clear clear clear clear clear
++ rwl1_0 rwl1_1 rwl1_2 rwl1_3 rwl1_4 rwl1_5 rwl1_6 rwl1_7 rwl1_8 rwl1_9 rwl1_10 rwl1_11 rwl1_12 rwl1_13 rwl1_14 rwl1_15
++ nl_0 nl_1 nl_2 nl_3 nl_4 nl_5 nl_6 nl_7 nl_8 nl_9 nl_10 nl_11 nl_12 nl_13 nl_14 nl_15
 + wbl_0 wblb_0 pre_n clamp rbl0_0 rbl1_0 dout0_0 dout1_0 vpwr vpwr 0 brz_column
 cw_dout0_0 dout0_0 0 10f
 cw_dout1_0 dout1_0 0 10f

@@ -218,7 +218,7 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=None, xmu=None, byp
             nodes = []
             for bit in range(seq.BITS):
                 level = data >> bit & 1
-                cell = f"xmacro.xarray.xcol{bit}.x{word}"
+                cell = f"xmacro.xcore.xarray.xcol{bit}.x{word}"
                 nodes.append(f"v({cell}_q)={{{level}*vdd}} v({cell}_qb)={{{1 - level}*vdd}}")
             lines.append(".ic " + nodes[0])
             lines += ["+ " + node for node in nodes[1:]]
@@ -229,10 +229,13 @@ def harness(sequence, launch="flop", step_ps=50, max_step_ps=None, xmu=None, byp
                       f".csparam {name}_mid={start + length:g}e-9",
                       f".csparam {name}_to={start + 2 * length:g}e-9"]
     # KLU factors this matrix about eight times faster than the default solver. The
-    # step cap keeps the idle half-cycles from running at the print step.
+    # step cap keeps the idle half-cycles from running at the print step. With the
+    # extracted row slices and KLU's default pivot threshold (1e-3), Newton needed two
+    # to four times the iterations in the clock-stopped stretches, so the threshold is
+    # raised to 1e-2 (design note on sign-off time).
     if bypass is None:
         bypass = sequence.name in BYPASS
-    options = ".options klu bypass=1" if bypass else ".options klu"
+    options = ".options klu pivrel=1e-2 bypass=1" if bypass else ".options klu pivrel=1e-2"
     if xmu is None:
         xmu = XMU.get(sequence.name)
     if xmu is not None:

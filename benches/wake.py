@@ -45,9 +45,9 @@ def wake_figures(waves, sequence, vdd):
                             release - 1.0)
     precharge_on = first_after(crossings(time, signal(waves, "v(xmacro.pre_n)"), half,
                                          rising=False), release - 1.0)
-    wordline = first_after(crossings(time, signal(waves, f"v(xmacro.rwl0_{word})"), half,
+    wordline = first_after(crossings(time, signal(waves, f"v(xmacro.xcore.rwl0_{word})"), half,
                                      rising=True), release)
-    bitline = value_at(time, signal(waves, "v(xmacro.xarray.rbl0_0)"), wordline) / vdd
+    bitline = value_at(time, signal(waves, "v(xmacro.xcore.xarray.rbl0_0)"), wordline) / vdd
     return latest - release, clamp_off - precharge_on, bitline
 
 

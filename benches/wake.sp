@@ -2,6 +2,8 @@
 
 .include ../spice/brz_column.spice
 .include ../spice/brz_array.spice
+.include ../spice/brz_row.spice
+.include ../spice/brz_core.spice
 .include ../spice/brz_decoder.spice
 .include ../spice/brz_macro.spice
 .include ../build/seq/brz_sequencer.spice
@@ -14,7 +16,7 @@ save v(clk) v(clk_n) i(vmacro)
 + v(rdata0_15) v(rdata1_0) v(rdata1_1) v(rdata1_2) v(rdata1_3) v(rdata1_4) v(rdata1_5)
 + v(rdata1_6) v(rdata1_7) v(rdata1_8) v(rdata1_9) v(rdata1_10) v(rdata1_11) v(rdata1_12)
 + v(rdata1_13) v(rdata1_14) v(rdata1_15)
-+ v(pd) v(xmacro.clamp) v(xmacro.pre_n) v(xmacro.rwl0_5) v(xmacro.xarray.rbl0_0)
++ v(pd) v(xmacro.clamp) v(xmacro.pre_n) v(xmacro.xcore.rwl0_5) v(xmacro.xcore.xarray.rbl0_0)
 run
 set filetype=binary
 write wake.raw

@@ -3,58 +3,13 @@
 
 drc off
 snap internal
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 cd $out
 
 # Magic's load would read the cells of an earlier run, so their files go first.
-file delete -force {*}[glob -nocomplain *.mag] brz_column.gds
-
-proc rect {layer x1 y1 x2 y2} {
-    set xl [expr {min($x1, $x2)}] ; set xh [expr {max($x1, $x2)}]
-    set yl [expr {min($y1, $y2)}] ; set yh [expr {max($y1, $y2)}]
-    box values [format %.3fum $xl] [format %.3fum $yl] [format %.3fum $xh] [format %.3fum $yh]
-    paint $layer
-}
-
-# a square contact of side s centred on (x, y)
-proc cut {layer x y {s 0.17}} {
-    set h [expr {$s / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# diffusion contact with its li, 0.08 beyond the cut along x or y
-proc dcon {type x y {along y}} {
-    cut $type $x $y
-    if {$along eq "y"} {
-        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
-}
-
-# poly contact with its poly pad and li, 0.08 beyond the cut along y
-proc pcon {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    cut pc $x $y
-    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-}
-
-# li to a met1 pad, li to met2 through a 0.26 via1, and met1 to met2
-proc mcon {x y} {
-    cut mcon $x $y
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-proc via {x y} {
-    cut mcon $x $y
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    cut via1 $x $y 0.26
-}
-proc via12 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    cut via1 $x $y 0.26
-}
+file delete -force brz_bitcell.mag brz_sense.mag brz_column.mag brz_column.gds
 
 # Column grid
 # Vertical met2 tracks, symmetric about the centre so that a sense block
@@ -403,14 +358,6 @@ via12 $xWBLB $yClamp0
 via12 $xWBLB $yClamp1
 
 # Ports, labelled on metal in the order of the schematic subcircuit
-set ports {}
-proc port_label {name layer x1 y1 x2 y2} {
-    global ports
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    lappend ports $name
-    port make [llength $ports]
-}
 foreach {prefix y half} [list WWL $yWWL 0.12 RWL0 $yRWL0 0.12 RWL1 $yRWL1 0.12 NL $yNL $hNL] {
     for {set k 0} {$k < 16} {incr k} {
         set yk [expr {$k % 2 == 0 ? $k * $H + $y : ($k + 1) * $H - $y}]

@@ -1,6 +1,7 @@
-"""PNGs of the drawn column and of a close-up of its cells, from the GDS that make layout writes.
+"""PNGs of a drawn block and of a close-up, from the GDS that make layout writes.
 
     $PYTHON_EXE layout/picture.py build/layout/brz_column.gds doc/brz_column.png doc/brz_column_cells.png
+    $PYTHON_EXE layout/picture.py build/layout/brz_core.gds doc/brz_core.png doc/brz_core_slices.png
 """
 
 import os
@@ -13,6 +14,7 @@ WIDTH = 2400
 LAYERS = ("nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
 
 CLOSE_WIDTH = 1400
+WHOLE_WIDTH = 1000
 CLOSE_LAYERS = ("nwell", "diff", "tap", "poly", "hvtp", "licon1", "li1", "mcon", "met1", "via", "met2")
 CLOSE_STYLE = {"met1": (1, 2), "met2": (1, 2), "li1": (3, 2), "licon1": (0, 1)}
 BACKGROUND = "#000000"
@@ -36,6 +38,16 @@ def open_view(gds, layers, background):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     return view
+
+
+def whole(gds, png):
+    view = open_view(gds, LAYERS, "#ffffff")
+    top = view.cellview(0).layout().top_cell()
+    view.cellview(0).cell = top
+    view.max_hier()
+    view.zoom_fit()
+    box = top.dbbox()
+    view.save_image(png, WHOLE_WIDTH, int(WHOLE_WIDTH * box.height() / box.width()) + 20)
 
 
 def column(gds, png):
@@ -71,6 +83,19 @@ def cells_window(top):
     return sense.bbox() + pair[0].bbox() + pair[1].bbox()
 
 
+def slices_window(top):
+    """Box round two mirrored row slices and the bit cells of the first column beside them."""
+    rows = sorted((inst for inst in top.each_inst() if inst.cell.name == "brz_row"),
+                  key=lambda inst: inst.bbox().bottom)
+    first = min((inst for inst in top.each_inst() if inst.cell.name == "brz_column"),
+                key=lambda inst: inst.bbox().left)
+    pair = rows[2:4]
+    if pair[0].trans.is_mirror() == pair[1].trans.is_mirror():
+        raise SystemExit("brz_core: slices 2 and 3 are not a mirrored pair")
+    box = pair[0].bbox() + pair[1].bbox()
+    return db.Box(box.left, box.bottom, first.bbox().right, box.top)
+
+
 def label(text, x, y, halign, valign):
     shape = db.DText(text, db.DTrans(db.DVector(x, y)), TEXT_SIZE, -1)
     shape.halign = halign
@@ -81,13 +106,17 @@ def label(text, x, y, halign, valign):
 def close_up(gds, png):
     view = open_view(gds, CLOSE_LAYERS, BACKGROUND)
     layout = view.cellview(0).layout()
-    top = layout.cell("brz_column")
+    top = layout.top_cell()
 
-    # window, clipped and turned like the column
-    window = cells_window(top)
+    # window, clipped, and turned for the column
+    if top.name == "brz_core":
+        window = slices_window(top)
+        turn = db.Trans()
+    else:
+        window = cells_window(top)
+        turn = db.Trans(db.Trans.R90, 0, 0)
     clipped = layout.clip(top.cell_index(), window)
-    picture = layout.create_cell("brz_column_cells")
-    turn = db.Trans(db.Trans.R90, 0, 0)
+    picture = layout.create_cell(top.name + "_close_up")
     picture.insert(db.CellInstArray(clipped, turn))
     field = window.transformed(turn).to_dtype(layout.dbu)
 
@@ -140,5 +169,10 @@ def close_up(gds, png):
 
 
 if __name__ == "__main__":
-    column(sys.argv[1], sys.argv[2])
+    layout = db.Layout()
+    layout.read(sys.argv[1])
+    if layout.top_cell().name == "brz_column":
+        column(sys.argv[1], sys.argv[2])
+    else:
+        whole(sys.argv[1], sys.argv[2])
     close_up(sys.argv[1], sys.argv[3])

@@ -1,4 +1,4 @@
-* Brinz macro: input latches, clock and sequencer, decoders, drivers and array
+* Brinz macro: input latches, clock and sequencer, predecoders, write drivers and core
 
 .subckt brz_macro CLK RADDR0_0 RADDR0_1 RADDR0_2 RADDR0_3 RADDR1_0 RADDR1_1 RADDR1_2 RADDR1_3
 + WADDR_0 WADDR_1 WADDR_2 WADDR_3 WDATA_0 WDATA_1 WDATA_2 WDATA_3 WDATA_4 WDATA_5 WDATA_6 WDATA_7
@@ -49,13 +49,13 @@ xlat_zws ZWS OPEN VGND VGND VPWR VPWR ZWS_L sky130_fd_sc_hd__dlxtp_1
 xzero WD_0 WD_1 WD_2 WD_3 WD_4 WD_5 WD_6 WD_7 WD_8 WD_9 WD_10 WD_11 WD_12 WD_13 WD_14 WD_15
 + ZWS_L ZERO VPWR VGND brz_zero_detect
 
-* decoders
-xdec_read0 RA0_0 RA0_1 RA0_2 RA0_3 RD_EN RWL0_0 RWL0_1 RWL0_2 RWL0_3 RWL0_4 RWL0_5 RWL0_6 RWL0_7
-+ RWL0_8 RWL0_9 RWL0_10 RWL0_11 RWL0_12 RWL0_13 RWL0_14 RWL0_15 VPWR VGND brz_decoder
-xdec_read1 RA1_0 RA1_1 RA1_2 RA1_3 RD_EN RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL1_4 RWL1_5 RWL1_6 RWL1_7
-+ RWL1_8 RWL1_9 RWL1_10 RWL1_11 RWL1_12 RWL1_13 RWL1_14 RWL1_15 VPWR VGND brz_decoder
-xdec_write WA_0 WA_1 WA_2 WA_3 WR_EN WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9
-+ WWL_10 WWL_11 WWL_12 WWL_13 WWL_14 WWL_15 VPWR VGND brz_decoder
+* predecoders
+xdec_read0 RA0_0 RA0_1 RA0_2 RA0_3 R0_PA_0 R0_PA_1 R0_PA_2 R0_PA_3 R0_PB_0 R0_PB_1 R0_PB_2 R0_PB_3
++ VPWR VGND brz_decoder
+xdec_read1 RA1_0 RA1_1 RA1_2 RA1_3 R1_PA_0 R1_PA_1 R1_PA_2 R1_PA_3 R1_PB_0 R1_PB_1 R1_PB_2 R1_PB_3
++ VPWR VGND brz_decoder
+xdec_write WA_0 WA_1 WA_2 WA_3 W_PA_0 W_PA_1 W_PA_2 W_PA_3 W_PB_0 W_PB_1 W_PB_2 W_PB_3 VPWR VGND
++ brz_decoder
 
 * write drivers
 xwrite0 WD_0 WBL_0 WBLB_0 VPWR VGND brz_write_driver
@@ -75,42 +75,26 @@ xwrite13 WD_13 WBL_13 WBLB_13 VPWR VGND brz_write_driver
 xwrite14 WD_14 WBL_14 WBLB_14 VPWR VGND brz_write_driver
 xwrite15 WD_15 WBL_15 WBLB_15 VPWR VGND brz_write_driver
 
-* nullify drivers
-xnullify0 DEAD_0 NULLIFY NL_0 VPWR VGND brz_nullify_driver
-xnullify1 DEAD_1 NULLIFY NL_1 VPWR VGND brz_nullify_driver
-xnullify2 DEAD_2 NULLIFY NL_2 VPWR VGND brz_nullify_driver
-xnullify3 DEAD_3 NULLIFY NL_3 VPWR VGND brz_nullify_driver
-xnullify4 DEAD_4 NULLIFY NL_4 VPWR VGND brz_nullify_driver
-xnullify5 DEAD_5 NULLIFY NL_5 VPWR VGND brz_nullify_driver
-xnullify6 DEAD_6 NULLIFY NL_6 VPWR VGND brz_nullify_driver
-xnullify7 DEAD_7 NULLIFY NL_7 VPWR VGND brz_nullify_driver
-xnullify8 DEAD_8 NULLIFY NL_8 VPWR VGND brz_nullify_driver
-xnullify9 DEAD_9 NULLIFY NL_9 VPWR VGND brz_nullify_driver
-xnullify10 DEAD_10 NULLIFY NL_10 VPWR VGND brz_nullify_driver
-xnullify11 DEAD_11 NULLIFY NL_11 VPWR VGND brz_nullify_driver
-xnullify12 DEAD_12 NULLIFY NL_12 VPWR VGND brz_nullify_driver
-xnullify13 DEAD_13 NULLIFY NL_13 VPWR VGND brz_nullify_driver
-xnullify14 DEAD_14 NULLIFY NL_14 VPWR VGND brz_nullify_driver
-xnullify15 DEAD_15 NULLIFY NL_15 VPWR VGND brz_nullify_driver
+* Core: row slices and array. VPRE is tied to VPWR here; the column benches feed it apart.
+xcore R0_PA_0 R0_PA_1 R0_PA_2 R0_PA_3 R0_PB_0 R0_PB_1 R0_PB_2 R0_PB_3 R1_PA_0 R1_PA_1 R1_PA_2
++ R1_PA_3 R1_PB_0 R1_PB_1 R1_PB_2 R1_PB_3 W_PA_0 W_PA_1 W_PA_2 W_PA_3 W_PB_0 W_PB_1 W_PB_2 W_PB_3
++ RD_EN WR_EN NULLIFY DEAD_0 DEAD_1 DEAD_2 DEAD_3 DEAD_4 DEAD_5 DEAD_6 DEAD_7 DEAD_8 DEAD_9 DEAD_10
++ DEAD_11 DEAD_12 DEAD_13 DEAD_14 DEAD_15 WBL_0 WBL_1 WBL_2 WBL_3 WBL_4 WBL_5 WBL_6 WBL_7 WBL_8
++ WBL_9 WBL_10 WBL_11 WBL_12 WBL_13 WBL_14 WBL_15 WBLB_0 WBLB_1 WBLB_2 WBLB_3 WBLB_4 WBLB_5 WBLB_6
++ WBLB_7 WBLB_8 WBLB_9 WBLB_10 WBLB_11 WBLB_12 WBLB_13 WBLB_14 WBLB_15 PRE_N CLAMP RDATA0_0 RDATA0_1
++ RDATA0_2 RDATA0_3 RDATA0_4 RDATA0_5 RDATA0_6 RDATA0_7 RDATA0_8 RDATA0_9 RDATA0_10 RDATA0_11
++ RDATA0_12 RDATA0_13 RDATA0_14 RDATA0_15 RDATA1_0 RDATA1_1 RDATA1_2 RDATA1_3 RDATA1_4 RDATA1_5
++ RDATA1_6 RDATA1_7 RDATA1_8 RDATA1_9 RDATA1_10 RDATA1_11 RDATA1_12 RDATA1_13 RDATA1_14 RDATA1_15
++ VPWR VPWR VGND brz_core
 
-* Array. VPRE is tied to VPWR here; the column benches feed it apart.
-xarray WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9 WWL_10 WWL_11 WWL_12 WWL_13
-+ WWL_14 WWL_15 RWL0_0 RWL0_1 RWL0_2 RWL0_3 RWL0_4 RWL0_5 RWL0_6 RWL0_7 RWL0_8 RWL0_9 RWL0_10
-+ RWL0_11 RWL0_12 RWL0_13 RWL0_14 RWL0_15 RWL1_0 RWL1_1 RWL1_2 RWL1_3 RWL1_4 RWL1_5 RWL1_6 RWL1_7
-+ RWL1_8 RWL1_9 RWL1_10 RWL1_11 RWL1_12 RWL1_13 RWL1_14 RWL1_15 NL_0 NL_1 NL_2 NL_3 NL_4 NL_5 NL_6
-+ NL_7 NL_8 NL_9 NL_10 NL_11 NL_12 NL_13 NL_14 NL_15 WBL_0 WBL_1 WBL_2 WBL_3 WBL_4 WBL_5 WBL_6
-+ WBL_7 WBL_8 WBL_9 WBL_10 WBL_11 WBL_12 WBL_13 WBL_14 WBL_15 WBLB_0 WBLB_1 WBLB_2 WBLB_3 WBLB_4
-+ WBLB_5 WBLB_6 WBLB_7 WBLB_8 WBLB_9 WBLB_10 WBLB_11 WBLB_12 WBLB_13 WBLB_14 WBLB_15 PRE_N CLAMP
-+ RDATA0_0 RDATA0_1 RDATA0_2 RDATA0_3 RDATA0_4 RDATA0_5 RDATA0_6 RDATA0_7 RDATA0_8 RDATA0_9
-+ RDATA0_10 RDATA0_11 RDATA0_12 RDATA0_13 RDATA0_14 RDATA0_15 RDATA1_0 RDATA1_1 RDATA1_2 RDATA1_3
-+ RDATA1_4 RDATA1_5 RDATA1_6 RDATA1_7 RDATA1_8 RDATA1_9 RDATA1_10 RDATA1_11 RDATA1_12 RDATA1_13
-+ RDATA1_14 RDATA1_15 VPWR VPWR VGND brz_array
-
-* Wire of the phase lines across the decoders and the sixteen sense blocks
+* Wire of the phase lines across the row slices and the sixteen sense blocks. RD_EN, WR_EN
+* and NULLIFY run through the slices on tracks that brz_core draws, 33.0, 25.3 and 17.0 fF in
+* its extraction, and no macro bench simulates that layout.
 cw_pre_n PRE_N VGND 60f
 cw_clamp CLAMP VGND 60f
 cw_rd_en RD_EN VGND 60f
 cw_wr_en WR_EN VGND 40f
+cw_nullify NULLIFY VGND 18f
 cw_zero ZERO VGND 10f
 cw_open OPEN VGND 60f
 .ends brz_macro

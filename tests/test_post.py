@@ -47,7 +47,7 @@ def patterns_waves():
     # enable 0.6 ns after each edge, wordline 0.3 ns later, precharge 0.2 ns after it falls
     waves["v(xmacro.rd_en)"] = 1.8 * square(time, edges + 0.6, edges + 5.1)
     word = sequence.cycles[11].raddr0
-    waves[f"v(xmacro.rwl0_{word})"] = 1.8 * square(time, edges + 0.9, edges + 5.5)
+    waves[f"v(xmacro.xcore.rwl0_{word})"] = 1.8 * square(time, edges + 0.9, edges + 5.5)
     waves["v(xmacro.pre_n)"] = 1.8 * (1 - square(time, edges - 4.3, edges + 0.2))
     return waves
 
@@ -98,7 +98,7 @@ def nullify_waves(delays):
         fall = asserted + delays.get(column, 0.5)
         # linear fall over 0.4 ns, so 10 % of VDD is passed 0.36 ns after the start
         node = np.clip(1 - (time - fall) / 0.4, 0, 1)
-        waves[f"v(xmacro.xarray.xcol{column}.x{word}_q)"] = 1.8 * node
+        waves[f"v(xmacro.xcore.xarray.xcol{column}.x{word}_q)"] = 1.8 * node
 
     # write wordlines of every write that is not suppressed
     lines = {word: np.zeros_like(time) for word in range(seq.WORDS)}
@@ -106,13 +106,13 @@ def nullify_waves(delays):
         if cycle.we and not cycle.suppressed():
             lines[cycle.waddr] += square(time, [cycle.edge_ns + 1.0], [cycle.edge_ns + 5.2])
     for word, line in lines.items():
-        waves[f"v(xmacro.wwl_{word})"] = 1.8 * line
+        waves[f"v(xmacro.xcore.wwl_{word})"] = 1.8 * line
 
-    # 1 uA in every block, and 10 uA more in the write wordline drivers while one is open
+    # 1 uA in every block, and 10 uA more in the row drivers while a write wordline is open
     total = np.zeros_like(time)
     for block in supply_split.BLOCKS:
         current = np.full_like(time, 1e-6)
-        if block == "write_wordline_drivers":
+        if block == "row_drivers":
             current += 10e-6 * np.clip(sum(lines.values()), 0, 1)
         waves[f"i(v.xmacro.vsupply_{block})"] = current
         total += current
@@ -144,7 +144,7 @@ def test_zero_write_figures_from_known_waves(tmp_path):
     blocks = len(supply_split.BLOCKS)
     assert found["suppressed_total_fj"] == pytest.approx(23.4 * blocks + 3.6, rel=0.01)
     assert found["zero_write_saving_fj"] == pytest.approx(75.6, rel=0.02)
-    assert found["written_write_wordline_drivers_fj"] == pytest.approx(23.4 + 75.6 + 3.6, rel=0.01)
+    assert found["written_row_drivers_fj"] == pytest.approx(23.4 + 75.6 + 3.6, rel=0.01)
 
 
 def test_suppressed_write_whose_wordline_opens_is_an_error(tmp_path):
@@ -152,7 +152,7 @@ def test_suppressed_write_whose_wordline_opens_is_an_error(tmp_path):
     waves = nullify_waves({})
     cycle = sequence.cycles[sequence.energy["suppressed"]]
     time = waves["time"] * 1e9
-    waves[f"v(xmacro.wwl_{cycle.waddr})"] += 1.8 * square(time, [cycle.edge_ns + 1.0], [cycle.edge_ns + 5.2])
+    waves[f"v(xmacro.xcore.wwl_{cycle.waddr})"] += 1.8 * square(time, [cycle.edge_ns + 1.0], [cycle.edge_ns + 5.2])
     save(waves, tmp_path / "nullify.raw")
     result = run_post("nullify.py", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -175,7 +175,7 @@ def test_nullify_short_pulse_that_never_falls_fails(tmp_path):
 
 def test_nullify_column_that_never_clears_fails(tmp_path):
     waves = nullify_waves({})
-    waves["v(xmacro.xarray.xcol4.x0_q)"] = np.full_like(waves["time"], 1.8)
+    waves["v(xmacro.xcore.xarray.xcol4.x0_q)"] = np.full_like(waves["time"], 1.8)
     save(waves, tmp_path / "nullify.raw")
     assert run_post("nullify.py", tmp_path).returncode != 0
 
@@ -191,8 +191,8 @@ def wake_waves(access_ns=2.5):
     waves["v(xmacro.clamp)"] = 1.8 * square(time, [0.0], [release + 0.3])
     waves["v(xmacro.pre_n)"] = 1.8 * (1 - square(time, [release + 0.5], [sequence.stop_ns]))
     edge = sequence.cycles[-1].edge_ns
-    waves["v(xmacro.rwl0_5)"] = 1.8 * square(time, [edge + 0.8], [edge + 5.2])
-    waves["v(xmacro.xarray.rbl0_0)"] = 1.8 * np.clip((time - release - 0.5) / 1.0, 0, 0.97)
+    waves["v(xmacro.xcore.rwl0_5)"] = 1.8 * square(time, [edge + 0.8], [edge + 5.2])
+    waves["v(xmacro.xcore.xarray.rbl0_0)"] = 1.8 * np.clip((time - release - 0.5) / 1.0, 0, 0.97)
     return waves
 
 

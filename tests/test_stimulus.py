@@ -99,10 +99,10 @@ def test_powerdown_gives_one_edge_with_pd_high_and_the_stopped_variant_none():
         assert sequence.windows_ns["down"][0] > rise + seq.PERIOD_NS
 
 
-@pytest.mark.parametrize("name, options", [("patterns", ".options klu bypass=1"),
-                                           ("nullify", ".options klu bypass=1 xmu=0.45"),
-                                           ("wake", ".options klu"),
-                                           ("powerdown", ".options klu")])
+@pytest.mark.parametrize("name, options", [("patterns", ".options klu pivrel=1e-2 bypass=1"),
+                                           ("nullify", ".options klu pivrel=1e-2 bypass=1 xmu=0.45"),
+                                           ("wake", ".options klu pivrel=1e-2"),
+                                           ("powerdown", ".options klu pivrel=1e-2")])
 def test_device_bypass_only_where_it_was_compared(name, options):
     lines = stimulus.harness(seq.SEQUENCES[name]()).splitlines()
     assert options in lines
@@ -113,7 +113,7 @@ def test_setup_variant_runs_without_bypass(tmp_path):
     out = tmp_path / "stim.spice"
     stimulus.main(["patterns_zero_writes", "--launch", "setup", "--no-bypass", "-o", str(out)])
     lines = out.read_text().splitlines()
-    assert ".options klu" in lines
+    assert ".options klu pivrel=1e-2" in lines
     assert not any("bypass" in line for line in lines if line.startswith(".options"))
 
 
@@ -132,7 +132,7 @@ def test_stored_words_become_initial_conditions_of_both_cell_nodes():
     for word in range(seq.WORDS):
         for bit in range(seq.BITS):
             level = seq.checkerboard(word) >> bit & 1
-            cell = f"xmacro.xarray.xcol{bit}.x{word}"
+            cell = f"xmacro.xcore.xarray.xcol{bit}.x{word}"
             assert f"v({cell}_q)={{{level}*vdd}} v({cell}_qb)={{{1 - level}*vdd}}" in text
 
 

@@ -1,5 +1,3 @@
-import re
-
 import pytest
 
 import supply_split
@@ -14,20 +12,22 @@ def test_every_block_gets_its_ammeter_and_no_vpwr_pin_is_left():
     assert instances and not any(" VPWR " in f" {line} " for line in instances)
 
 
-def test_array_keeps_vpre_and_vpwr_apart():
+def test_core_keeps_vpre_rows_and_array_apart():
     macro = (supply_split.ROOT / "spice" / "brz_macro.spice").read_text()
-    array = next(line for line in supply_split.statements(supply_split.split_macro(macro))
-                 if line.startswith("xarray"))
-    assert array.split()[-4:] == ["vpwr_array_vpre", "vpwr_array_vpwr", "VGND", "brz_array"]
+    core = next(line for line in supply_split.statements(supply_split.split_macro(macro))
+                if line.startswith("xcore"))
+    assert core.split()[-5:] == ["vpwr_array_vpre", "vpwr_row_drivers", "vpwr_array_vpwr", "VGND",
+                                 "brz_core"]
 
 
-def test_decoder_splits_predecode_from_wordline_drivers():
-    decoder = (supply_split.ROOT / "spice" / "brz_decoder.spice").read_text()
-    text = supply_split.split_decoder(decoder)
-    assert re.search(r"VPWR_PREDECODE VPWR_WORDLINE VGND\s*$", supply_split.statements(text)[
-        next(i for i, line in enumerate(supply_split.statements(text)) if line.startswith(".subckt"))])
-    assert text.count("VPWR_PREDECODE VGND brz_predecoder") == 2
-    assert text.count("VPWR_WORDLINE VGND brz_wordline_driver") == 16
+def test_core_splits_row_slices_from_array():
+    core = (supply_split.ROOT / "spice" / "brz_core.spice").read_text()
+    statements = supply_split.statements(supply_split.split_core(core))
+    header = next(line for line in statements if line.startswith(".subckt"))
+    assert header.split()[-4:] == ["VPRE", "VPWR_ROWS", "VPWR_ARRAY", "VGND"]
+    assert sum(line.endswith("VPWR_ROWS VGND brz_row") for line in statements) == 16
+    array = next(line for line in statements if line.startswith("xarray"))
+    assert array.split()[-4:] == ["VPRE", "VPWR_ARRAY", "VGND", "brz_array"]
 
 
 def test_instance_outside_every_block_fails():

@@ -462,3 +462,57 @@ whole runs is the machine's speed during the run: the run of 1375e12, the same d
 a half later, took 181.8 core-minutes with every figure the same to the last digit, and its
 nullify bench 3505 s over the five corners. The sign-off is within the ceiling of 200 on that run
 and over it on the first, so one clean run on a busy host can cross it; the aim of 170 stays open.
+
+The drawn row slices and KLU's pivot threshold
+----------------------------------------------
+
+With brz_row simulated from its extraction, the first runs of the macro benches at tt_1v80_27C
+(``signoff sim``, five runs side by side) took 695 s for patterns, 990 s for nullify and
+1350 s for powerdown, against 760, 714 and 482 s in the clean-clone run of 1375e12. Run again
+with the slice as its schematic and everything else the same, nullify took 643 s and powerdown
+317 s, so the extraction itself cost the time. The number of time points hardly moved (5858
+against 5735 for nullify), but the Newton iterations did. Plain ngspice runs of the powerdown
+deck to 330 ns, with ``rusage all``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row slice in the deck
+     - Newton iterations
+     - time points
+     - CPU time
+   * - schematic
+     - 10,911
+     - 2,205
+     - 223 s
+   * - extraction as signoff gives it
+     - 28,354
+     - 2,576
+     - 733 s
+   * - extraction with every coupling capacitor split into two to VGND
+     - 9,588
+     - 2,134
+     - 196 s
+   * - extraction with no capacitor
+     - 17,892
+     - 2,444
+     - 382 s
+   * - extraction, only the couplings between inputs kept, the rest to VGND
+     - not finished after 868 s
+     -
+     -
+   * - extraction, ``pivrel=1e-2``
+     - 9,645
+     - 2,155
+     - 287 s
+
+The iterations come and go with small changes of the coupling network, and the clock-stopped
+stretch of the idle window is where they pile up (146 time points in 20 ns there against 20
+with the schematic). A larger relative pivot threshold makes KLU choose pivots that keep its
+factors accurate, and with it Newton converges as it did before. ``method=gear`` and
+``xmu=0.45`` made the same run slower, and ``bypass=1`` helped in the 330 ns run but not over
+the whole deck (912 s). The whole powerdown deck with ``pivrel=1e-2`` took 304 s, with the
+powered-down current 0.00508 uA against 0.00505 uA without it. Its idle current moved from
+0.00759 to 0.00834 uA, since the run without it ended its first idle window in trapezoidal
+ringing (idle_settle_pct 3328 %) and the one with it did not (2.9 %). The macro benches' harness
+now sets ``pivrel=1e-2`` (``benches/stimulus.py``).

@@ -7,15 +7,18 @@ written into a word is dropped, since a nullified word already holds zero. The m
 power-down state with clamped bitlines and a defined wake-up.
 
 ```
- RADDR0 RADDR1 WADDR WDATA WE ZWS  CLK     PD        DEAD[15:0] NULLIFY
-   |      |      |     |    |  |    |       |            |        |
- [ input latches, 30 bits ]<-OPEN-[brz_clock]<-[brz_sequencer]  [brz_nullify_driver x16]
-   |      |      |     |    |  |    |PRE_N CLAMP RD_EN WR_EN  |READY   |NL
-   |      |      |     +-->[brz_zero_detect]-ZERO->|                    |
- [dec R0][dec R1][dec W]    |       |                                   |
-   +-------+-------+--------+-------+-----------------------------------+
-   |   brz_array: 16 x brz_column (16 x brz_bitcell + 2 x brz_sense)      |<- [brz_write_driver x16]
-   +----------------------------------------------------------------------+
+ RADDR0 RADDR1 WADDR WDATA WE ZWS   CLK   PD
+   |      |      |     |    |  |     |     |
+ [ input latches, 30 bits ]<--OPEN--[brz_clock]<--[brz_sequencer]--> READY
+   |      |      |     |    |  |     | PRE_N CLAMP RD_EN WR_EN
+   |      |      |     +--[brz_zero_detect]--ZERO-->|
+ [pre R0][pre R1][pre W]   |                        |          DEAD[15:0] NULLIFY
+   |  PA and PB lines      |                        |             |         |
+ +-------------------------+------------------------+-------------+---------+--+
+ | brz_core                                                                    |
+ | [brz_row x16: read, write and nullify   [brz_array: 16 x brz_column,       |<--[brz_write_driver x16]
+ |  line drivers of one word each]          16 x brz_bitcell + 2 x brz_sense] |
+ +-----------------------------------------------------------------------------+
               |RDATA0[15:0]          |RDATA1[15:0]
 ```
 
@@ -50,9 +53,12 @@ the rules of use.
 
 Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE in `spice/`, the
 sequencer is SystemVerilog in `rtl/`, synthesised by Yosys to sky130_fd_sc_hd cells and written
-as SPICE by OpenROAD. One read column, brz_column, is drawn by a Magic script in `layout/`
-(pictures in `doc/brz_column.png` and, closer, `doc/brz_column_cells.png`), and every bench that holds the column simulates its
-extraction. Supply nets are VPWR and VGND at every level. Benches are ngspice decks in
+as SPICE by OpenROAD. The core, brz_core, is drawn by short Magic scripts in `layout/`: the
+read column brz_column, the row slice brz_row with the four line drivers of one word, and the
+core itself, which places sixteen of each and draws the tracks and wires between them (pictures
+in `doc/brz_column.png`, `doc/brz_core.png` and, closer, `doc/brz_column_cells.png` and
+`doc/brz_core_slices.png`; design note on the core layout). Every bench that holds the column or
+the slice simulates its extraction. Supply nets are VPWR and VGND at every level. Benches are ngspice decks in
 `benches/`, design notes are in `doc/notes/`, and the review of the plan with the run that
 covers each finding is in `doc/design_review.rst`.
 
