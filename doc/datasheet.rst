@@ -98,7 +98,7 @@ write wordline are open. RDATA rises within the access time for a bit that reads
      - met by a sky130_fd_sc_hd flip-flop on the same clock, whose clock-to-output is at least
        0.1 ns longer than the hold the macro needs
    * - Read access, rising edge of CLK to RDATA valid
-     - 2.49 ns at most
+     - 2.55 ns at most
    * - RDATA held after CLK falls
      - 1.0 ns at least
    * - DEAD of a live word low before NULLIFY rises, and until NULLIFY has fallen
@@ -169,9 +169,9 @@ Zero-write suppression
     the cycle, and neither the write wordline nor its driver switches. Any other write with ZWS
     high is made as usual, and with ZWS low the macro writes exactly as without the mode. An out
     of order core that nullifies every register it frees can hold ZWS high. At tt_1v80_27C a
-    suppressed zero write drew 144.4 fJ less than the same cycle with ZWS low, which also reads
-    a word of ones on both ports (nullify bench, extracted column), with about 50 fJ of step
-    error. An earlier run split its 174.2 fJ into the 397 fJ of WR_EN and the write wordline,
+    suppressed zero write drew 221.5 fJ less than the same cycle with ZWS low, which also reads
+    a word of ones on both ports (nullify bench, extracted columns and slices), and 144.4 fJ
+    before the core was drawn, when the step error was about 50 fJ. An earlier run split its 174.2 fJ into the 397 fJ of WR_EN and the write wordline,
     less 224 fJ for raising and lowering ZWS and the detect's flag. With
     a share p of zero writes into nullified words, each write saves p times that on average
     (``model/zero_write.py``).
@@ -199,15 +199,18 @@ model).
 Results
 -------
 
-The figures are from ``.ci/run`` on a clean clone of commit 72a570d, with the margin benches and
+The figures are from ``.ci/run`` on a clean clone of commit 122e4b5, with the margin benches and
 the macro benches' inputs launched from sources at a flip-flop's clock-to-output, which ended
-SIGNOFF PASS with every row met at every corner that it names, unless a line names another run.
-The figures of the patterns, nullify, wake and powerdown benches moved against the run of 711ae81
-before the flip-flops were left out, by the amounts in the design note on sign-off time. brz_column is
-simulated from the extraction of its layout (parasitics "c") in every bench that holds it, marked
-"extracted". The other blocks, the input latches and the bench's kit cells are schematics with
-estimated wire loads, marked "schematic". A row's figure is its worst over the corners that the
-row names. The setup bench steps its inputs down to 0.1 ns before the edge, so an input that
+SIGNOFF PASS for all four configurations with every row met at every corner that it names, unless
+a line names another run. brz_column and the row slice brz_row are simulated from the extractions
+of their layouts (parasitics "c") in every bench that holds them, marked "extracted". The other
+blocks, the input latches and the bench's kit cells are schematics with estimated wire loads,
+marked "schematic". The rows of brz_row and brz_core are judged on their own extractions in their
+own configurations. Against the run of 72a570d, before the core was drawn, the macro benches'
+figures moved with the extracted slices in place: read access at ss from 2.489 to 2.542 ns,
+supply current from 0.497 to 0.518 mA, the nullify time at ss from 0.458 to 0.555 ns, and the
+zero-write saving from 144.4 to 221.5 fJ. Which part of the slice's wire moved each figure was
+not isolated. A row's figure is its worst over the corners that the row names. The setup bench steps its inputs down to 0.1 ns before the edge, so an input that
 passes every point is given that arrival, an upper bound.
 
 .. list-table::
@@ -235,17 +238,17 @@ passes every point is given that arrival, an upper bound.
      - at least 1536
      - patterns, extracted
    * - read_access
-     - 2.489 ns
+     - 2.542 ns
      - ss_1v62_0C
      - 4.0 ns
      - patterns, extracted
    * - supply_current
-     - 0.497 mA
+     - 0.518 mA
      - tt_1v80_27C
      - 1.5 mA
      - patterns, extracted
    * - nullify_time
-     - 0.458 ns
+     - 0.555 ns
      - ss_1v62_0C
      - 5.0 ns
      - nullify, extracted
@@ -270,7 +273,7 @@ passes every point is given that arrival, an upper bound.
      - 0.35
      - leakage, extracted
    * - wake_time
-     - 4.405 ns
+     - 4.413 ns
      - ss_1v62_0C
      - 6.0 ns
      - wake, extracted
@@ -320,7 +323,7 @@ passes every point is given that arrival, an upper bound.
      - 1000 cycles
      - model bench, model
    * - powerdown_current (stretch)
-     - 0.0047 uA
+     - 0.0051 uA
      - tt_1v80_27C
      - 1.0 uA
      - powerdown, extracted
@@ -329,6 +332,21 @@ passes every point is given that arrival, an upper bound.
      - drawn column
      - none
      - brz_column layout, ``signoff run signoff/brz_column.toml``
+   * - core_area
+     - 8948.9 um2, 34.96 um2 a bit
+     - drawn core, array and row slices
+     - none
+     - brz_core layout, ``signoff/brz_core.toml``
+   * - core_wordline_delay (own row)
+     - 0.430 ns, RD_EN at the slices to 90 % of VDD on read wordline 15
+     - ss_1v62_0C
+     - at most 0.5 ns
+     - core_wordline, extracted core, ``signoff/brz_core.toml``
+   * - row_wordline_delay (own row)
+     - 0.438 ns, into sixteen read stack gates and 23.8 fF of wire
+     - ss_1v62_0C
+     - at most 0.5 ns
+     - row_wordline, extracted slice, ``signoff/brz_row.toml``
    * - bitline_hold_sf (own row)
      - 0.992 VDD
      - sf_1v98_100C
@@ -350,12 +368,12 @@ passes every point is given that arrival, an upper bound.
      - at most 0.4 ns
      - setup, extracted
    * - rdata_hold (own row)
-     - 1.014 ns after clk_n rises
+     - 1.045 ns after clk_n rises
      - ff_1v98_100C
      - at least 0.1 ns
      - patterns, extracted
    * - nullify_short_pulse (own row)
-     - 0.546 ns, and its word reads zero
+     - 0.493 ns, and its word reads zero
      - sf_1v98_100C
      - at most 0.6 ns
      - nullify, extracted
@@ -365,7 +383,7 @@ passes every point is given that arrival, an upper bound.
      - at most 0.35
      - model bench, brz_array with the extracted column
    * - powerdown_current_ff (own stretch row)
-     - 0.072 uA
+     - 0.075 uA
      - ff_1v98_100C
      - 1.0 uA
      - powerdown, extracted
@@ -380,12 +398,12 @@ passes every point is given that arrival, an upper bound.
      - at least 5
      - nullify, extracted
    * - zero_write_saving (own row)
-     - 144.4 fJ, within about 50 fJ of step error
+     - 221.5 fJ, with the step error of ``signoff/pending``
      - tt_1v80_27C
      - at least 1 fJ
      - nullify, extracted
    * - zero_write_share (own stretch row)
-     - 1.27 %, unmet
+     - 1.83 %, unmet
      - tt_1v80_27C
      - at least 10 %
      - nullify, extracted
@@ -410,7 +428,7 @@ passes every point is given that arrival, an upper bound.
      - at most 0.6 ns
      - nullify_mismatch, schematic cells and driver
    * - idle_current (own stretch row)
-     - 0.0078 uA at tt, 0.126 uA at ff
+     - 0.0083 uA at tt, 0.131 uA at ff
      - tt_1v80_27C, ff_1v98_100C
      - none
      - powerdown, extracted
@@ -444,45 +462,45 @@ capture latch would close.
      - RDATA hold after CLK
      - after the capture gate
    * - tt_1v80_27C
-     - 1.430 ns
-     - 0.585 ns
-     - 0.214 ns
-     - 0.296 ns
-     - 0.497 mA
-     - 1.410 ns
-     - 1.303 ns
+     - 1.459 ns
+     - 0.597 ns
+     - 0.216 ns
+     - 0.283 ns
+     - 0.518 mA
+     - 1.425 ns
+     - 1.318 ns
    * - ss_1v62_0C
-     - 2.489 ns
-     - 0.901 ns
-     - 0.341 ns
-     - 0.390 ns
-     - 0.461 mA
-     - 2.167 ns
-     - 1.988 ns
+     - 2.542 ns
+     - 0.921 ns
+     - 0.373 ns
+     - 0.366 ns
+     - 0.476 mA
+     - 2.162 ns
+     - 1.983 ns
    * - ff_1v98_100C
-     - 1.166 ns
-     - 0.496 ns
-     - 0.192 ns
-     - 0.273 ns
-     - 0.597 mA
-     - 1.098 ns
-     - 1.014 ns
+     - 1.176 ns
+     - 0.508 ns
+     - 0.193 ns
+     - 0.271 ns
+     - 0.615 mA
+     - 1.129 ns
+     - 1.045 ns
    * - fs_1v62_0C
-     - 1.800 ns
-     - 0.694 ns
-     - 0.261 ns
-     - 0.339 ns
-     - 0.446 mA
-     - 1.688 ns
-     - 1.574 ns
+     - 1.820 ns
+     - 0.709 ns
+     - 0.273 ns
+     - 0.321 ns
+     - 0.459 mA
+     - 1.710 ns
+     - 1.596 ns
    * - sf_1v98_100C
-     - 1.243 ns
-     - 0.510 ns
-     - 0.182 ns
-     - 0.279 ns
-     - 0.586 mA
-     - 1.250 ns
-     - 1.154 ns
+     - 1.261 ns
+     - 0.522 ns
+     - 0.187 ns
+     - 0.270 ns
+     - 0.596 mA
+     - 1.266 ns
+     - 1.170 ns
 
 .. list-table::
    :header-rows: 1
@@ -495,33 +513,33 @@ capture latch would close.
      - Nullify and zero-write errors
    * - tt_1v80_27C
      - 0.135 ns
-     - 0.135 ns
-     - 0.318 ns
-     - 0.539 ns
+     - 0.184 ns
+     - 0.428 ns
+     - 0.483 ns
      - 0 of 640 bits, 0
    * - ss_1v62_0C
      - 0.205 ns
      - 0.352 ns
-     - 0.458 ns
-     - 0.520 ns
+     - 0.555 ns
+     - 0.375 ns
      - 0 of 640 bits, 0
    * - ff_1v98_100C
      - 0.129 ns
      - 0.129 ns
-     - 0.280 ns
-     - 0.531 ns
+     - 0.342 ns
+     - 0.483 ns
      - 0 of 640 bits, 0
    * - fs_1v62_0C
-     - 0.138 ns
+     - 0.139 ns
      - 0.190 ns
-     - 0.429 ns
-     - 0.533 ns
+     - 0.562 ns
+     - 0.480 ns
      - 0 of 640 bits, 0
    * - sf_1v98_100C
      - 0.132 ns
      - 0.183 ns
-     - 0.296 ns
-     - 0.546 ns
+     - 0.335 ns
+     - 0.493 ns
      - 0 of 640 bits, 0
 
 Leakage
@@ -760,7 +778,8 @@ Other runs
 
 Outside CI, ``make setup-patterns`` at ss_1v62_0C read 1824 bits with 0 errors with every input
 arriving 0.4 ns before the edge, the patterns followed by two writes with ZWS high right after
-suppressed zero writes, on the extracted column with the sources of commit 72a570d. Before it,
+suppressed zero writes, on the extracted column with the sources of commit 72a570d, before the
+core was drawn, and it was not run again with the extracted slices. Before it,
 ``make setup-patterns`` without those writes read 1632 bits with 0 errors, and ``make falling-edge``
 read 1632 bits with 0 errors at tt and ss, both on the schematic column before it was drawn. ``make crossings`` ran each block's shortest
 bench at six crossings of process, supply, temperature and passives, with every block working
@@ -770,24 +789,27 @@ ff_1v98_100C after the leakage pass, within 5.7 %, and ``make model-sweep-temper
 100 C at tt before it, within 9.8 % (design note on the leakage model). brz_column on its own
 (``signoff/brz_column.toml``) passes DRC in the kit's KLayout deck and in Magic's full rules,
 netgen LVS of its 194 devices, ten of them pfet_01v8_hvt, and bitline_hold on its extraction,
-with SIGNOFF PASS (``signoff run`` on the sources of commit 7ec6674).
+with SIGNOFF PASS (``signoff run`` on the sources of commit 7ec6674, and again in ``.ci/run`` of
+122e4b5). In that run ``signoff/brz_row.toml`` passed DRC in both decks, netgen LVS (circuits
+matched uniquely) and its row, and ``signoff/brz_core.toml`` passed DRC in both decks, netgen LVS,
+its row at three corners, and caught its planted slip by LVS (design note on the core layout).
 
 Plots
 -----
 
 ``make plots`` makes the first three from the last sign-off run and the dead-word sweep. The
-first two below come from the clean-clone run of commit 72a570d, made by the functions of
+first two below come from the clean-clone run of commit 122e4b5, made by the functions of
 ``benches/plots.py`` that ``make plots`` calls, and the third from ``make model-sweep-dead`` on
 the sources of commit 607f0dc, after the leakage pass.
 
 .. figure:: read_ss.png
 
-   A read of word 9 on port 0 at ss_1v62_0C (patterns bench, extracted column). Bit 0 reads 1,
+   A read of word 9 on port 0 at ss_1v62_0C (patterns bench, extracted columns and slices). Bit 0 reads 1,
    bit 1 reads 0.
 
 .. figure:: access_corners.png
 
-   Read access at the five corners (patterns bench, extracted column).
+   Read access at the five corners (patterns bench, extracted columns and slices).
 
 .. figure:: leakage_dead_words.png
 
@@ -802,3 +824,13 @@ the sources of commit 607f0dc, after the leakage pass.
 
    Two mirrored bit cells and the port 1 sense of brz_column, turned as above. The sense's five
    pfets lie under the HVTP area.
+
+.. figure:: brz_core.png
+
+   The drawn core, brz_core: sixteen row slices on the left, under the 27 met2 tracks of the
+   predecoded lines and enables, beside the sixteen columns, with the senses at the foot.
+
+.. figure:: brz_core_slices.png
+
+   Two mirrored row slices, words 2 and 3, beside the cells of column 0. From the left, each
+   slice holds the nullify driver, the write wordline driver and the two read wordline drivers.

@@ -499,8 +499,9 @@ at tt, ss and ff.
 Review of the plan for the drawn core, margins, the Verilog model and the budget
 --------------------------------------------------------------------------------
 
-These findings came from reading the plan for the next steps. C3 is built, C2 has its baseline,
-and the others concern parts not built yet.
+These findings came from reading the plan for the next steps. C1, C2 and C5 were closed with the
+drawn core (commit 122e4b5), and their results come from ``.ci/run`` on a clean clone of it with
+nothing else running, which ended SIGNOFF PASS for all four configurations.
 
 .. list-table::
    :header-rows: 1
@@ -520,7 +521,13 @@ and the others concern parts not built yet.
        include the core's SPICE, and the core is judged in a configuration of its own.
      - The model bench at five corners, and bitline_hold equal to the column configuration's
        figure with the core in place.
-     - Not run yet.
+     - Done. ``signoff/brinz.toml`` lists brz_column and brz_row with their layouts. patterns and
+       wake include ``spice/brz_core.spice``, and nullify and powerdown the copy with an ammeter
+       in each block's supply that ``benches/supply_split.py`` writes from it. brz_core is judged
+       in ``signoff/brz_core.toml``. The model bench met model_agreement at all five corners,
+       worst 5.68 % at ff_1v98_100C against at most 20 %, with brz_array on the extracted column.
+       bitline_hold read 0.99246 VDD in ``signoff/brinz.toml`` and 0.99254 VDD in
+       ``signoff/brz_column.toml`` at ff_1v98_100C, 0.01 % apart.
    * - C2
      - The first sign-off levers could not bring the sign-off under its aim.
      - serious
@@ -532,7 +539,13 @@ and the others concern parts not built yet.
        benches and the setup leads searched, commit 6c12c77 took 186.7 core-minutes, with
        patterns at 65.2 and nullify at 59.8 minutes over five corners. That is within the
        ceiling and over the aim of 170, which stands in ``signoff/pending``. The zero-write
-       cases are not yet folded into the nullify cycles.
+       cases are not yet folded into the nullify cycles. With the core drawn (122e4b5) the run
+       took 176.1 core-minutes (10,389 s user and 180 s system, 42.6 minutes at ``-j 5``). The
+       core enters the macro benches only through brz_row's extraction. That extraction first
+       took nullify to 990 s and powerdown to 1350 s at tt_1v80_27C in Newton iterations, and
+       KLU's pivot threshold at 1e-2 in the macro benches brought both back, with the printed
+       figures unmoved (design note on sign-off time). ``signoff/brz_row.toml`` costs about
+       10 CPU-seconds and ``signoff/brz_core.toml`` about 3.5 core-minutes.
    * - C3
      - nullify_mismatch as a flip time would fail a working cell, and write_margin took its
        open time from another bench.
@@ -562,7 +575,10 @@ and the others concern parts not built yet.
      - minor
      - Columns at the drawn 5.2 um pitch with their edge tracks shared.
      - DRC and LVS of the core, its area printed.
-     - Not run yet.
+     - Done. ``layout/brz_core.tcl`` places the columns at 5.2 um with their edge tracks shared,
+       an array 83.46 um wide. ``signoff/brz_core.toml`` passed DRC in the kit's KLayout deck and
+       in Magic's full rules and netgen LVS, and printed brz_core.area_um2 = 8948.9 um2, 34.96 um2
+       a bit with the row slices (design note on the core layout).
 
 Review of the fifth landing
 ---------------------------

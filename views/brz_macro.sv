@@ -62,7 +62,7 @@ module brz_macro #(
   parameter real SETUP         = 0.4,
   // the input latches' hold, about 0.03 ns in the latch hold bench at tt, rounded up
   parameter real HOLD          = 0.05,
-  parameter real ACCESS        = 2.49,
+  parameter real ACCESS        = 2.55,
   parameter real RDATA_HOLD    = 1.0,
   parameter real NULLIFY_WIDTH = 0.6,
   parameter real DEAD_SETUP    = 0.5,

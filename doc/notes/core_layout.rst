@@ -26,7 +26,9 @@ as two of 1.75 um, their pull-down as two of 1.0 um, the nullify driver's pull-u
 Each line leaves its driver at the height that it has in the bit cell (RWL1 0.525 um, RWL0
 0.905 um, NL 2.275 um, WWL 3.40 um above the VGND rail), so nothing jogs. Because DEAD enters
 from the left, the nullify driver is the leftmost, and NL crosses the other three drivers,
-13.8 um at met1's least width.
+13.8 um at met1's least width. The model bench takes each nullify line's wire from the column's
+extraction alone, so the breakeven leaves this stretch out, while the nullify bench, which holds
+the extracted slices, includes it.
 
 The slice has no met2. Each input ends in a met1 stub in one of two rows between the strips,
 and no two stubs overlap in x, so a met2 track can cross the whole slice and drop a via1 onto

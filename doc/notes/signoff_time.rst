@@ -516,3 +516,11 @@ powered-down current 0.00508 uA against 0.00505 uA without it. Its idle current 
 0.00759 to 0.00834 uA, since the run without it ended its first idle window in trapezoidal
 ringing (idle_settle_pct 3328 %) and the one with it did not (2.9 %). The macro benches' harness
 now sets ``pivrel=1e-2`` (``benches/stimulus.py``).
+
+``.ci/run`` on a clean clone of commit 122e4b5, with the core drawn, ``pivrel=1e-2`` in the
+macro benches and nothing else running on the 8-core machine, ended SIGNOFF PASS for all four
+configurations at ``-j 5``. ``make signoff`` took 42.6 minutes of wall time and 176.1
+core-minutes (10,389 s user and 180 s system), against 181.8 for 1375e12 before the core was
+drawn. By the run folders, patterns took 12.4 to 13.2 minutes a corner, nullify 11.7 to 12.2
+and powerdown 5.4 and 5.5 minutes at tt and ff, against 7.8 to 8.0 before. The new benches,
+core_wordline and row_wordline, take about 42 s and under a second a corner.

@@ -18,7 +18,7 @@ simulation model and not meant for synthesis. The published figures are its para
      - 0.05 ns
      - hold of the same inputs after the edge
    * - ACCESS
-     - 2.49 ns
+     - 2.55 ns
      - rising edge to RDATA valid
    * - RDATA_HOLD
      - 1.0 ns

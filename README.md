@@ -25,28 +25,30 @@ power-down state with clamped bitlines and a defined wake-up.
 ## Headline results
 
 Each figure is the worst over the corners that its row names, from `.ci/run` on a clean clone of
-commit 72a570d with the drawn column extracted, unless the line says otherwise.
+commit 122e4b5 with the drawn columns and row slices extracted, unless the line says otherwise.
 The datasheet, `doc/datasheet.rst`, has every row, the figures at each corner, pins, timing and
 the rules of use.
 
 | Figure | Result | Corner | Limit |
 |---|---|---|---|
 | Pattern and nullify read-back errors, both ports | 0 of 1632 and 0 of 640 bits | all five | 0 |
-| Read access, CLK to RDATA | 2.489 ns | ss_1v62_0C | 4.0 ns |
-| Supply current at 100 MHz, two reads and a write | 0.497 mA | tt_1v80_27C | 1.5 mA |
-| Nullify time, word of ones to zero | 0.458 ns | ss_1v62_0C | 5.0 ns |
-| Wake time, power-down release to first read | 4.405 ns | ss_1v62_0C | 6.0 ns |
+| Read access, CLK to RDATA | 2.542 ns | ss_1v62_0C | 4.0 ns |
+| Supply current at 100 MHz, two reads and a write | 0.518 mA | tt_1v80_27C | 1.5 mA |
+| Nullify time, word of ones to zero | 0.555 ns | ss_1v62_0C | 5.0 ns |
+| Wake time, power-down release to first read | 4.413 ns | ss_1v62_0C | 6.0 ns |
 | Read bitline leakage, column of zeros over ones | 0.127 | ff_1v98_100C | 0.35 |
 | Array idle current, every word dead over every word at ones | 0.231 | ff_1v98_100C | 0.35 (own row) |
-| Power-down current | 0.0047 uA at tt, 0.072 uA at ff | tt, ff | 1.0 uA (stretch) |
+| Power-down current | 0.0051 uA at tt, 0.075 uA at ff | tt, ff | 1.0 uA (stretch) |
 | Hold noise margin, mean less 3 sigma at 1.62 V | 416 mV | sf_1v98_100C | at least 150 mV |
 | Static write trip, mean less 3 sigma | 0.238 VDD | fs_1v62_0C | at least 0.1 VDD (own row) |
 | Shortest clearing NULLIFY pulse of one cell, mean plus 3 sigma | 0.275 ns | ss_1v62_0C | 0.6 ns (own row) |
 | Zero-write cases, bits and wordlines wrong | 0 of 256 bits, 0 wordlines | all five | 0 (own row) |
-| Energy saved by a suppressed zero write, two reads of ones | 144.4 fJ, 1.27 % of the cycle, about 50 fJ of step error | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
+| Energy saved by a suppressed zero write, two reads of ones | 221.5 fJ, 1.83 % of the cycle, with the step error of `signoff/pending` | tt_1v80_27C | at least 1 fJ (own row), 10 % (stretch, unmet) |
 | WDATA setup with ZWS high, right after a suppressed zero write | 0.352 ns | ss_1v62_0C | 0.4 ns (own row) |
 | Nullify drivers' current with NULLIFY held high, over held low, eight words dead | 1.62 nA | ff_1v98_100C | 4.8 nA (own row) |
+| Read wordline, RD_EN at the row slices to 90 % of VDD (`signoff/brz_core.toml`) | 0.430 ns | ss_1v62_0C | 0.5 ns (own row) |
 | Area of the drawn column (`signoff run signoff/brz_column.toml`) | 488.3 um2 | | none |
+| Area of the drawn core, array and row slices (`signoff run signoff/brz_core.toml`) | 8948.9 um2, 34.96 um2 a bit | | none |
 | Nullify breakeven of a word of ones, model | 3655 cycles, unmet after three attempts, out of reach by the lock | ff_1v98_100C | 1000 cycles (stretch) |
 
 ## Sources
@@ -66,14 +68,16 @@ covers each finding is in `doc/design_review.rst`.
 
 Pins, timing, the rules of use, the operating modes and the results of every row, each figure
 with the run that made it, are in the datasheet, `doc/datasheet.rst`. In `.ci/run` on a clean
-clone of commit 72a570d, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
-corner that it names, and `signoff/brz_column.toml` ended SIGNOFF PASS. Its row figures are the
-datasheet's to the last digit printed. brz_column is simulated from the extraction of its layout
-in every bench that holds it. The stretch row breakeven is unmet at 3655 cycles against 1000 at
-ff_1v98_100C, which the lock marks out of reach, and stands in `signoff/pending` with its cause,
-as does the stretch row zero_write_share at 1.27 % against 10 %.
+clone of commit 122e4b5, `signoff/brinz.toml` ended SIGNOFF PASS, with every row met at every
+corner that it names, and `signoff/brz_column.toml`, `signoff/brz_row.toml` and
+`signoff/brz_core.toml` each ended SIGNOFF PASS. Its row figures are the datasheet's to the last
+digit printed. brz_column and brz_row are simulated from the extractions of their layouts in every
+bench that holds them, and brz_core, which holds both, is judged in its own configuration. The
+stretch row breakeven is unmet at 3655 cycles against 1000 at ff_1v98_100C, which the lock marks
+out of reach, and stands in `signoff/pending` with its cause, as does the stretch row
+zero_write_share at 1.83 % against 10 %.
 
-Six planted faults, each a patch that signoff applies to a copy of the project, were caught in
+Seven planted faults, each a patch that signoff applies to a copy of the project, were caught in
 that run:
 
 | Fault | Patch | Row | Caught |
@@ -84,6 +88,7 @@ that run:
 | one WDATA input of the zero detect tied to VGND | `tests/cases/zero_detect_input_tied_low.patch` | zero_detect_function | 1 wrong vector at each of the five corners |
 | pull-up on NULLIFY of the nullify driver back to pfet_01v8 | `tests/cases/nullify_driver_standard_pfet.patch` | nullify_held_current | 256.9 nA at ff_1v98_100C against at most 4.8 nA |
 | via1 of the read stacks left out of the drawn column | `tests/cases/open_read_bitline.patch` (`signoff/brz_column.toml`) | LVS | sixteen stacks missing on each read bitline |
+| read wordline 0 of slice 5 left off its line across the array | `tests/cases/core_wordline_open.patch` (`signoff/brz_core.toml`) | LVS | a driver output and sixteen read stack gates on nets of their own |
 
 A core simulates the macro in RTL with the behavioural SystemVerilog model `views/brz_macro.sv`,
 which has brz_macro's pins (VPWR and VGND under `USE_POWER_PINS`) and follows the datasheet's
@@ -93,7 +98,7 @@ disturb. It does not model analog timing inside the cycle beyond those figures
 (`doc/notes/verilog_model.rst`). Its bench, `macro_model` (`tb/run_macro.py`), replays the cycle
 lists of the patterns, nullify and wake benches and the late-input cases in Icarus Verilog, with
 a reset test, and the planted patch `tests/cases/model_without_setup.patch`, which sets its
-setup to zero, is caught by its failed checks (9 in `.ci/run` of fe2e0f6 and of 72a570d).
+setup to zero, is caught by its failed checks (9 in `.ci/run` of fe2e0f6, of 72a570d and of 122e4b5).
 
 The logic bench (`tb/run.py`, `make logic` outside signoff) runs a self-checking testbench of
 the sequencer RTL against a reference of its table, and a reset test, in Icarus Verilog
@@ -116,47 +121,53 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 ## Run time
 
 The time of each run in the `.ci/run` below, from the times of the files in its run folder,
-with the extracted column. Each run is one ngspice thread with a core of its own (five side by
-side on 8 cores, nothing else running), so its wall time is close to its CPU time, and it
-includes the run's post script. A whole-macro run peaks at 3.9 GB. Each bench's `minutes` is its
-time-out.
+with the extracted columns and row slices. Each run is one ngspice thread with a core of its own
+(five side by side on 8 cores, nothing else running), so its wall time is close to its CPU time,
+and it includes the run's post script. A whole-macro run peaks at 3.3 GB. Each bench's `minutes`
+is its time-out.
 
 | Bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_100C | fs_1v62_0C | sf_1v98_100C | `minutes` |
 |---|---|---|---|---|---|---|
-| patterns | 12.7 min | 13.2 min | 12.8 min | 13.3 min | 13.1 min | 25 |
-| nullify, with the zero-write cycles | 11.9 min | 11.5 min | 11.4 min | 11.5 min | 12.1 min | 30 |
-| setup, with bypass, leads searched | 1.4 min | 1.5 min | 1.2 min | 1.1 min | 1.2 min | 5 |
-| powerdown, writing its checkerboard | 8.0 min | | 7.8 min | | | 25 |
-| wake | | 1.9 min | | | | 4 |
-| model | 57 s | 55 s | 60 s | 55 s | 61 s | 2 |
-| nullify_mismatch, 30 samples | 2.3 min | 2.0 min | 2.2 min | 2.2 min | 2.2 min | 1 a sample |
-| write_margin, 30 samples | 29 s | 27 s | 28 s | 25 s | 27 s | 1 a sample |
-| hold_snm, 30 samples | 31 s | 28 s | 30 s | 32 s | 27 s | 1 a sample |
-| zero_detect | 16 s | 13 s | 17 s | 16 s | 14 s | 1 |
-| nullify_held | 3 s | 2 s | 2 s | 3 s | 2 s | 1 |
-| flow | 1.1 min | | | | | 2 |
+| patterns | 12.6 min | 12.5 min | 12.6 min | 13.2 min | 12.4 min | 25 |
+| nullify, with the zero-write cycles | 12.0 min | 11.8 min | 11.7 min | 12.2 min | 11.8 min | 30 |
+| setup, with bypass, leads searched | 1.3 min | 1.7 min | 1.4 min | 1.5 min | 1.5 min | 5 |
+| powerdown, writing its checkerboard | 5.4 min | | 5.5 min | | | 25 |
+| wake | | 1.8 min | | | | 4 |
+| model | 45 s | 46 s | 46 s | 46 s | 47 s | 2 |
+| nullify_mismatch, 30 samples | 2.2 min | 2.0 min | 2.1 min | 2.1 min | 2.3 min | 1 a sample |
+| write_margin, 30 samples | 26 s | 25 s | 24 s | 25 s | 24 s | 1 a sample |
+| hold_snm, 30 samples | 26 s | 26 s | 22 s | 22 s | 24 s | 1 a sample |
+| zero_detect | 14 s | 12 s | 15 s | 14 s | 14 s | 1 |
+| nullify_held | 2 s | 3 s | 2 s | 2 s | 2 s | 1 |
+| core_wordline (`signoff/brz_core.toml`) | 42 s | 43 s | 41 s | | | 2 |
+| row_wordline (`signoff/brz_row.toml`) | under 1 s | 1 s | under 1 s | | | 1 |
+| flow | 48 s | | | | | 2 |
 | macro_model | under 1 s | | | | | 1 |
 
-These are from the run folders of `.ci/run` on a clean clone of commit 1375e12. The macro benches
+These are from the run folders of `.ci/run` on a clean clone of commit 122e4b5. The macro benches
 launch their synchronous inputs from sources at a flip-flop's clock-to-output instead of from
-flip-flops, and the setup bench searches its leads instead of running a fixed list
-(`doc/notes/signoff_time.rst`, `doc/notes/input_setup.rst`).
+flip-flops, the setup bench searches its leads instead of running a fixed list, and the macro
+benches raise KLU's pivot threshold, without which the extracted row slices took nullify to 990 s
+and powerdown to 1350 s at tt (`doc/notes/signoff_time.rst`, `doc/notes/input_setup.rst`).
 
-`.ci/run` on a clean clone of commit 1375e12, with an empty HOME and nothing else running on this
-8-core machine, ended SIGNOFF PASS for both configurations at `-j 5`. `make signoff` took 45.1
-minutes of wall time and 181.8 core-minutes (10,716 s user and 194 s system), within the ceiling
-of 200 and over the aim of 170, which stands in `signoff/pending`. The same run of commit
-72a570d, whose circuits, benches and configurations 1375e12 keeps (it changed only documents,
-plots and the pending list), took 49.5 minutes and
-204.4 core-minutes (12,045 s user and 219 s system) on the same machine an hour and a half
-earlier, with every figure the same to the last digit, and commit f2876c7 before this design
-took 188.9 core-minutes (11,138 s user and 194 s system) between the two. Run side by side and
-alone, the nullify bench at tt took 3.3 % more CPU time with this design (design note on
-sign-off time), so most of that spread is the machine's speed. The new bench nullify_held takes
-12 to 18 s over its five corners and its planted patch about 4 s. Earlier clean runs: 186.7
-core-minutes for 6c12c77 and 182.5 for fe2e0f6. The clean run of 711ae81 before the cuts of the
-design note on sign-off time took 265.9 core-minutes on a machine that ran every bench 40 to 80 %
-slower than the run of 097c59c before it.
+| Configuration | What it runs | Cost |
+|---|---|---|
+| `signoff/brinz.toml` | every locked and own row, six planted faults | nearly all of it |
+| `signoff/brz_column.toml` | DRC, LVS, extraction, bitline_hold at ff, one fault | about 20 s |
+| `signoff/brz_row.toml` | DRC, LVS, extraction, row_wordline at three corners | 10 CPU-seconds |
+| `signoff/brz_core.toml` | DRC, LVS, extraction, core_wordline at three corners, one fault | 3.5 core-minutes |
+
+The costs of the two new configurations are `/usr/bin/time` of `signoff run` on the sources of
+122e4b5, with macro runs beside them.
+
+`.ci/run` on a clean clone of commit 122e4b5, with an empty HOME and nothing else running on this
+8-core machine, ended SIGNOFF PASS for all four configurations at `-j 5`. `make signoff` took
+42.6 minutes of wall time and 176.1 core-minutes (10,389 s user and 180 s system), within the
+ceiling of 200 and over the aim of 170, which stands in `signoff/pending`. The same run of
+1375e12, before the core was drawn, took 181.8 core-minutes (10,716 s user and 194 s system) and
+45.1 minutes, and of 72a570d, with the same circuits as 1375e12, 204.4 on the same machine an
+hour and a half earlier, so the spread from run to run is large. Earlier clean runs: 188.9
+core-minutes for f2876c7, 186.7 for 6c12c77 and 182.5 for fe2e0f6.
 `-j` is the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
