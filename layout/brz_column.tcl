@@ -4,9 +4,7 @@
 drc off
 snap internal
 source [file join [file dirname [file normalize [info script]]] shapes.tcl]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+enter_layout_folder
 
 # Magic's load would read the cells of an earlier run, so their files go first.
 file delete -force brz_bitcell.mag brz_sense.mag brz_column.mag brz_column.gds

@@ -5,8 +5,7 @@
 drc off
 snap internal
 source [file join [file dirname [file normalize [info script]]] shapes.tcl]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-cd $out
+enter_layout_folder
 file delete -force brz_core.mag brz_core.gds
 
 # A port label's rect in um, read from the .mag file that the column or row script saved.

@@ -4,9 +4,7 @@
 drc off
 snap internal
 source [file join [file dirname [file normalize [info script]]] shapes.tcl]
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+enter_layout_folder
 
 # The column writes its cells to the same folder, so only this script's own go.
 file delete -force brz_row.mag brz_row.gds

@@ -1,5 +1,13 @@
 # Drawing helpers shared by the layout scripts
 
+# the build folder, where the scripts read and write their cells
+proc enter_layout_folder {} {
+    global env
+    set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+    file mkdir $out
+    cd $out
+}
+
 proc rect {layer x1 y1 x2 y2} {
     set xl [expr {min($x1, $x2)}] ; set xh [expr {max($x1, $x2)}]
     set yl [expr {min($y1, $y2)}] ; set yh [expr {max($y1, $y2)}]
