@@ -17,9 +17,12 @@ How it is measured
 The powerdown bench writes a checkerboard, stops the clock low with PD low (idle), then raises
 PD, gives the one clamping edge, and stops the clock again (power-down). Each state gets 100 ns
 to settle and two averaging windows of 50 ns, and the second window is printed. The bench
-includes a copy of brz_macro and brz_decoder in which every block takes its VPWR through an
+includes a copy of brz_macro and brz_core in which every block takes its VPWR through an
 ammeter of its own (``benches/supply_split.py``, built by the Makefile), so the same transient
-gives the current of each block. The blocks add up to the macro's supply current within 0.1 nA.
+gives the current of each block. Since the core was drawn, the sixteen row slices, which hold
+every wordline and nullify driver on one drawn supply rail, are one block (row_drivers), and the
+tables below, from runs before it, keep the older split. The blocks add up to the macro's
+supply current within 0.1 nA.
 The array is split into VPRE, which feeds only the precharge and keeper devices and so carries
 the read bitline leakage, and VPWR, which feeds the cells and the senses.
 

@@ -168,7 +168,8 @@ it holds the cycle's own wordline closing, and the closing of the cycle before, 
 same in both. The suppressed window also carries the rise and fall of ZWS and of the flag, so
 every suppressed write is charged with entering and leaving the mode. The nullify bench prints the supply energy
 of each block in both windows at every corner, and zero_write_saving holds the difference at
-tt_1v80_27C.
+tt_1v80_27C. Since the core was drawn, the row slices' drivers are one block, row_drivers, and
+the saving is 221.5 fJ (``.ci/run`` of 122e4b5, extracted columns and slices).
 
 Supply energy of the two windows at tt_1v80_27C, in fJ, from the nullify bench in ``.ci/run``
 on a clean clone of commit 73fed0b (extracted column):
