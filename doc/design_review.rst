@@ -540,7 +540,8 @@ nothing else running, which ended SIGNOFF PASS for all four configurations.
        patterns at 65.2 and nullify at 59.8 minutes over five corners. That is within the
        ceiling and over the aim of 170, which stands in ``signoff/pending``. The zero-write
        cases are not yet folded into the nullify cycles. With the core drawn (122e4b5) the run
-       took 176.1 core-minutes (10,389 s user and 180 s system, 42.6 minutes at ``-j 5``). The
+       took 176.1 core-minutes (10,389 s user and 180 s system, 42.6 minutes at ``-j 5``), and
+       the same run of ea76a48, with every figure the same, 168.4 (9,926 and 178 s). The
        core enters the macro benches only through brz_row's extraction. That extraction first
        took nullify to 990 s and powerdown to 1350 s at tt_1v80_27C in Newton iterations, and
        KLU's pivot threshold at 1e-2 in the macro benches brought both back, with the printed

@@ -53,7 +53,8 @@ the senses, and PRE_N, CLAMP and VPRE at the left edge of column 0.
 
 The core is 8948.9 um2 by its drawn bounding box (``brz_core.area_um2``), 34.96 um2 a bit,
 against 25.9 um2 a bit for the bit cell alone and 488.3 um2 for one column. It holds 3696
-drawn devices, 3584 after parallel fingers merge, and 4278 fF of extracted wiring.
+drawn devices (3584 in the schematic, where each finger pair is one device) and 4278 fF of
+extracted wiring.
 
 Extracted wire of the lines that leave the slices
 -------------------------------------------------
@@ -78,7 +79,8 @@ Results
 -------
 
 ``signoff run signoff/brz_row.toml`` and ``signoff run signoff/brz_core.toml`` each pass DRC in
-the kit's KLayout deck and in Magic's full rules, netgen LVS and the extraction. The row of
+the kit's KLayout deck and in Magic's full rules, netgen LVS and the extraction, by hand and in
+``.ci/run`` on a clean clone of 122e4b5, which printed the figures below. The row of
 each is the delay from RD_EN at half VDD to a read wordline at 90 % of VDD, at most 0.5 ns, the
 wordline's share of the read access budget. The core's run drives RD_EN with a 0.2 ns ramp and
 reads wordline 15 of port 0 on the extracted core. The slice's run loads wordline 0 with sixteen

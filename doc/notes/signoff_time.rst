@@ -521,6 +521,9 @@ now sets ``pivrel=1e-2`` (``benches/stimulus.py``).
 macro benches and nothing else running on the 8-core machine, ended SIGNOFF PASS for all four
 configurations at ``-j 5``. ``make signoff`` took 42.6 minutes of wall time and 176.1
 core-minutes (10,389 s user and 180 s system), against 181.8 for 1375e12 before the core was
-drawn. By the run folders, patterns took 12.4 to 13.2 minutes a corner, nullify 11.7 to 12.2
+drawn. The same run of ea76a48, which changed only documents, the model's published access and
+the layout scripts' shared helper, took 40.4 minutes and 168.4 core-minutes (9,926 s user and
+178 s system) with every figure the same to the last digit. By the run folders of 122e4b5,
+patterns took 12.4 to 13.2 minutes a corner, nullify 11.7 to 12.2
 and powerdown 5.4 and 5.5 minutes at tt and ff, against 7.8 to 8.0 before. The new benches,
 core_wordline and row_wordline, take about 42 s and under a second a corner.

@@ -163,7 +163,10 @@ The costs of the two new configurations are `/usr/bin/time` of `signoff run` on 
 `.ci/run` on a clean clone of commit 122e4b5, with an empty HOME and nothing else running on this
 8-core machine, ended SIGNOFF PASS for all four configurations at `-j 5`. `make signoff` took
 42.6 minutes of wall time and 176.1 core-minutes (10,389 s user and 180 s system), within the
-ceiling of 200 and over the aim of 170, which stands in `signoff/pending`. The same run of
+ceiling of 200 and over the aim of 170. The same run of ea76a48, which changed only documents,
+the model's published access and the layout scripts' shared helper (same GDS), took 40.4
+minutes and 168.4 core-minutes (9,926 s user and 178 s system), every figure the same to the last
+digit, so the aim is met in one of the two and stands in `signoff/pending`. The same run of
 1375e12, before the core was drawn, took 181.8 core-minutes (10,716 s user and 194 s system) and
 45.1 minutes, and of 72a570d, with the same circuits as 1375e12, 204.4 on the same machine an
 hour and a half earlier, so the spread from run to run is large. Earlier clean runs: 188.9
