@@ -1,11 +1,11 @@
-* Brinz input latches against the clock-to-output of the core's flops
+* Brinz input latches: hold at the macro pins, and against the clock-to-output of the core's flops
 
 .include ../../build/seq/brz_sequencer.spice
 .option seed=1
 .csparam half='vdd/2'
 
 * data edges of the hold probes, moved by the hold search
-.param rise_at=15n fall_at=15n
+.param rise_at=15n fall_at=15n pin_rise_at=15n pin_fall_at=15n
 
 * loads
 .subckt enable_input EN VPWR VGND
@@ -178,7 +178,16 @@ Xfallbuf fall_source vgnd vgnd vpwr vpwr fall_d sky130_fd_sc_hd__buf_1
 Cfall fall_d vgnd 10f
 Xfalllatch fall_d open vgnd vgnd vpwr vpwr fall_q sky130_fd_sc_hd__dlxtp_1
 
-* the other 23 input latches
+* Pin probes, driven as the macro benches drive the inputs. Without the 10 fF of wire the
+* sharper edge needs a longer hold, so the macro's own hold at its pins comes from these.
+Vpinrise pin_rise_source vgnd PWL(0 0 {pin_rise_at} 0 {pin_rise_at+100p} {vdd})
+Xpinrisebuf pin_rise_source vgnd vgnd vpwr vpwr pin_rise_d sky130_fd_sc_hd__buf_1
+Xpinriselatch pin_rise_d open vgnd vgnd vpwr vpwr pin_rise_q sky130_fd_sc_hd__dlxtp_1
+Vpinfall pin_fall_source vgnd PWL(0 {vdd} {pin_fall_at} {vdd} {pin_fall_at+100p} 0)
+Xpinfallbuf pin_fall_source vgnd vgnd vpwr vpwr pin_fall_d sky130_fd_sc_hd__buf_1
+Xpinfalllatch pin_fall_d open vgnd vgnd vpwr vpwr pin_fall_q sky130_fd_sc_hd__dlxtp_1
+
+* the other 22 of the macro's 30 input latches
 Xidle1 vgnd open vgnd vgnd vpwr vpwr idle1 sky130_fd_sc_hd__dlxtp_1
 Xidle2 vgnd open vgnd vgnd vpwr vpwr idle2 sky130_fd_sc_hd__dlxtp_1
 Xidle3 vgnd open vgnd vgnd vpwr vpwr idle3 sky130_fd_sc_hd__dlxtp_1
@@ -201,15 +210,17 @@ Xidle19 vgnd open vgnd vgnd vpwr vpwr idle19 sky130_fd_sc_hd__dlxtp_1
 Xidle20 vgnd open vgnd vgnd vpwr vpwr idle20 sky130_fd_sc_hd__dlxtp_1
 Xidle21 vgnd open vgnd vgnd vpwr vpwr idle21 sky130_fd_sc_hd__dlxtp_1
 Xidle22 vgnd open vgnd vgnd vpwr vpwr idle22 sky130_fd_sc_hd__dlxtp_1
-Xidle23 vgnd open vgnd vgnd vpwr vpwr idle23 sky130_fd_sc_hd__dlxtp_1
 
 .control
 set num_threads=1
 save v(clk) v(open) v(core1) v(core2) v(core3) v(core4) v(held1) v(held2) v(held3) v(held4) v(rise_d) v(rise_q) v(fall_d) v(fall_q)
++ v(pin_rise_d) v(pin_rise_q) v(pin_fall_d) v(pin_fall_q)
 
 * flops against the latch gate, probes out of the way
 alterparam rise_at=40n
 alterparam fall_at=40n
+alterparam pin_rise_at=40n
+alterparam pin_fall_at=40n
 reset
 tran 20p 30n
 
@@ -291,57 +302,100 @@ set clk_to_open = "$&clk_to_open"
 set hold_errors = "$&hold_errors"
 set measure_failures = "$&measure_failures"
 
-* latch hold: earliest data edge, each way, that leaves the probe latch holding
+* Latch hold: the earliest data edge, each way, that leaves the probe latch holding. Each probe
+* is timed in the run that last found it holding. Its edge is then a few ps from failing, so a
+* rerun with the other probes elsewhere could tip it.
 set rise_early = 14.4e-9
 set rise_late = 15.8e-9
 set fall_early = 14.4e-9
 set fall_late = 15.8e-9
+set pin_rise_early = 14.4e-9
+set pin_rise_late = 15.8e-9
+set pin_fall_early = 14.4e-9
+set pin_fall_late = 15.8e-9
+set rise_hold = -1
+set fall_hold = -1
+set pin_rise_hold = -1
+set pin_fall_hold = -1
 repeat 8
   let rise_probe = ($rise_early + $rise_late) / 2
   let fall_probe = ($fall_early + $fall_late) / 2
+  let pin_rise_probe = ($pin_rise_early + $pin_rise_late) / 2
+  let pin_fall_probe = ($pin_fall_early + $pin_fall_late) / 2
   set rise_probe = "$&rise_probe"
   set fall_probe = "$&fall_probe"
+  set pin_rise_probe = "$&pin_rise_probe"
+  set pin_fall_probe = "$&pin_fall_probe"
   alterparam rise_at=$rise_probe
   alterparam fall_at=$fall_probe
+  alterparam pin_rise_at=$pin_rise_probe
+  alterparam pin_fall_at=$pin_fall_probe
   reset
   tran 20p 17n
+
+  let clk_at = 0
+  let open_at = 0
+  let rise_at = 0
+  let fall_at = 0
+  let pin_rise_at = 0
+  let pin_fall_at = 0
+  meas tran clk_at when v(clk)=$&half rise=1 from=14e-9
+  meas tran open_at when v(open)=$&half fall=1 from=14e-9
+  meas tran rise_at when v(rise_d)=$&half rise=1 from=14e-9
+  meas tran fall_at when v(fall_d)=$&half fall=1 from=14e-9
+  meas tran pin_rise_at when v(pin_rise_d)=$&half rise=1 from=14e-9
+  meas tran pin_fall_at when v(pin_fall_d)=$&half fall=1 from=14e-9
+  if clk_at = 0 or open_at = 0 or rise_at = 0 or fall_at = 0 or pin_rise_at = 0 or pin_fall_at = 0
+    let measure_failures = $measure_failures + 1
+    set measure_failures = "$&measure_failures"
+  end
   meas tran rise_peak max v(rise_q) from=15.1e-9 to=17e-9
   meas tran fall_dip min v(fall_q) from=15.1e-9 to=17e-9
+  meas tran pin_rise_peak max v(pin_rise_q) from=15.1e-9 to=17e-9
+  meas tran pin_fall_dip min v(pin_fall_q) from=15.1e-9 to=17e-9
+
+* wire probes from the gate falling, pin probes from the CLK pin
   if rise_peak < half
     set rise_late = $rise_probe
+    let rise_hold = rise_at - open_at
+    set rise_hold = "$&rise_hold"
   else
     set rise_early = $rise_probe
   end
   if fall_dip > half
     set fall_late = $fall_probe
+    let fall_hold = fall_at - open_at
+    set fall_hold = "$&fall_hold"
   else
     set fall_early = $fall_probe
   end
+  if pin_rise_peak < half
+    set pin_rise_late = $pin_rise_probe
+    let pin_rise_hold = pin_rise_at - clk_at
+    set pin_rise_hold = "$&pin_rise_hold"
+  else
+    set pin_rise_early = $pin_rise_probe
+  end
+  if pin_fall_dip > half
+    set pin_fall_late = $pin_fall_probe
+    let pin_fall_hold = pin_fall_at - clk_at
+    set pin_fall_hold = "$&pin_fall_hold"
+  else
+    set pin_fall_early = $pin_fall_probe
+  end
 end
 
-* hold from the gate falling to the data at the latch pin
-alterparam rise_at=$rise_late
-alterparam fall_at=$fall_late
-reset
-tran 20p 17n
-let open_at = 0
-let rise_at = 0
-let fall_at = 0
-meas tran open_at when v(open)=$&half fall=1 from=14e-9
-meas tran rise_at when v(rise_d)=$&half rise=1 from=14e-9
-meas tran fall_at when v(fall_d)=$&half fall=1 from=14e-9
+* a probe that never held has no hold
 let measure_failures = $measure_failures
-if open_at = 0 or rise_at = 0 or fall_at = 0
+let rise_hold = $rise_hold
+let fall_hold = $fall_hold
+let pin_rise_hold = $pin_rise_hold
+let pin_fall_hold = $pin_fall_hold
+if rise_hold < -0.5 or fall_hold < -0.5 or pin_rise_hold < -0.5 or pin_fall_hold < -0.5
   let measure_failures = measure_failures + 1
 end
-let hold_errors = $hold_errors
-meas tran rise_peak max v(rise_q) from=15.1e-9 to=17e-9
-meas tran fall_dip min v(fall_q) from=15.1e-9 to=17e-9
-if rise_peak > half or fall_dip < half
-  let hold_errors = hold_errors + 1
-end
-let rise_hold = rise_at - open_at
-let fall_hold = fall_at - open_at
+
+* core flop margin over the latch's own hold
 let latch_hold = rise_hold
 if fall_hold > rise_hold
   let latch_hold = fall_hold
@@ -350,7 +404,14 @@ let clk_to_q = $clk_to_q
 let clk_to_open = $clk_to_open
 let hold_margin = clk_to_q - clk_to_open - latch_hold
 
-print clk_to_q clk_to_open rise_hold fall_hold latch_hold hold_margin hold_errors measure_failures
+* the macro's input hold, from the CLK pin to the data at its pins
+let input_hold = pin_rise_hold
+if pin_fall_hold > input_hold
+  let input_hold = pin_fall_hold
+end
+
+let hold_errors = $hold_errors
+print clk_to_q clk_to_open rise_hold fall_hold latch_hold hold_margin input_hold hold_errors measure_failures
 .endc
 
 .end
