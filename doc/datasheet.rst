@@ -192,9 +192,10 @@ Simulation model
 simulation, with the pins above (VPWR and VGND under ``USE_POWER_PINS``). It follows the
 operating modes cycle by cycle with the timing of this datasheet as parameters, and a late input
 makes unknown the words or the read port that it could disturb. The hold that it checks is
-0.05 ns. It does not model analog timing inside the cycle beyond the published figures, and
-every word powers up unknown until it is nullified or written (design note on the Verilog
-model).
+0.1 ns, the longest hold at the pins measured from the CLK pin (0.091 ns at ss_1v62_0C in the
+latch hold bench on the schematic, commit 9d725a6), rounded up. It does not model analog timing
+inside the cycle beyond the published figures, and every word powers up unknown until it is
+nullified or written (design note on the Verilog model).
 
 Results
 -------

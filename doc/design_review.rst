@@ -698,3 +698,25 @@ Review of the plan for nullify held high, the sign-off budget and the drawn peri
      - Met at every corner, 0.352 ns at worst (ss). With 30 fF on ZERO the same figures. ZERO's
        wire from the drawn write row is not in the bench yet: the write row is not drawn, and
        the estimate of 10 fF stands until its extraction.
+
+Review of the landed core
+-------------------------
+
+This finding came from runs of the landed tree at fe17f45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - H1
+     - The model's HOLD of 0.05 ns passes inputs that the macro latches a cycle early.
+     - serious
+     - HOLD from pin probes without wire, rounded up to 0.1 ns.
+     - latch_hold, row model_hold, eleven corners.
+     - Met, 0.091 ns at worst (ss).

@@ -9,7 +9,7 @@
 module brz_macro_input #(
   parameter int  WIDTH = 1,
   parameter real SETUP = 0.4,
-  parameter real HOLD  = 0.05
+  parameter real HOLD  = 0.1
 ) (
   input logic             CLK,
   input logic [WIDTH-1:0] D
@@ -60,8 +60,8 @@ endmodule
 
 module brz_macro #(
   parameter real SETUP         = 0.4,
-  // the input latches' hold, about 0.03 ns in the latch hold bench at tt, rounded up
-  parameter real HOLD          = 0.05,
+  // hold at the pins from the CLK pin, 0.091 ns at ss in the latch hold bench, rounded up
+  parameter real HOLD          = 0.1,
   parameter real ACCESS        = 2.55,
   parameter real RDATA_HOLD    = 1.0,
   parameter real NULLIFY_WIDTH = 0.6,

@@ -44,8 +44,10 @@ leakage and hold_snm at the five locked corners and the six crossings, two runs 
 through ``signoff sim`` on ``benches/crossings.toml``. That configuration includes the locked
 rows and adds the crossings, the block benches and rows for the block budgets of the Brinz
 architecture (section Budgets), so signoff prints every figure and judges each row at each
-corner. It lies outside ``signoff/`` and is never run by CI. One bench at one corner is run as,
-for example, ``signoff sim benches/crossings.toml sense --corner ss_1v98_0C``.
+corner. The row model_hold holds the macro's input hold at its pins against HOLD of the
+behavioural model (design note on the Verilog model). The configuration lies outside
+``signoff/`` and is never run by CI. One bench at one corner is run as, for example,
+``signoff sim benches/crossings.toml sense --corner ss_1v98_0C``.
 
 The block benches used to carry their own model library, corner, temperature and supply. These
 lines are gone, so signoff supplies them as it does for the column benches. In plain ngspice

@@ -15,7 +15,7 @@ simulation model and not meant for synthesis. The published figures are its para
      - 0.4 ns
      - setup of RADDR0, RADDR1, WADDR, WDATA, WE and ZWS before the rising edge
    * - HOLD
-     - 0.05 ns
+     - 0.1 ns
      - hold of the same inputs after the edge
    * - ACCESS
      - 2.55 ns
@@ -34,8 +34,16 @@ simulation model and not meant for synthesis. The published figures are its para
      - PD release to the first valid read
 
 The datasheet publishes the hold as met by a kit flip-flop on the same clock. The model needs a
-number, so it takes the input latches' hold, about 0.03 ns in the latch hold bench at tt (design
-note on brz_clock), rounded up to 0.05 ns.
+number, which is the hold at the macro's pins measured from the CLK pin. The latch hold bench
+(``benches/blocks/latch_hold.sp``, schematic) finds it with two pin probes, each driven by a
+sky130_fd_sc_hd__buf_1 with no wire as in the macro benches, and prints it as input_hold. In
+``signoff sim benches/crossings.toml latch_hold`` at the five locked corners and the six
+crossings on commit 9d725a6 it was 0.091 ns at worst, at ss_1v62_0C, so HOLD is 0.1 ns. The row
+model_hold of that configuration holds the figure against HOLD at each corner.
+
+The latch's own hold, from OPEN falling, leaves out the 60 to 110 ps from the CLK pin to OPEN,
+and 10 fF of wire on a probe slows its edge enough to shorten the hold by about 45 ps at ss, so
+neither stands in for the hold at the pins.
 
 Operation
 ---------
