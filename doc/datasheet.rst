@@ -97,7 +97,8 @@ write wordline are open. RDATA rises within the access time for a bit that reads
    * - Hold of the same inputs after the rising edge
      - met by a sky130_fd_sc_hd flip-flop on the same clock, whose clock-to-output is at least
        0.1 ns longer than the hold the macro needs
-   * - Read access, rising edge of CLK to RDATA valid
+   * - Read access, rising edge of CLK to RDATA valid, with 10 fF of wire and the input of a
+       sky130_fd_sc_hd__dlxtn_1 (1.8 fF) on each RDATA bit
      - 2.55 ns at most
    * - RDATA held after CLK falls
      - 1.0 ns at least
@@ -115,7 +116,8 @@ non-zero write right after a suppressed zero write, and the published 0.4 ns sti
 48 ps to spare there (design note on a write right after a suppressed zero write). ZWS passed at
 every lead of the setup bench down to its last, so its setup is 0.114 ns at most (``.ci/run``,
 design note on zero-write suppression). The access and hold
-are the worst of the five corners in the results below. The shortest NULLIFY pulse that cleared
+are the worst of the five corners in the results below, with the RDATA load of the table. A
+heavier load on RDATA lengthens the access. The shortest NULLIFY pulse that cleared
 a word of ones was 0.238 ns at ss_1v62_0C with the driver's NULLIFY pull-up on the high
 threshold (design note on NULLIFY held high; 0.260 ns before it and 0.415 ns before the breakeven
 attempts, design note on the shortest NULLIFY pulse), and over mismatch one cell needs 0.227 ns
@@ -547,12 +549,17 @@ Leakage
 ~~~~~~~
 
 In idle (CLK stopped low, PD low) and in power-down, every pfet of the periphery that is off is
-pfet_01v8_hvt, except the two of the WE path in the clock block, so the macro's standby current
-is mostly that of the read stacks of the array and of the kit cells. The bench holds WE low. With WE
-latched high the WE path's inverter pfet is off, which by the kit's device leakage would add
-about 80 nA at ff_1v98_100C (an estimate, not simulated). The
-powerdown bench measures both states with the current of each block, at tt_1v80_27C and
-ff_1v98_100C (see the design note on idle and power-down leakage). Before: the design of commit
+pfet_01v8_hvt, except the two of the WE path in the clock block, so at tt_1v80_27C and
+ff_1v98_100C, where it was measured, the macro's standby current is mostly that of the read
+stacks of the array and of the kit cells. At ss this does not hold in power-down. The clamped
+bitlines leave each of the 32 keepers (pfet_01v8_hvt, W 0.42 um, L 0.5 um) off with the whole
+supply across it, and the kit's ss model of exactly that size leaks far more in that state
+than its tt and ff models, so the keepers set the power-down current at ss. The powerdown bench
+does not run at ss, so no figure is given. The bench holds WE low. With WE latched high the WE
+path's inverter pfet is off, which by the kit's device leakage would add about 80 nA at
+ff_1v98_100C (an estimate, not simulated). The powerdown bench measures both states with the
+current of each block, at tt_1v80_27C and ff_1v98_100C (see the design note on idle and
+power-down leakage). Before: the design of commit
 ada542c, with the bench of commit df4c570 at a 200 ps step cap. After: the sources of commit
 607f0dc. Each figure is from one ``signoff sim`` of the powerdown bench, in nA. At tt the
 figures after the pass are at the floor that ngspice's default gmin sets, and are an upper bound.

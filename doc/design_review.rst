@@ -702,7 +702,7 @@ Review of the plan for nullify held high, the sign-off budget and the drawn peri
 Review of the landed core
 -------------------------
 
-This finding came from runs of the landed tree at fe17f45.
+These findings came from runs of the landed tree at fe17f45.
 
 .. list-table::
    :header-rows: 1
@@ -720,3 +720,10 @@ This finding came from runs of the landed tree at fe17f45.
      - HOLD from pin probes without wire, rounded up to 0.1 ns.
      - latch_hold, row model_hold, eleven corners.
      - Met, 0.091 ns at worst (ss).
+   * - H2
+     - The datasheet's standby sentence covered ss, where it was not measured, and its access
+       named no RDATA load.
+     - minor
+     - Standby narrowed to tt and ff, with the keepers at ss; the access names its load.
+     - None, a change to the datasheet alone.
+     - Changed.
