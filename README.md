@@ -170,7 +170,13 @@ digit, so the aim is met in one of the two and stands in `signoff/pending`. The 
 1375e12, before the core was drawn, took 181.8 core-minutes (10,716 s user and 194 s system) and
 45.1 minutes, and of 72a570d, with the same circuits as 1375e12, 204.4 on the same machine an
 hour and a half earlier, so the spread from run to run is large. Earlier clean runs: 188.9
-core-minutes for f2876c7, 186.7 for 6c12c77 and 182.5 for fe2e0f6.
+core-minutes for f2876c7, 186.7 for 6c12c77 and 182.5 for fe2e0f6. The same run of d4dbc7e,
+with the circuits and benches of ea76a48 and only the behavioural model's HOLD changed, printed
+every figure the same to the last digit and took 49.7 minutes and 205.1 core-minutes (12,068 s
+user and 239 s system), over the ceiling of 200. Patterns ran 15 to 18 %, nullify 2 to 6 % and
+powerdown 10 to 24 % longer than in the run folders of 122e4b5, and the setup bench at
+tt_1v80_27C alone afterwards took 106 s against 1.3 min there, which points to a slower machine
+that day rather than a larger sign-off.
 `-j` is the smaller of the cores and the free memory over 4.5 GB.
 
 ## Use
