@@ -8,8 +8,8 @@
 // One synchronous input: when it last moved, what it held before, and which bits moved.
 module brz_macro_input #(
   parameter int  WIDTH = 1,
-  parameter real SETUP = 0.4,
-  parameter real HOLD  = 0.1
+  parameter real SETUP,
+  parameter real HOLD
 ) (
   input logic             CLK,
   input logic [WIDTH-1:0] D
@@ -60,7 +60,7 @@ endmodule
 
 module brz_macro #(
   parameter real SETUP         = 0.4,
-  // hold at the pins from the CLK pin, 0.091 ns at ss in the latch hold bench, rounded up
+  // hold at the pins from the CLK pin at the worst corner, rounded up
   parameter real HOLD          = 0.1,
   parameter real ACCESS        = 2.55,
   parameter real RDATA_HOLD    = 1.0,

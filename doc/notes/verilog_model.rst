@@ -39,7 +39,9 @@ number, which is the hold at the macro's pins measured from the CLK pin. The lat
 sky130_fd_sc_hd__buf_1 with no wire as in the macro benches, and prints it as input_hold. In
 ``signoff sim benches/crossings.toml latch_hold`` at the five locked corners and the six
 crossings on commit 9d725a6 it was 0.091 ns at worst, at ss_1v62_0C, so HOLD is 0.1 ns. The row
-model_hold of that configuration holds the figure against HOLD at each corner.
+model_hold of that configuration holds the figure against HOLD at each corner. The bench's CLK
+comes through a buf_4, whose slower edge than the macro benches' clkbuf_16 lengthens the hold
+measured from the CLK pin.
 
 The latch's own hold, from OPEN falling, leaves out the 60 to 110 ps from the CLK pin to OPEN,
 and 10 fF of wire on a probe slows its edge enough to shorten the hold by about 45 ps at ss, so
